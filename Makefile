@@ -1,0 +1,24 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SIGNOFF ?= signoff
+CONFIG := signoff/jestx.toml
+PYTHON ?= python3
+
+.PHONY: all netlists main test signoff clean
+
+all: netlists cosim
+
+include mk/*.mk
+
+# MAIN BENCHES AT TYPICAL
+main: netlists cosim
+	$(SIGNOFF) sim $(CONFIG) pa_steady --corner tt
+	$(SIGNOFF) sim $(CONFIG) pa_wakeup --corner tt
+
+# TESTS AND SIGN-OFF
+test: netlists cosim
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build
