@@ -1,0 +1,89 @@
+jestx power-down clamps with the RF source running
+
+.param freq=2.44e9 period={1/freq} tedge=40p
+
+* SUPPLIES
+vdrv supply_drv 0 {vdd}
+rdrv supply_drv vdd_drv 0.1
+vclp supply_clp 0 {vdd}
+rclp supply_clp vdd_clp 0.1
+vref ref 0 {vdd}
+
+* RF SOURCE
+vrf src 0 pulse(0 1.8 0 {tedge} {tedge} {period/2-tedge} {period})
+rrf src rf_in 50
+
+* CONTROLS IN POWER-DOWN
+vpass pass_src 0 0
+rpass pass_src in_pass 1k
+vclamp clamp_src 0 {vdd}
+rclamp clamp_src in_clamp 1k
+vgclamp gclamp_src 0 {vdd}
+rgclamp gclamp_src gate_clamp 1k
+voff off_src 0 {vdd}
+roff off_src bias_off 1k
+von on_src 0 0
+ron on_src bias_on 1k
+
+* INPUT CLAMP WITH THE DRIVER AS ITS LOAD
+x1 rf_in drv_in gate bias_top1 in_pass in_clamp gate_clamp bias_off vdd_clp 0 pd_clamps
+x2 drv_in pre_out vdd_drv 0 driver_pre
+x3 pre_out gate vdd_drv 0 driver_out
+xsw1 sw_drain1 gate 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44
++ ad=31.9 as=33.35 pd=232.76 ps=243.34 nrd=0.00132 nrs=0.00132
+vsw1 sw_drain1 0 0.3
+rbranch1 bias_top1 0 18k
+
+* GATE CLAMP ALONE, SWITCH DRAIN SWINGING
+* The driver is left out so that the clamp alone holds the gate against the drain-gate charge.
+x4 idle_in idle_drv gate2 bias_top2 in_pass in_clamp gate_clamp bias_on vdd_clp 0 pd_clamps
+ridle idle_in 0 1k
+xsw2 sw_drain2 gate2 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44
++ ad=31.9 as=33.35 pd=232.76 ps=243.34 nrd=0.00132 nrs=0.00132
+vsw2 sw_drain2 0 sin(0.4 0.4 {freq})
+ibranch bias_top2 0 100u
+
+* HEADER OFF INTO A GROUNDED BRANCH
+x5 idle_in idle_drv3 idle_gate3 bias_top3 in_pass in_clamp gate_clamp bias_off vdd_clp 0 pd_clamps
+vbranch bias_top3 0 0
+
+.control
+set num_threads=1
+save v(drv_in) v(gate2) v(bias_top2) v(vdd_clp) v(ref) i(vrf) i(vdrv) i(vbranch)
+
+let period = 1/2.44e9
+let tstart = 8*period
+let tstop = 24*period
+tran 1p $&tstop 0 2p
+
+meas tran drv_in_max max v(drv_in) from=$&tstart to=$&tstop
+meas tran drv_in_min min v(drv_in) from=$&tstart to=$&tstop
+let vdrv_in_clamped_mv = 1e3*max(abs(drv_in_max), abs(drv_in_min))
+
+let isrc = abs(i(vrf))
+meas tran isrc_avg avg isrc from=$&tstart to=$&tstop
+let isrc_pd_ua = isrc_avg*1e6
+
+meas tran idrv avg i(vdrv) from=$&tstart to=$&tstop
+let idrv_pd_ua = -idrv*1e6
+
+meas tran gate_max max v(gate2) from=$&tstart to=$&tstop
+meas tran gate_min min v(gate2) from=$&tstart to=$&tstop
+let vgate_clamped_mv = 1e3*max(abs(gate_max), abs(gate_min))
+
+let drop = v(vdd_clp) - v(bias_top2)
+meas tran drop_avg avg drop from=$&tstart to=$&tstop
+let vheader_drop_mv = drop_avg*1e3
+
+meas tran ioff avg i(vbranch) from=$&tstart to=$&tstop
+let iheader_off_na = ioff*1e9
+
+echo "vdrv_in_clamped_mv = $&vdrv_in_clamped_mv"
+echo "isrc_pd_ua = $&isrc_pd_ua"
+echo "idrv_pd_ua = $&idrv_pd_ua"
+echo "vgate_clamped_mv = $&vgate_clamped_mv"
+echo "vheader_drop_mv = $&vheader_drop_mv"
+echo "iheader_off_na = $&iheader_off_na"
+.endc
+
+.end
