@@ -16,9 +16,14 @@ main: netlists cosim
 	$(SIGNOFF) sim $(CONFIG) pa_wakeup --corner tt
 
 # TESTS AND SIGN-OFF
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlists cosim
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) signoff
+
+signoff: netlists cosim
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ rdrv supply_drv vdd_drv 0.1
 vclp supply_clp 0 {vdd}
 rclp supply_clp vdd_clp 0.1
 vref ref 0 {vdd}
+vfreq rate 0 {freq}
 
 * RF SOURCE
 vrf src 0 pulse(0 1.8 0 {tedge} {tedge} {period/2-tedge} {period})
@@ -47,35 +48,37 @@ ibranch bias_top2 0 100u
 x5 idle_in idle_drv3 idle_gate3 bias_top3 in_pass in_clamp gate_clamp bias_off vdd_clp 0 pd_clamps
 vbranch bias_top3 0 0
 
+.tran 1p {25/freq} 0 2p
+
 .control
 set num_threads=1
-save v(drv_in) v(gate2) v(bias_top2) v(vdd_clp) v(ref) i(vrf) i(vdrv) i(vbranch)
+save v(drv_in) v(gate2) v(bias_top2) v(vdd_clp) v(ref) v(rate) i(vrf) i(vdrv) i(vbranch)
 
-let period = 1/2.44e9
+run
+let period = 1/v(rate)[0]
 let tstart = 8*period
 let tstop = 24*period
-tran 1p $&tstop 0 2p
 
-meas tran drv_in_max max v(drv_in) from=$&tstart to=$&tstop
-meas tran drv_in_min min v(drv_in) from=$&tstart to=$&tstop
-let vdrv_in_clamped_mv = 1e3*max(abs(drv_in_max), abs(drv_in_min))
+let drv_in_abs = abs(v(drv_in))
+meas tran drv_in_peak max drv_in_abs from=$&tstart to=$&tstop > /dev/null
+let vdrv_in_clamped_mv = drv_in_peak*1e3
 
 let isrc = abs(i(vrf))
-meas tran isrc_avg avg isrc from=$&tstart to=$&tstop
+meas tran isrc_avg avg isrc from=$&tstart to=$&tstop > /dev/null
 let isrc_pd_ua = isrc_avg*1e6
 
-meas tran idrv avg i(vdrv) from=$&tstart to=$&tstop
+meas tran idrv avg i(vdrv) from=$&tstart to=$&tstop > /dev/null
 let idrv_pd_ua = -idrv*1e6
 
-meas tran gate_max max v(gate2) from=$&tstart to=$&tstop
-meas tran gate_min min v(gate2) from=$&tstart to=$&tstop
-let vgate_clamped_mv = 1e3*max(abs(gate_max), abs(gate_min))
+let gate_abs = abs(v(gate2))
+meas tran gate_peak max gate_abs from=$&tstart to=$&tstop > /dev/null
+let vgate_clamped_mv = gate_peak*1e3
 
 let drop = v(vdd_clp) - v(bias_top2)
-meas tran drop_avg avg drop from=$&tstart to=$&tstop
+meas tran drop_avg avg drop from=$&tstart to=$&tstop > /dev/null
 let vheader_drop_mv = drop_avg*1e3
 
-meas tran ioff avg i(vbranch) from=$&tstart to=$&tstop
+meas tran ioff avg i(vbranch) from=$&tstart to=$&tstop > /dev/null
 let iheader_off_na = ioff*1e9
 
 echo "vdrv_in_clamped_mv = $&vdrv_in_clamped_mv"

@@ -9,6 +9,7 @@ rdrv supply_drv vdd_drv 0.1
 vclp supply_clp 0 {vdd}
 rclp supply_clp vdd_clp 0.1
 vref ref 0 {vdd}
+vfreq rate 0 {freq}
 
 * RF SOURCE
 * Pulse width is set so that the 50% points of the 40 ps ramps are half a period apart.
@@ -36,16 +37,17 @@ xsw sw_drain gate 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44
 + ad=31.9 as=33.35 pd=232.76 ps=243.34 nrd=0.00132 nrs=0.00132
 vsw sw_drain 0 0.3
 
+.tran 1p {25/freq} 0 2p
+
 .control
 set num_threads=1
-save v(gate) v(src) v(rf_in) v(ref) i(vdrv)
+save v(gate) v(src) v(rf_in) v(ref) v(rate) i(vdrv)
 
 * ACTIVE
-let period = 1/2.44e9
+run
+let period = 1/v(rate)[0]
 let tstart = 8*period
 let tstop = 24*period
-let tend = 25*period
-tran 1p $&tend 0 2p
 
 let vsupply = v(ref)[0]
 let vhalf = vsupply/2
@@ -54,46 +56,50 @@ let vhigh = 0.9*vsupply
 let high = 0
 let rises = 0
 let falls = 0
+let levels = 0
 let count = 1
 while count <= 16
-  meas tran up when v(gate)=$&vhalf rise=$&count td=$&tstart
-  meas tran down when v(gate)=$&vhalf fall=1 td=$&up
+  meas tran up when v(gate)=$&vhalf rise=$&count td=$&tstart > /dev/null
+  meas tran down when v(gate)=$&vhalf fall=1 td=$&up > /dev/null
   let high = high + down - up
-  let edge = up - period/4
-  meas tran rise_time trig v(gate) val=$&vlow rise=1 td=$&edge targ v(gate) val=$&vhigh rise=1 td=$&edge
-  let edge = down - period/4
-  meas tran fall_time trig v(gate) val=$&vhigh fall=1 td=$&edge targ v(gate) val=$&vlow fall=1 td=$&edge
+  let before = up - period/4
+  meas tran rise_time trig v(gate) val=$&vlow rise=1 td=$&before targ v(gate) val=$&vhigh rise=1 td=$&before > /dev/null
+  meas tran settled_low find v(gate) at=$&before > /dev/null
+  let before = down - period/4
+  meas tran fall_time trig v(gate) val=$&vhigh fall=1 td=$&before targ v(gate) val=$&vlow fall=1 td=$&before > /dev/null
+  meas tran settled_high find v(gate) at=$&before > /dev/null
   let rises = rises + rise_time
   let falls = falls + fall_time
+  let levels = levels + settled_high - settled_low
   let count = count + 1
 end
 let duty_pct = 100*high/(16*period)
 let trise_ps = rises/16*1e12
 let tfall_ps = falls/16*1e12
+let gate_swing_pct = 100*levels/(16*vsupply)
 
-meas tran gate_min min v(gate) from=$&tstart to=$&tstop
-meas tran gate_max max v(gate) from=$&tstart to=$&tstop
-let swing_pct = 100*(gate_max - gate_min)/vsupply
-
-meas tran idrv avg i(vdrv) from=$&tstart to=$&tstop
+meas tran idrv avg i(vdrv) from=$&tstart to=$&tstop > /dev/null
 let pdrv_mw = -idrv*vsupply*1e3
 
 let pin = v(rf_in)*(v(src) - v(rf_in))/50
-meas tran pin_avg avg pin from=$&tstart to=$&tstop
+meas tran pin_avg avg pin from=$&tstart to=$&tstop > /dev/null
 let pin_uw = pin_avg*1e6
 echo "duty_pct = $&duty_pct"
 echo "trise_ps = $&trise_ps"
 echo "tfall_ps = $&tfall_ps"
-echo "swing_pct = $&swing_pct"
+echo "gate_swing_pct = $&gate_swing_pct"
 echo "pdrv_mw = $&pdrv_mw"
 echo "pin_uw = $&pin_uw"
 
 * POWER-DOWN
 alterparam powerdown=1
 reset
-save v(ref) i(vdrv)
-tran 1p $&tend 0 2p
-meas tran ileak avg i(vdrv) from=$&tstart to=$&tstop
+save v(rate) i(vdrv)
+run
+let period = 1/v(rate)[0]
+let tstart = 8*period
+let tstop = 24*period
+meas tran ileak avg i(vdrv) from=$&tstart to=$&tstop > /dev/null
 let ileak_ua = -ileak*1e6
 
 echo "ileak_ua = $&ileak_ua"

@@ -46,33 +46,33 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=Cbyp1 model=cap_mim_m3_1 W=
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -100 0 0 {name=Cbyp2 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -100 0 0 {name=Cbyp3 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -100 0 0 {name=Cbyp4 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
-C {capa.sym} 660 -100 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
-C {capa.sym} 740 -100 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/capa.sym} 660 -100 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/capa.sym} 740 -100 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
 T {cg, 130 um} 630 -50 0 0 0.2 0.2 {}
 T {ref, 20 um} 720 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -210 0 1 {name=l1 sig_type=std_logic lab=top}
-C {lab_pin.sym} 0 -150 0 1 {name=l2 sig_type=std_logic lab=cg}
-C {lab_pin.sym} -20 -180 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -90 0 1 {name=l4 sig_type=std_logic lab=cg}
-C {lab_pin.sym} -20 -60 0 0 {name=l5 sig_type=std_logic lab=cg}
-C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 20 -60 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=ref}
-C {lab_pin.sym} -20 60 0 0 {name=l9 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 20 90 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 60 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 -130 0 1 {name=l12 sig_type=std_logic lab=cg}
-C {lab_pin.sym} 300 -70 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 -130 0 1 {name=l14 sig_type=std_logic lab=cg}
-C {lab_pin.sym} 380 -70 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 460 -130 0 1 {name=l16 sig_type=std_logic lab=cg}
-C {lab_pin.sym} 460 -70 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 -130 0 1 {name=l18 sig_type=std_logic lab=cg}
-C {lab_pin.sym} 540 -70 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 -130 0 1 {name=l20 sig_type=std_logic lab=cg}
-C {lab_pin.sym} 660 -70 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 -130 0 1 {name=l22 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 740 -70 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {iopin.sym} -200 -300 0 0 {name=p1 lab=top}
-C {opin.sym} -200 -270 0 0 {name=p2 lab=cg}
-C {iopin.sym} -200 -240 0 0 {name=p3 lab=vss}
+C {devices/lab_pin.sym} 0 -210 0 1 {name=l1 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 0 -150 0 1 {name=l2 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} -20 -180 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l4 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l5 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l9 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 60 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 -130 0 1 {name=l12 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 300 -70 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 -130 0 1 {name=l14 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 380 -70 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 -130 0 1 {name=l16 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 460 -70 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 -130 0 1 {name=l18 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 540 -70 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 -130 0 1 {name=l20 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 660 -70 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 -130 0 1 {name=l22 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 740 -70 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=top}
+C {devices/opin.sym} -200 -270 0 0 {name=p2 lab=cg}
+C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=vss}

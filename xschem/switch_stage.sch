@@ -7,6 +7,7 @@ E {}
 T {220 um in 44 fingers: 3.9 ohm at tt, gate near 0.4 pF for the driver} 60 40 0 0 0.25 0.25 {}
 T {700 um, L 0.5: 7 ohm at cg 1.75 V; its drain capacitance is most of the class-E shunt} 60 -200 0 0 0.25 0.25 {}
 T {trim 0.05 pF as two 0.1 pF in series, so each plate sees half the drain swing} 260 -60 0 0 0.25 0.25 {}
+T {about 20 kohm: gives the mid plate a DC level at the drain, carries no DC current, 0.3% of the output at f0} 400 -250 0 0 0.25 0.25 {}
 T {wire loads, estimated at 0.15 fF/um} 560 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Msw
 W=220
@@ -38,31 +39,40 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -150 0 0 {name=Ctrim1 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -30 0 0 {name=Ctrim2 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
-C {capa.sym} 600 -150 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire load"}
-C {capa.sym} 700 -150 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire load"}
-C {capa.sym} 800 -150 0 0 {name=CW3 m=1 value=25f footprint=1206 device="wire load"}
+C {sky130_fd_pr/res_high_po.sym} 400 -150 0 0 {name=Rbleed
+W=0.35
+L=22
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 -180 0 1 {name=l19 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 400 -120 0 1 {name=l20 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 380 -150 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 600 -150 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire load"}
+C {devices/capa.sym} 700 -150 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/capa.sym} 800 -150 0 0 {name=CW3 m=1 value=25f footprint=1206 device="wire load"}
 T {drain, 200 um} 570 -100 0 0 0.2 0.2 {}
 T {mid, 60 um} 680 -100 0 0 0.2 0.2 {}
 T {gate, 160 um} 780 -100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -180 0 1 {name=l5 sig_type=std_logic lab=drain}
-C {lab_pin.sym} -20 -150 0 0 {name=l6 sig_type=std_logic lab=cg}
-C {lab_pin.sym} 20 -120 0 1 {name=l7 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 250 -180 0 1 {name=l9 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 250 -120 0 1 {name=l10 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 250 -60 0 1 {name=l11 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 250 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 -180 0 1 {name=l13 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 600 -120 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 -180 0 1 {name=l15 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 700 -120 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 -180 0 1 {name=l17 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 800 -120 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {ipin.sym} -200 -300 0 0 {name=p1 lab=gate}
-C {ipin.sym} -200 -270 0 0 {name=p2 lab=cg}
-C {iopin.sym} -200 -240 0 0 {name=p3 lab=drain}
-C {iopin.sym} -200 -210 0 0 {name=p4 lab=vss}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l5 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l6 sig_type=std_logic lab=cg}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 250 -180 0 1 {name=l9 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 250 -120 0 1 {name=l10 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 250 -60 0 1 {name=l11 sig_type=std_logic lab=trim}
+C {devices/lab_pin.sym} 250 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 -180 0 1 {name=l13 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 600 -120 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 -180 0 1 {name=l15 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 700 -120 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 -180 0 1 {name=l17 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 800 -120 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=gate}
+C {devices/ipin.sym} -200 -270 0 0 {name=p2 lab=cg}
+C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=drain}
+C {devices/iopin.sym} -200 -210 0 0 {name=p4 lab=vss}

@@ -1,0 +1,155 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Written by scripts/draw_cells.py. Edit the script and run it again, not this file.} -300 -400 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=rf_in}
+C {devices/opin.sym} -300 -260 0 0 {name=p2 lab=drv_in}
+C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=gate}
+C {devices/opin.sym} -300 -180 0 0 {name=p4 lab=bias_top}
+C {devices/ipin.sym} -300 -140 0 0 {name=p5 lab=in_pass}
+C {devices/ipin.sym} -300 -100 0 0 {name=p6 lab=in_clamp}
+C {devices/ipin.sym} -300 -60 0 0 {name=p7 lab=gate_clamp}
+C {devices/ipin.sym} -300 -20 0 0 {name=p8 lab=bias_en_b}
+C {devices/iopin.sym} -300 20 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -300 60 0 0 {name=p10 lab=vss}
+T {PASS GATE} 0 -200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -80 0 0 {name=M1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 0 -80 40 -80 {}
+C {devices/lab_pin.sym} 0 -80 0 0 {name=l11 lab=in_pass}
+N 80 -110 80 -140 {}
+C {devices/lab_pin.sym} 80 -140 0 1 {name=l12 lab=drv_in}
+N 80 -50 80 -20 {}
+C {devices/lab_pin.sym} 80 -20 0 1 {name=l13 lab=rf_in}
+C {devices/lab_pin.sym} 80 -80 0 1 {name=l14 lab=vss}
+T {small: rf_in sees 30 uA
+in power-down} 0 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -80 0 0 {name=M2
+W=4
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 300 -80 340 -80 {}
+C {devices/lab_pin.sym} 300 -80 0 0 {name=l15 lab=in_clamp}
+N 380 -50 380 -20 {}
+C {devices/lab_pin.sym} 380 -20 0 1 {name=l16 lab=rf_in}
+N 380 -110 380 -140 {}
+C {devices/lab_pin.sym} 380 -140 0 1 {name=l17 lab=drv_in}
+C {devices/lab_pin.sym} 380 -80 0 1 {name=l18 lab=vdd}
+T {2x N. Off in power-down,
+so L=0.18} 300 0 0 0 0.25 0.25 {}
+T {INPUT PULL-DOWN} 660 -200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -80 0 0 {name=M3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 660 -80 700 -80 {}
+C {devices/lab_pin.sym} 660 -80 0 0 {name=l19 lab=in_clamp}
+N 740 -110 740 -140 {}
+C {devices/lab_pin.sym} 740 -140 0 1 {name=l20 lab=drv_in}
+N 740 -50 740 -20 {}
+C {devices/lab_pin.sym} 740 -20 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 740 -80 0 1 {name=l22 lab=vss}
+T {minimum size, holds drv_in
+under 5 mV} 660 0 0 0 0.25 0.25 {}
+T {GATE CLAMP} 0 100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 220 0 0 {name=M4
+W=16
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 0 220 40 220 {}
+C {devices/lab_pin.sym} 0 220 0 0 {name=l23 lab=gate_clamp}
+N 80 190 80 160 {}
+C {devices/lab_pin.sym} 80 160 0 1 {name=l24 lab=gate}
+N 80 250 80 280 {}
+C {devices/lab_pin.sym} 80 280 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 80 220 0 1 {name=l26 lab=vss}
+T {holds the gate under 30 mV
+with the drain swinging} 0 300 0 0 0.25 0.25 {}
+T {BIAS HEADER} 360 100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=M5
+W=24
+L=0.18
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 360 220 400 220 {}
+C {devices/lab_pin.sym} 360 220 0 0 {name=l27 lab=bias_en_b}
+N 440 250 440 280 {}
+C {devices/lab_pin.sym} 440 280 0 1 {name=l28 lab=bias_top}
+N 440 190 440 160 {}
+C {devices/lab_pin.sym} 440 160 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 440 220 0 1 {name=l30 lab=vdd}
+T {100 uA with about 20 mV drop at ss_cold,
+L=0.18 keeps it under 10 nA when off} 360 300 0 0 0.25 0.25 {}
+T {WIRES} 660 100 0 0 0.4 0.4 {}
+C {devices/capa.sym} 720 200 0 0 {name=CW1
+m=1
+value=3f}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l31 lab=drv_in}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l32 lab=vss}
+T {20 um to driver_pre at 0.15 fF/um} 800 190 0 0 0.25 0.25 {}
+C {devices/capa.sym} 720 310 0 0 {name=CW2
+m=1
+value=1.5f}
+C {devices/lab_pin.sym} 720 280 0 1 {name=l33 lab=gate}
+C {devices/lab_pin.sym} 720 340 0 1 {name=l34 lab=vss}
+T {10 um stub at 0.15 fF/um} 800 300 0 0 0.25 0.25 {}
+C {devices/capa.sym} 720 420 0 0 {name=CW3
+m=1
+value=3f}
+C {devices/lab_pin.sym} 720 390 0 1 {name=l35 lab=bias_top}
+C {devices/lab_pin.sym} 720 450 0 1 {name=l36 lab=vss}
+T {20 um to the bias branch at 0.15 fF/um} 800 410 0 0 0.25 0.25 {}
