@@ -4,21 +4,25 @@ SIGNOFF ?= signoff
 CONFIG := signoff/jestx.toml
 PYTHON ?= python3
 
-.PHONY: all netlists main test signoff clean
+.PHONY: all deps netlists main test signoff clean
 
 all: netlists cosim
 
 include mk/*.mk
 
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # MAIN BENCHES AT TYPICAL
-main: netlists cosim
+main: deps netlists cosim
 	$(SIGNOFF) sim $(CONFIG) pa_steady --corner tt
 	$(SIGNOFF) sim $(CONFIG) pa_wakeup --corner tt
 
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists cosim
+test: deps netlists cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
