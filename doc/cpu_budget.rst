@@ -29,6 +29,6 @@ Every bench is bounded by count: pa_steady runs 81 RF periods with a 2 ps step b
 
 A whole ``signoff run signoff/jestx.toml`` runs 36 pa_steady runs (four corners and 32 mismatch samples), eight pa_wakeup runs, one pa_powerdown run, the two logic benches and the two planted faults. It took 88 s of wall time and 6.9 CPU-minutes on 8 cores. On 2 cores it should take near 4 minutes.
 
-An extracted core simulated finger by finger is expected to cost up to twice as much a step. The plan's aim of 30 minutes for CI then still holds.
+An extracted core simulated finger by finger is expected to cost up to twice as much a step. The 30-minute aim for CI then still holds.
 
-The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line. The last one recorded here was TBD.
+The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line. The run that closed the first working amplifier took 106 s.

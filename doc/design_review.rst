@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and twice since by reading the plan and the specification. The table keeps each case that held, its severity, what was done and the run that now covers it. Figures come from the schematic with estimated wire loads, through ``signoff sim`` or ``signoff run`` on ``signoff/jestx.toml``, unless a row says otherwise.
+The architecture was reviewed before any circuit was designed, and again later by reading it against the specification. The table keeps each case that held, its severity, what was done and the run that now covers it. Figures come from the schematic with estimated wire loads, through ``signoff sim`` or ``signoff run`` on ``signoff/jestx.toml``, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1

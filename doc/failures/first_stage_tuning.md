@@ -1,7 +1,7 @@
 # Low drain efficiency with the starting class-E values
 
 ## What failed
-The first switch-stage run used the starting values of the plan: a 450 um cascode at cg = 1.6 V, a 220 um switch, a 6.2 nH feed coil, a 12.7 nH series resonator and no MIM trim, driven by an ideal 40 ps gate pulse at tt. It gave 5.8 dBm out of 18.7 mW, a drain efficiency of 20%. The drain rang twice in each off half-period, and the switch turned on with the drain between 2.4 and 4 V, so every turn-on discharged the shunt capacitance through the switch.
+The first switch-stage run used the starting values of the architecture: a 450 um cascode at cg = 1.6 V, a 220 um switch, a 6.2 nH feed coil, a 12.7 nH series resonator and no MIM trim, driven by an ideal 40 ps gate pulse at tt. It gave 5.8 dBm out of 18.7 mW, a drain efficiency of 20%. The drain rang twice in each off half-period, and the switch turned on with the drain between 2.4 and 4 V, so every turn-on discharged the shunt capacitance through the switch.
 
 ## Cause
 The feed coil and the drain capacitance resonated well above the frequency that zero-voltage switching needs, and the 11 ohm cascode on a 1.6 V gate lost about a third of the input power. The Q of 12 of every coil adds about 23% loss at any tuning, so the stage had no margin for mistuning.
