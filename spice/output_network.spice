@@ -3,9 +3,9 @@
 
 * FEED COIL
 * Every coil is lumped with Q = 12 at 2.44 GHz, so it carries a series R of 2 pi f L / 12.
-* 10 nH resonates part of the cascode drain capacitance; 8 to 12 nH was flat in power
-Lfeed vdd feed_r 10n
-Rfeed feed_r drain 12.78
+* 8 nH with the cascode drain capacitance gave the best PAE; 6 nH switches at zero slope but loses 2 points
+Lfeed vdd feed_r 8n
+Rfeed feed_r drain 10.22
 
 * SERIES RESONATOR
 * loaded Q near 1 at 130 ohm; 8 nH lost 1 dB less than 12.7 nH and still holds h3 under -40 dBc

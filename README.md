@@ -19,28 +19,28 @@ Every figure below comes from the schematic with estimated wire loads (no block 
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Output power after wake-up, typical | at least 8 dBm | 10.15 dBm | tt | schematic |
-| Output power after wake-up | at least 8 dBm | 8.48 dBm | ss_hot | schematic |
-| Output power, steady state | at least 8 dBm | 8.39 dBm | ss_hot | schematic |
-| PAE with driver and bias | at least 25% | 25.97% | ss_hot | schematic |
-| PAE at typical (stretch) | at least 35% | 32.54% (missed) | tt | schematic |
-| Second harmonic | at most -25 dBc | -37.4 dBc | ff_hot | schematic |
-| Third harmonic | at most -25 dBc | -41.1 dBc | ss_cold | schematic |
-| Largest non-harmonic component | at most -25 dBc | -61.4 dBc | ss_hot | schematic |
-| Active supply power | at most 40 mW | 31.2 mW | tt | schematic |
+| Output power after wake-up, typical | at least 8 dBm | 10.35 dBm | tt | schematic |
+| Output power after wake-up | at least 8 dBm | 8.62 dBm | ss_hot | schematic |
+| Output power, steady state | at least 8 dBm | 8.52 dBm | ss_hot | schematic |
+| PAE with driver and bias | at least 25% | 26.62% | ss_hot | schematic |
+| PAE at typical (stretch) | at least 35% | 33.23% (missed) | tt | schematic |
+| Second harmonic | at most -25 dBc | -35.8 dBc | ff_hot | schematic |
+| Third harmonic | at most -25 dBc | -40.2 dBc | ss_cold | schematic |
+| Largest non-harmonic component | at most -25 dBc | -60.6 dBc | ss_hot | schematic |
+| Active supply power | at most 40 mW | 32.0 mW | tt | schematic |
 | Peak thin-oxide drain-source voltage at 1.9 V | at most 1.98 V | 1.38 V | ff_hot | schematic |
 | Peak thin-oxide drain-source voltage at 1.9 V, mismatch | at most 1.98 V | 1.56 V | tt, 16 samples | schematic |
 | Wake-up, enable to within 1 dB | at most 500 ns | 248 ns | every corner | schematic, sequencer co-simulated |
 | Power-down supply current | at most 2 uA | 0.19 uA | ff_hot | schematic, sequencer cells not included |
-| Output power over mismatch | at least 8 dBm | 10.07 dBm | tt, 16 samples | schematic |
-| PAE over mismatch | at least 25% | 32.46% | tt, 16 samples | schematic |
-| Largest MIM voltage (project row) | at most 5 V | 4.16 V | ff_hot | schematic |
+| Output power over mismatch | at least 8 dBm | 10.25 dBm | tt, 16 samples | schematic |
+| PAE over mismatch | at least 25% | 33.09% | tt, 16 samples | schematic |
+| Largest MIM voltage (project row) | at most 5 V | 4.27 V | ff_hot | schematic |
 | RF source power in power-down (project row) | at most 20 uW | 0.48 uW | ff_hot | schematic |
 | Sequencer bench failures | 0 | 0 | RTL | Verilator |
 | Unknown outputs after reset | 0 | 0 | RTL | Icarus |
 | Model against transistors, noise floor, sequencer flow | | not built yet | | |
 
-At tt the switch stage takes 24.4 mW, the driver 6.8 mW and the bias and control 0.05 mW, for 10.1 dBm out and a drain efficiency of 42%.
+At tt the switch stage takes 25.2 mW, the driver 6.8 mW and the bias and control 0.05 mW, for 10.3 dBm out and a drain efficiency of 43%. The drain is still at 1.9 V when the switch turns on, so the stage is not yet tuned for zero-voltage switching (see signoff/pending).
 
 ## Ports
 
