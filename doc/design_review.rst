@@ -50,12 +50,12 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - S1
      - The drain shunt MIM would see the whole drain swing, near 6.9 V at 1.9 V, above the kit's 5 V rating.
      - overstress in every packet
-     - The trim is two 0.1 pF cap_mim_m3_1 in series, so each sees half the swing. pa_steady prints mim_peak_v, the largest voltage across any MIM of the stage and the output network, and a project goal holds it under 5 V.
+     - The trim is two 0.1 pF cap_mim_m3_1 in series, so each takes half the RF swing, with a 20 kohm res_high_po from the mid plate to the drain to set its DC level. pa_steady prints mim_peak_v, the largest voltage across any MIM of the stage and the output network, and the project row mim_stress holds it under 5 V.
      - pa_steady at every corner (ff_hot at 1.9 V) and the mismatch runs at 1.9 V
    * - S2
      - A 14 ohm input clamp shorts the running 50 ohm source in power-down and takes about 25 mW from it.
      - defeats power-down at SoC level
-     - The input clamp is a CMOS pass gate in series, open when drive_en is low, with a small pull-down on the driver side. pa_powerdown prints the source's power and mean current in power-down, and a project goal holds the power under 20 uW.
+     - The input clamp is a CMOS pass gate in series, open when drive_en is low, with a small pull-down on the driver side. pa_powerdown prints the source's power and mean current in power-down, and the project row pd_source_power holds the power under 20 uW.
      - pa_powerdown at ff_hot
    * - S3
      - pout, pae, h2 and h3 are judged on the extracted core in the specification, yet no extracted run was tied to them, and a drawn block would drop its wire loads.

@@ -6,7 +6,7 @@ S {}
 E {}
 T {220 um in 44 fingers: 3.9 ohm at tt, gate near 0.4 pF for the driver} 60 40 0 0 0.25 0.25 {}
 T {700 um, L 0.5: 7 ohm at cg 1.75 V; its drain capacitance is most of the class-E shunt} 60 -200 0 0 0.25 0.25 {}
-T {trim 0.05 pF as two 0.1 pF in series, so each plate sees half the drain swing} 260 -60 0 0 0.25 0.25 {}
+T {trim 0.05 pF as two 0.1 pF in series, so each takes half the RF swing of the drain} 260 -60 0 0 0.25 0.25 {}
 T {about 20 kohm: gives the mid plate a DC level at the drain, carries no DC current, 0.3% of the output at f0} 400 -250 0 0 0.25 0.25 {}
 T {wire loads, estimated at 0.15 fF/um} 560 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Msw
