@@ -15,7 +15,7 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - R1
      - The parallel-circuit class-E switch carries 2.3 Idc\ :sup:`2` rms, so it loses 3.1 Ron/R. A 25 ohm stack at 200 ohm gives under 8 dBm at typical.
      - blocks pout
-     - The load is 130 ohm and the cascode is 700 um on a gate near vdd. The stack measures 9.9 ohm and 0.35 pF at tt and 14.3 ohm and 0.38 pF at ss_hot.
+     - The load is 130 ohm and the cascode is 700 um on a gate near vdd. The stack measures 10.6 ohm and 0.37 pF at tt and 14.3 ohm and 0.38 pF at ss_hot (drain capacitance at vdd, trim and wire load included).
      - ``make bench-switch`` (switch_block at tt and ss_hot), the pout row at every corner
    * - R2
      - The driver costs about 2.2 C V\ :sup:`2` f, 8 to 10 mW, which pulls PAE under 25% at ss_hot.

@@ -10,7 +10,7 @@ The feed coil and the drain capacitance resonated well above the frequency that 
 Sweeps of the stage with the ideal drive (schematic, tt, in a scratch folder) set the present values:
 - feed coil 10 nH at first, later 8 nH (see the note on turn-on voltage);
 - series resonator 8 nH with 0.532 pF, which lost 1 dB less than 12.7 nH and still holds h3 under -40 dBc;
-- cascode 700 um with cg near vdd less 50 mV, which cut the stack to 9.9 ohm at tt and brought its drain capacitance to 0.35 pF;
+- cascode 700 um with cg near vdd less 50 mV, which cut the stack to 10.6 ohm at tt (switch_block) and brought its drain capacitance to 0.37 pF;
 - a MIM trim of 0.05 pF, two 0.1 pF plates in series.
 
 The stage then gave 10.6 dBm at 44% drain efficiency with the same ideal drive. The load resistance was swept from 80 to 170 ohm and left at 130 ohm, where power and efficiency were both within 0.2 dB and 1 point of their best.
