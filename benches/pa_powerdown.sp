@@ -25,7 +25,7 @@ rrf rf_src rf_in 50
 vclk clk 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n 18)
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 ven en 0 pwl(0 0 50n 0 50.1n {vdd} 350n {vdd} 350.1n 0)
-xseq clk rst_n en bias_en gate_en drive_en ready vdd_aux 0 pa_seq_analog
+xseq clk rst_n en bias_en gate_en drive_en ready 0 pa_seq_analog
 
 * AMPLIFIER AND LOAD
 xdut rf_in rf_out bias_en gate_en drive_en vdd_stage vdd_drv vdd_aux 0 pa

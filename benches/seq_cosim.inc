@@ -1,4 +1,4 @@
-.subckt pa_seq_analog clk rst_n en bias_en gate_en drive_en ready vdd vss
+.subckt pa_seq_analog clk rst_n en bias_en gate_en drive_en ready vss
 aseq_adc [%vd(clk vss) %vd(rst_n vss) %vd(en vss)] [clk_d rst_n_d en_d] seq_adc
 aseq_core [clk_d rst_n_d en_d] [bias_d gate_d drive_d ready_d] seq_core
 aseq_dac [bias_d gate_d drive_d ready_d] [bias_en gate_en drive_en ready] seq_dac

@@ -5,14 +5,11 @@
 blocks: bench-switch bench-network bench-bias bench-driver bench-clamps
 
 bench-switch: netlists
-	$(SIGNOFF) sim $(CONFIG) switch_block --corner tt
-	$(SIGNOFF) sim $(CONFIG) switch_block --corner ss_hot
+	$(SIGNOFF) sim $(CONFIG) switch_block --corner tt,ss_hot
 
 # ss_hot carries the high capacitor corner, ff_hot the low one
 bench-network:
-	$(SIGNOFF) sim $(CONFIG) network_block --corner tt
-	$(SIGNOFF) sim $(CONFIG) network_block --corner ss_hot
-	$(SIGNOFF) sim $(CONFIG) network_block --corner ff_hot
+	$(SIGNOFF) sim $(CONFIG) network_block --corner tt,ss_hot,ff_hot
 
 bench-bias: netlists
-	set -e; for corner in tt ss_cold ss_hot ff_hot; do $(SIGNOFF) sim $(CONFIG) bias_block --corner $$corner; done
+	$(SIGNOFF) sim $(CONFIG) bias_block --corner tt,ss_cold,ss_hot,ff_hot
