@@ -30,18 +30,16 @@ ron on_src bias_on 1k
 x1 rf_in drv_in gate bias_top1 in_pass in_clamp gate_clamp bias_off vdd_clp 0 pd_clamps
 x2 drv_in pre_out vdd_drv 0 driver_pre
 x3 pre_out gate vdd_drv 0 driver_out
-xsw1 sw_drain1 gate 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44
-+ ad=31.9 as=33.35 pd=232.76 ps=243.34 nrd=0.00132 nrs=0.00132
-vsw1 sw_drain1 0 0.3
+xstage1 gate vdd_clp vdd_clp 0 mid1 trim1 switch_stage
 rbranch1 bias_top1 0 18k
 
 * GATE CLAMP ALONE, SWITCH DRAIN SWINGING
 * The driver is left out so that the clamp alone holds the gate against the drain-gate charge.
 x4 idle_in idle_drv gate2 bias_top2 in_pass in_clamp gate_clamp bias_on vdd_clp 0 pd_clamps
 ridle idle_in 0 1k
-xsw2 sw_drain2 gate2 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44
-+ ad=31.9 as=33.35 pd=232.76 ps=243.34 nrd=0.00132 nrs=0.00132
-vsw2 sw_drain2 0 sin(0.4 0.4 {freq})
+* The switch's own drain (mid) is driven through its port.
+xstage2 gate2 vdd_clp vdd_clp 0 mid2 trim2 switch_stage
+vsw2 mid2 0 sin(0.4 0.4 {freq})
 ibranch bias_top2 0 100u
 
 * HEADER OFF INTO A GROUNDED BRANCH

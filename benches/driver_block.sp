@@ -1,5 +1,7 @@
 jestx driver block through the pass gate into the switch gate
 
+.include spice/output_network.spice
+
 .param freq=2.44e9 period={1/freq} tedge=40p
 .param powerdown=0
 
@@ -23,19 +25,23 @@ vclamp clamp_src 0 {vdd*powerdown}
 rclamp clamp_src in_clamp 1k
 vgclamp gclamp_src 0 {vdd*powerdown}
 rgclamp gclamp_src gate_clamp 1k
-vbias bias_src 0 {vdd}
+vbias bias_src 0 {vdd*powerdown}
 rbias bias_src bias_en_b 1k
-rbranch bias_top 0 18k
 
 * DEVICE UNDER TEST
 x1 rf_in drv_in gate bias_top in_pass in_clamp gate_clamp bias_en_b vdd_clp 0 pd_clamps
 x2 drv_in pre_out vdd_drv 0 driver_pre
 x3 pre_out gate vdd_drv 0 driver_out
 
-* SWITCH LOAD
-xsw sw_drain gate 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44
-+ ad=31.9 as=33.35 pd=232.76 ps=243.34 nrd=0.00132 nrs=0.00132
-vsw sw_drain 0 0.3
+* SWITCH STAGE AS THE LOAD
+* The stage runs into its own output network and 50 ohm, so the gate sees the
+* Miller charge of a switching drain.
+vpa supply_pa 0 {vdd}
+rpa supply_pa vdd_pa 0.1
+xbias_load bias_top cg 0 cascode_bias
+xstage gate cg drain 0 mid trim switch_stage
+xnet drain rf_out vdd_pa 0 output_network
+rload rf_out 0 50
 
 .tran 1p {25/freq} 0 2p
 

@@ -33,7 +33,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(rf_in) i(vrf) v(clk) v(bias_en) v(xdut.drv_in) v(xdut.xcore.gate) i(vsense_stage) i(vsense_drv) i(vsense_aux)
+save v(rf_in) i(vrf) v(clk) v(bias_en) v(xdut.drv_in) v(xdut.gate) i(vsense_stage) i(vsense_drv) i(vsense_aux)
 tran 4p 720n 0 4p
 
 * STATE AT THE END
@@ -59,7 +59,7 @@ meas tran isrc_pd_ua avg i_src_abs_ua from=706.885246n to=720n
 
 * CLAMPED NODES
 meas tran vdrv_in_clamped_v max v(xdut.drv_in) from=600n to=720n
-meas tran vgate_clamped_v max v(xdut.xcore.gate) from=600n to=720n
+meas tran vgate_clamped_v max v(xdut.gate) from=600n to=720n
 .endc
 
 .end

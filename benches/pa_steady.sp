@@ -24,22 +24,22 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(xdut.xcore.gate) v(rf_out) v(rf_in) i(vrf) v(vsup) i(vsense_drv) i(vsense_stage) i(vsense_aux)
-+ v(xdut.xcore.xstage.mid) v(xdut.drain) v(xdut.xcore.xstage.trim) v(xdut.xnet.res_c) v(xdut.xnet.match) v(xdut.xnet.trap_c)
+save v(xdut.gate) v(rf_out) v(rf_in) i(vrf) v(vsup) i(vsense_drv) i(vsense_stage) i(vsense_aux)
++ v(xdut.mid) v(xdut.drain) v(xdut.trim) v(xdut.xnet.res_c) v(xdut.xnet.match) v(xdut.xnet.trap_c)
 tran 1p 33.196721n 0 2p
 
 * THIN-OXIDE STRESS
-meas tran vds_peak_v max v(xdut.xcore.xstage.mid)
+meas tran vds_peak_v max v(xdut.mid)
 
 * DRAIN AT SWITCH TURN-ON
 * Taken at the last rise of the switch gate through 0.5 V, near the switch threshold.
-meas tran t_turn_on when v(xdut.xcore.gate)=0.5 rise=last
+meas tran t_turn_on when v(xdut.gate)=0.5 rise=last
 meas tran vdrain_turn_on_v find v(xdut.drain) at=t_turn_on
-meas tran vmid_turn_on_v find v(xdut.xcore.xstage.mid) at=t_turn_on
+meas tran vmid_turn_on_v find v(xdut.mid) at=t_turn_on
 
 * MIM STRESS
-let v_trim_top = abs(v(xdut.drain) - v(xdut.xcore.xstage.trim))
-let v_trim_bottom = abs(v(xdut.xcore.xstage.trim))
+let v_trim_top = abs(v(xdut.drain) - v(xdut.trim))
+let v_trim_bottom = abs(v(xdut.trim))
 let v_res = abs(v(xdut.xnet.res_c) - v(xdut.xnet.match))
 let v_trap = abs(v(xdut.xnet.trap_c))
 let mim_a = vecmax(v_trim_top)

@@ -28,14 +28,14 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(rf_out) v(en) v(drive_en) v(xdut.drv_in) v(xdut.xcore.xstage.mid) v(xdut.xcore.cg)
+save v(rf_out) v(en) v(drive_en) v(xdut.drv_in) v(xdut.mid) v(xdut.cg)
 tran 4p 720n 0 4p
 
 * THIN-OXIDE STRESS AND CLAMPED INPUT
-meas tran vds_peak_v max v(xdut.xcore.xstage.mid)
+meas tran vds_peak_v max v(xdut.mid)
 meas tran t_drive when v(drive_en)=0.9 rise=1
 meas tran vdrv_in_clamped_v max v(xdut.drv_in) from=5n to=t_drive
-meas tran cg_final_v avg v(xdut.xcore.cg) from=480n to=500n
+meas tran cg_final_v avg v(xdut.cg) from=480n to=500n
 
 * WAVEFORMS FOR THE POST SCRIPT
 let vout = v(rf_out)

@@ -6,7 +6,7 @@
 xdrv_pre drv_in drv_mid vdd_drv vss driver_pre
 
 * DRAWN CORE
-xcore rf_in drv_in drv_mid drain in_pass in_clamp gate_clamp bias_en_b vdd_aux vdd_drv vss pa_core
+xcore rf_in drv_in drv_mid drain gate cg mid trim in_pass in_clamp gate_clamp bias_en_b vdd_aux vdd_drv vss pa_core
 
 * OUTPUT NETWORK
 xnet drain rf_out vdd vss output_network

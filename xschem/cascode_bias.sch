@@ -46,8 +46,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=Cbyp1 model=cap_mim_m3_1 W=
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -100 0 0 {name=Cbyp2 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -100 0 0 {name=Cbyp3 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -100 0 0 {name=Cbyp4 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
-C {devices/capa.sym} 660 -100 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/capa.sym} 740 -100 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/capa.sym} 660 -100 0 0 {name=CW1 lvs_ignore=open m=1 value=20f footprint=1206 device="wire load"}
+C {devices/capa.sym} 740 -100 0 0 {name=CW2 lvs_ignore=open m=1 value=3f footprint=1206 device="wire load"}
 T {cg, 130 um} 630 -50 0 0 0.2 0.2 {}
 T {ref, 20 um} 720 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -210 0 1 {name=l1 sig_type=std_logic lab=top}

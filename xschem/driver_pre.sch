@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by scripts/draw_cells.py. Edit the script and run it again, not this file.} -300 -400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -250 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -300 -210 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -300 -170 0 0 {name=p3 lab=vdd}
@@ -53,7 +52,7 @@ C {devices/lab_pin.sym} 60 220 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 60 160 0 1 {name=l10 lab=vss}
 T {P/N sets the duty cycle at the gate} -290 -50 0 0 0.25 0.25 {}
 T {light load on the pass gate} -290 190 0 0 0.25 0.25 {}
-C {devices/capa.sym} 200 110 0 0 {name=CW1
+C {devices/capa.sym} 200 110 0 0 {name=CW1 lvs_ignore=open
 m=1
 value=1.5f}
 C {devices/lab_pin.sym} 200 140 0 1 {name=l11 lab=vss}
@@ -104,7 +103,7 @@ T {off in power-down, L=0.18: at 0.15 it leaks
 0.8 uA at ff_hot. Width trims the duty cycle} 330 -50 0 0 0.25 0.25 {}
 T {2x stage 1. One finger: 6 um in two
 fingers fails the ff_hot model check} 330 190 0 0 0.25 0.25 {}
-C {devices/capa.sym} 820 110 0 0 {name=CW2
+C {devices/capa.sym} 820 110 0 0 {name=CW2 lvs_ignore=open
 m=1
 value=4.5f}
 C {devices/lab_pin.sym} 820 140 0 1 {name=l18 lab=vss}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by scripts/draw_cells.py. Edit the script and run it again, not this file.} -300 -400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=rf_in}
 C {devices/opin.sym} -300 -260 0 0 {name=p2 lab=drv_in}
 C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=gate}
@@ -135,19 +134,19 @@ C {devices/lab_pin.sym} 440 220 0 1 {name=l30 lab=vdd}
 T {100 uA with about 20 mV drop at ss_cold,
 L=0.18 keeps it under 10 nA when off} 360 300 0 0 0.25 0.25 {}
 T {WIRES} 660 100 0 0 0.4 0.4 {}
-C {devices/capa.sym} 720 200 0 0 {name=CW1
+C {devices/capa.sym} 720 200 0 0 {name=CW1 lvs_ignore=open
 m=1
 value=3f}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l31 lab=drv_in}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l32 lab=vss}
 T {20 um to driver_pre at 0.15 fF/um} 800 190 0 0 0.25 0.25 {}
-C {devices/capa.sym} 720 310 0 0 {name=CW2
+C {devices/capa.sym} 720 310 0 0 {name=CW2 lvs_ignore=open
 m=1
 value=1.5f}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l33 lab=gate}
 C {devices/lab_pin.sym} 720 340 0 1 {name=l34 lab=vss}
 T {10 um stub at 0.15 fF/um} 800 300 0 0 0.25 0.25 {}
-C {devices/capa.sym} 720 420 0 0 {name=CW3
+C {devices/capa.sym} 720 420 0 0 {name=CW3 lvs_ignore=open
 m=1
 value=3f}
 C {devices/lab_pin.sym} 720 390 0 1 {name=l35 lab=bias_top}

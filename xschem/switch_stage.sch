@@ -48,9 +48,9 @@ mult=1}
 C {devices/lab_pin.sym} 400 -180 0 1 {name=l19 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 400 -120 0 1 {name=l20 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 -150 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/capa.sym} 700 -150 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/capa.sym} 800 -150 0 0 {name=CW3 m=1 value=25f footprint=1206 device="wire load"}
+C {devices/capa.sym} 600 -150 0 0 {name=CW1 lvs_ignore=open m=1 value=30f footprint=1206 device="wire load"}
+C {devices/capa.sym} 700 -150 0 0 {name=CW2 lvs_ignore=open m=1 value=10f footprint=1206 device="wire load"}
+C {devices/capa.sym} 800 -150 0 0 {name=CW3 lvs_ignore=open m=1 value=25f footprint=1206 device="wire load"}
 T {drain, 200 um} 570 -100 0 0 0.2 0.2 {}
 T {mid, 60 um} 680 -100 0 0 0.2 0.2 {}
 T {gate, 160 um} 780 -100 0 0 0.2 0.2 {}
@@ -76,3 +76,6 @@ C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=gate}
 C {devices/ipin.sym} -200 -270 0 0 {name=p2 lab=cg}
 C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=drain}
 C {devices/iopin.sym} -200 -210 0 0 {name=p4 lab=vss}
+C {devices/opin.sym} -200 -180 0 0 {name=p5 lab=mid}
+C {devices/opin.sym} -200 -150 0 0 {name=p6 lab=trim}
+T {mid and trim are ports so that benches can probe them on the extracted core} -200 -360 0 0 0.25 0.25 {}

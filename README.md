@@ -80,7 +80,6 @@ make test    # pytest, then signoff run on every configuration in signoff/
 | rtl/, tb/ | pa_seq, its co-simulation wrapper, its Verilator bench and Icarus reset test |
 | benches/ | ngspice decks for the whole amplifier and for each block |
 | jestx/ | measurement: transforms over whole periods, wake-up envelope, worst-case picker |
-| scripts/ | draw_cells.py, which writes the driver and clamp schematics |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | doc/ | design review, CPU budget, notes on design failures |
