@@ -1,0 +1,82 @@
+jestx core_block: stack resistance, drain capacitance and gate drive of the drawn core
+
+.param freq=2.44e9 period={1/freq} tedge=40p
+
+* SUPPLIES
+vpa vdd 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+vref ref 0 {vdd}
+vfreq rate 0 {freq}
+
+* CONTROLS
+* Header on, pass gate open, drv_in held low and the gate clamp released.
+vbias bias_en_b 0 0
+vpass in_pass 0 0
+vclamp in_clamp 0 {vdd}
+vgclamp gate_clamp 0 0
+vrf rf_in 0 0
+
+* DRIVE
+* drv_mid stands for driver_pre's output: 40 ps edges through 20 ohm.
+* Its dc value holds the gate high for the operating point.
+vdm dm_src 0 dc {vdd} pulse(0 {vdd} 0 {tedge} {tedge} {period/2-tedge} {period})
+rdm dm_src drv_mid 20
+
+* CORE UNDER TEST
+vdrain drain 0 dc 0.1 ac 1
+x1 rf_in drv_in drv_mid drain gate cg mid trim in_pass in_clamp gate_clamp bias_en_b vdd vdd_drv 0 pa_core
+
+.control
+set num_threads=1
+
+* STACK ON-RESISTANCE
+op
+let ron_stack = 0.1 / (-i(vdrain))
+let cg_v = v(cg)
+let vsupply = v(ref)
+let tend = 20/v(rate)
+set tend_sim = $&tend
+echo "ron_stack_ohm = $&ron_stack"
+echo "cg_v = $&cg_v"
+
+* DRAIN CAPACITANCE AT VDD, GATE LOW
+alter vdm dc = 0
+alter vdrain dc = $&vsupply
+ac lin 1 2.44e9 2.44e9
+let cd = -imag(i(vdrain)) / (2 * pi * 2.44e9) * 1e12
+echo "cdrain_pf = $&cd"
+
+* GATE DRIVE
+save v(gate) v(ref) v(rate) i(vdrv)
+tran 1p $tend_sim 0 1p
+let period = 1/v(rate)[0]
+let tstart = 8*period
+let tstop = 18*period
+let vsupply = v(ref)[0]
+let vhalf = vsupply/2
+let vlow = 0.1*vsupply
+let vhigh = 0.9*vsupply
+let rises = 0
+let falls = 0
+let count = 1
+while count <= 10
+  meas tran up when v(gate)=$&vhalf rise=$&count td=$&tstart > /dev/null
+  meas tran down when v(gate)=$&vhalf fall=1 td=$&up > /dev/null
+  let before = up - period/4
+  meas tran rise_time trig v(gate) val=$&vlow rise=1 td=$&before targ v(gate) val=$&vhigh rise=1 td=$&before > /dev/null
+  let before = down - period/4
+  meas tran fall_time trig v(gate) val=$&vhigh fall=1 td=$&before targ v(gate) val=$&vlow fall=1 td=$&before > /dev/null
+  let rises = rises + rise_time
+  let falls = falls + fall_time
+  let count = count + 1
+end
+let trise_ps = rises/10*1e12
+let tfall_ps = falls/10*1e12
+meas tran idrv avg i(vdrv) from=$&tstart to=$&tstop > /dev/null
+let pdrv_mw = -idrv*vsupply*1e3
+echo "trise_ps = $&trise_ps"
+echo "tfall_ps = $&tfall_ps"
+echo "pdrv_mw = $&pdrv_mw"
+.endc
+
+.end

@@ -1,0 +1,666 @@
+# DEVICE SIZES
+# W is the total width, as in the schematic; each finger is W/nf wide.
+set switch_w 220;   set switch_nf 44;  set switch_l 0.15;  set switch_rows 1
+set cascode_w 700;  set cascode_nf 70; set cascode_l 0.5;  set cascode_rows 2
+set trim_w 6.92;    set trim_l 6.92
+set bleed_w 0.35;   set bleed_l 22
+set feed_w 1;       set feed_l 6
+set ref_hv_w 8;     set ref_hv_l 0.5
+set ref_lv_w 8;     set ref_lv_l 0.5
+set bypass_w 35.2;  set bypass_l 35.2; set bypass_nx 2;    set bypass_ny 2
+set pre_p_w 54;     set pre_p_nf 12;   set pre_p_l 0.15
+set pre_n_w 18;     set pre_n_nf 4;    set pre_n_l 0.15
+set out_p_w 132;    set out_p_nf 30;   set out_p_l 0.18
+set out_n_w 27;     set out_n_nf 6;    set out_n_l 0.15
+set pass_n_w 2;     set pass_n_l 0.15
+set pass_p_w 4;     set pass_p_l 0.18
+set pull_n_w 0.42;  set pull_n_l 0.15
+set gclamp_w 16;    set gclamp_nf 4;   set gclamp_l 0.15
+set header_w 24;    set header_nf 6;   set header_l 0.18
+
+# SPACING
+set stripe 1.0        ;# metal3 stripe over the switch and cascode rows
+set stripe_pitch 1.6
+set row_gap 0.6       ;# between rows of one device
+set hv_gap 2.0        ;# thin-oxide to thick-oxide wells
+set gap 1.5           ;# between other devices
+set side_gap 2.6      ;# between devices side by side, clear of their gate links
+
+set ports {rf_in drv_in drv_mid drain gate cg mid trim in_pass in_clamp gate_clamp bias_en_b vdd vdd_drv vss}
+
+# A leftover pa_core.mag would be loaded and painted over.
+file delete -force pa_core.mag
+load pa_core -silent
+snap internal
+set bars {}
+
+# DRAWING HELPERS
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+proc min {a b} { expr {$a < $b ? $a : $b} }
+proc max {a b} { expr {$a > $b ? $a : $b} }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [u [min $x0 $x1]] [u [min $y0 $y1]] [u [max $x0 $x1]] [u [max $y0 $y1]]
+    paint $layer
+}
+
+# metal that later straps of the same net may land on
+proc bar {net layer x0 y0 x1 y1} {
+    global bars
+    rect $layer $x0 $y0 $x1 $y1
+    lappend bars [list $net $layer [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]]
+}
+
+# Metal of one net, with a via array wherever it crosses metal of the same
+# net one layer down.
+set below {metal2 metal1 metal3 metal2 metal4 metal3 metal5 metal4}
+set cut {metal2 via1 metal3 via2 metal4 via3 metal5 via4}
+set cutmin {via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+proc strap {net layer x0 y0 x1 y1} {
+    global bars below cut cutmin
+    bar $net $layer $x0 $y0 $x1 $y1
+    set via [dict get $cut $layer]
+    set size [dict get $cutmin $via]
+    set inset [expr {$layer eq "metal5" ? 0.2 : 0.06}]
+    foreach b $bars {
+        lassign $b n l bx0 by0 bx1 by1
+        if {$n ne $net || $l ne [dict get $below $layer]} continue
+        set ix0 [expr {[max $bx0 [min $x0 $x1]] + $inset}]
+        set iy0 [expr {[max $by0 [min $y0 $y1]] + $inset}]
+        set ix1 [expr {[min $bx1 [max $x0 $x1]] - $inset}]
+        set iy1 [expr {[min $by1 [max $y0 $y1]] - $inset}]
+        if {$ix1 - $ix0 >= $size && $iy1 - $iy0 >= $size} {
+            rect $via $ix0 $iy0 $ix1 $iy1
+        }
+    }
+}
+
+proc pin {net layer x0 y0 x1 y1} {
+    global ports
+    box values [u [min $x0 $x1]] [u [min $y0 $y1]] [u [max $x0 $x1]] [u [max $y0 $y1]]
+    label $net c $layer
+    port make [expr {[lsearch $ports $net] + 1}]
+}
+
+# DEVICE GENERATION
+# The generated cell is written out and read back, so the straps follow the
+# finger pitch and contact places that the generator chose.
+proc pcell {kind args} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$kind scratch {*}$args
+    select cell scratch
+    set def [instance list celldef scratch]
+    delete
+    writeall force $def
+    set geo [dict create def $def strips {} gtop {} gbot {} sides {} heads {} plates {} m4 {} cuts {}]
+    set file [open $def.mag]
+    set layer ""
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} continue
+        set r [list [expr {$a / 200.0}] [expr {$b / 200.0}] [expr {$c / 200.0}] [expr {$d / 200.0}]]
+        lassign $r x0 y0 x1 y1
+        switch -regexp -- $layer {
+            {^(mv)?[np]diffc$} {
+                dict lappend geo strips [expr {($x0 + $x1) / 2.0}]
+                dict set geo sd [list $y0 $y1]
+            }
+            {^polycont$} {
+                if {$y0 > 0} {dict lappend geo gtop $r} else {dict lappend geo gbot $r}
+            }
+            {subdiffcont$} {
+                if {$y1 - $y0 > $x1 - $x0} {dict lappend geo sides $r}
+            }
+            {^(nwell|pwell)$} {dict set geo well $r}
+            {^xpolycontact$} {dict lappend geo heads $r}
+            {^mimcapcontact$} {dict lappend geo plates $r}
+            {^via3$} {dict lappend geo cuts $r}
+            {^metal4$} {dict lappend geo m4 $r}
+            {^metal3$} {
+                if {![dict exists $geo well]} {dict set geo well $r}
+                lassign [dict get $geo well] wx0 wy0 wx1 wy1
+                dict set geo well [list [min $wx0 $x0] [min $wy0 $y0] [max $wx1 $x1] [max $wy1 $y1]]
+            }
+        }
+    }
+    close $file
+    dict set geo strips [lsort -real -unique [dict get $geo strips]]
+    return $geo
+}
+
+proc width {geo} { lassign [dict get $geo well] x0 y0 x1 y1; expr {$x1 - $x0} }
+proc height {geo} { lassign [dict get $geo well] x0 y0 x1 y1; expr {$y1 - $y0} }
+
+# place a generated cell with its origin at x y, and move its geometry along
+proc place {geo name x y} {
+    box values 0 0 0 0
+    getcell [dict get $geo def] child 0 0 parent [u $x] [u $y]
+    identify $name
+    set out [dict create name $name]
+    set strips {}
+    foreach s [dict get $geo strips] {lappend strips [expr {$s + $x}]}
+    dict set out strips $strips
+    if {[dict exists $geo sd]} {
+        lassign [dict get $geo sd] y0 y1
+        dict set out sd [list [expr {$y0 + $y}] [expr {$y1 + $y}]]
+    }
+    foreach key {gtop gbot sides heads plates m4 cuts} {
+        set moved {}
+        foreach r [dict get $geo $key] {
+            lassign $r x0 y0 x1 y1
+            lappend moved [list [expr {$x0 + $x}] [expr {$y0 + $y}] [expr {$x1 + $x}] [expr {$y1 + $y}]]
+        }
+        dict set out $key $moved
+    }
+    lassign [dict get $geo well] x0 y0 x1 y1
+    dict set out well [list [expr {$x0 + $x}] [expr {$y0 + $y}] [expr {$x1 + $x}] [expr {$y1 + $y}]]
+    return $out
+}
+
+proc mos {kind w nf l args} {
+    pcell $kind w [expr {double($w) / $nf}] l $l nf $nf {*}$args
+}
+
+# SOURCE, DRAIN, GATE AND GUARD STRAPS OF ONE DEVICE
+# Even strips go to the metal2 bar of net even, odd strips to the bar of
+# net odd; the even bar is the lower one unless flip is set. Gate pads on
+# both sides are joined on metal1 and metal2 and linked around the device.
+proc straps {dev even odd gate bulk {flip 0} {reach 0.6} {link 0.6}} {
+    set xs [dict get $dev strips]
+    lassign [dict get $dev sd] ya yb
+    set xa [expr {[lindex $xs 0] - 0.16}]
+    set xb [expr {[lindex $xs end] + 0.16}]
+    set ym [expr {($ya + $yb) / 2.0}]
+    set low [list [expr {$ya + 0.1}] [expr {$ym - 0.14}]]
+    set high [list [expr {$ym + 0.14}] [expr {$yb - 0.1}]]
+    if {$flip} {set nets [list $odd $even]} else {set nets [list $even $odd]}
+    bar [lindex $nets 0] metal2 $xa [lindex $low 0] $xb [lindex $low 1]
+    bar [lindex $nets 1] metal2 $xa [lindex $high 0] $xb [lindex $high 1]
+    set k 0
+    foreach x $xs {
+        set net [expr {$k % 2 ? $odd : $even}]
+        lassign [expr {$net eq [lindex $nets 0] ? $low : $high}] y0 y1
+        rect metal1 [expr {$x - 0.13}] [expr {$y0 - 0.03}] [expr {$x + 0.13}] [expr {$y1 + 0.03}]
+        rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+        incr k
+    }
+
+    # guard ring sides, where the generator put metal1 on them
+    set sides [dict get $dev sides]
+    set xs0 [expr {[lindex [lindex $sides 0] 0] - 0.06}]
+    set xs1 [expr {[lindex [lindex $sides end] 2] + 0.06}]
+    if {$bulk ne ""} {
+        foreach side $sides {
+            set x [expr {([lindex $side 0] + [lindex $side 2]) / 2.0}]
+            rect metal1 [expr {$x - 0.13}] [expr {$ya + 0.1}] [expr {$x + 0.13}] [expr {$yb - 0.1}]
+            rect via1 [expr {$x - 0.13}] [expr {$ya + 0.13}] [expr {$x + 0.13}] [expr {$yb - 0.13}]
+            bar $bulk metal2 [expr {$x - 0.25}] [expr {$ya + 0.1}] [expr {$x + 0.25}] [expr {$yb - 0.1}]
+        }
+    }
+    set left [expr {$xs0 - 0.3 - $link}]
+    set right [expr {$xs1 + 0.3 + $link}]
+
+    # gate bars above and below the fingers
+    set ends {}
+    foreach key {gtop gbot} dir {1 -1} {
+        set pads [dict get $dev $key]
+        if {![llength $pads]} continue
+        set px0 1e9; set px1 -1e9
+        foreach p $pads {
+            set px0 [min $px0 [lindex $p 0]]
+            set px1 [max $px1 [lindex $p 2]]
+            set yc [expr {([lindex $p 1] + [lindex $p 3]) / 2.0}]
+        }
+        if {$px1 - $px0 < 0.26} {
+            set xc [expr {($px0 + $px1) / 2.0}]
+            set px0 [expr {$xc - 0.13}]
+            set px1 [expr {$xc + 0.13}]
+        }
+        rect metal1 [expr {$px0 - 0.06}] [expr {$yc - 0.13}] [expr {$px1 + 0.06}] [expr {$yc + 0.13}]
+        rect via1 $px0 [expr {$yc - 0.13}] $px1 [expr {$yc + 0.13}]
+        set inner [expr {$yc - $dir * 0.13}]
+        set outer [expr {$yc + $dir * (0.13 + $reach)}]
+        bar $gate metal2 $left $inner $right $outer
+        lappend ends $inner $outer
+    }
+    set ylo [tcl::mathfunc::min {*}$ends]
+    set yhi [tcl::mathfunc::max {*}$ends]
+    rect metal2 $left $ylo [expr {$left + $link}] $yhi
+    rect metal2 [expr {$right - $link}] $ylo $right $yhi
+    return [dict create xa $xa xb $xb low $low high $high left $left right $right \
+        ylo $ylo yhi $yhi sides [list $xs0 $xs1] \
+        gbot [list $ylo [expr {$ylo + 0.26 + $reach}]] gtop [list [expr {$yhi - 0.26 - $reach}] $yhi]]
+}
+
+# Stripes of alternate nets across a span: the ends and centre carry the first.
+# On a narrow device three thinner stripes are used.
+proc slots {x0 x1} {
+    global stripe stripe_pitch
+    set width $stripe
+    set pitch $stripe_pitch
+    set n [expr {int(floor(($x1 - $x0 - $width) / $pitch)) + 1}]
+    if {$n < 3} {
+        set n 3
+        set width [expr {($x1 - $x0 - 0.6) / 3.0}]
+        set pitch [expr {$width + 0.3}]
+    }
+    if {$n % 2 == 0} {incr n -1}
+    set start [expr {($x0 + $x1) / 2.0 - ($n - 1) * $pitch / 2.0}]
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        set x [expr {$start + $k * $pitch}]
+        lappend out [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]]
+    }
+    return $out
+}
+
+# metal3 stripes over one device: the source bar's net on even slots, the
+# drain net on odd slots running from y0 to y1
+proc stripes {s source drain y0 y1} {
+    set k 0
+    foreach slot [slots [expr {[dict get $s xa] + 0.1}] [expr {[dict get $s xb] - 0.1}]] {
+        lassign $slot xl xr
+        if {$k % 2} {
+            strap $drain metal3 $xl $y0 $xr $y1
+        } else {
+            lassign [dict get $s low] b0 b1
+            strap $source metal3 $xl [expr {$b0 + 0.1}] $xr [expr {$b1 - 0.1}]
+        }
+        incr k
+    }
+}
+
+# bulk ties: metal3 over the guard ring sides, at the source bar's height
+proc ties {s bulk {which {0 1}}} {
+    lassign [dict get $s low] y0 y1
+    foreach k $which {
+        set x [lindex [dict get $s sides] $k]
+        if {$k == 0} {
+            set xc [expr {$x + 0.145}]
+            strap $bulk metal3 [expr {$xc - 0.45}] [expr {$y0 + 0.1}] [expr {$xc + 0.2}] [expr {$y1 - 0.1}]
+        } else {
+            set xc [expr {$x - 0.145}]
+            strap $bulk metal3 [expr {$xc - 0.2}] [expr {$y0 + 0.1}] [expr {$xc + 0.45}] [expr {$y1 - 0.1}]
+        }
+    }
+}
+
+# poly resistor head: metal1 widened for a via, then a metal2 bar
+proc head {dev index net} {
+    set heads [lsort -real -index 1 [dict get $dev heads]]
+    lassign [lindex $heads $index] x0 y0 x1 y1
+    set xc [expr {($x0 + $x1) / 2.0}]
+    rect metal1 [expr {$xc - 0.16}] [expr {$y0 + 0.05}] [expr {$xc + 0.16}] [expr {$y1 - 0.05}]
+    rect via1 [expr {$xc - 0.13}] [expr {$y0 + 0.1}] [expr {$xc + 0.13}] [expr {$y1 - 0.1}]
+    bar $net metal2 [expr {$xc - 0.3}] [expr {$y0 + 0.07}] [expr {$xc + 0.3}] [expr {$y1 - 0.07}]
+    return [list [expr {$xc - 0.3}] [expr {$y0 + 0.07}] [expr {$xc + 0.3}] [expr {$y1 - 0.07}]]
+}
+
+# A device too narrow for split bars: drain out to the left on metal2,
+# source down and gate up.
+proc tiny {dev drain source gate} {
+    lassign [dict get $dev strips] x0 x1
+    lassign [dict get $dev sd] ya yb
+    lassign [dict get $dev well] wx0 wy0 wx1 wy1
+    set yc [expr {($ya + $yb) / 2.0}]
+    foreach x [list $x0 $x1] {
+        rect metal1 [expr {$x - 0.13}] [expr {$yc - 0.16}] [expr {$x + 0.13}] [expr {$yc + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
+    }
+    rect metal2 [expr {$wx0 - 0.4}] [expr {$yc - 0.16}] [expr {$x0 + 0.13}] [expr {$yc + 0.16}]
+    bar $drain metal2 [expr {$wx0 - 1.0}] [expr {$yc - 1.2}] [expr {$wx0 - 0.4}] [expr {$yc + 0.3}]
+    rect metal2 [expr {$x1 - 0.13}] [expr {$wy0 - 0.4}] [expr {$x1 + 0.13}] [expr {$yc + 0.16}]
+    bar $source metal2 [expr {$x1 - 0.3}] [expr {$wy0 - 1.0}] [expr {$x1 + 0.3}] [expr {$wy0 - 0.4}]
+    foreach pad [dict get $dev gbot] {
+        lassign $pad px0 py0 px1 py1
+        rect metal1 [expr {$px0 - 0.1}] [expr {$py0 - 0.04}] [expr {$px1 + 0.1}] [expr {$py1 + 0.04}]
+    }
+    lassign [lindex [dict get $dev gtop] 0] px0 py0 px1 py1
+    set xc [expr {($px0 + $px1) / 2.0}]
+    set pc [expr {($py0 + $py1) / 2.0}]
+    rect metal1 [expr {$xc - 0.19}] [expr {$pc - 0.13}] [expr {$xc + 0.19}] [expr {$pc + 0.13}]
+    rect via1 [expr {$xc - 0.13}] [expr {$pc - 0.13}] [expr {$xc + 0.13}] [expr {$pc + 0.13}]
+    bar $gate metal2 [expr {$xc - 0.3}] [expr {$pc - 0.13}] [expr {$xc + 0.3}] [expr {$wy1 + 0.6}]
+    return [dict create drain [list [expr {$wx0 - 1.0}] [expr {$yc - 1.2}] [expr {$wx0 - 0.4}] [expr {$yc + 0.3}]] \
+        source [list [expr {$x1 - 0.3}] [expr {$wy0 - 1.0}] [expr {$x1 + 0.3}] [expr {$wy0 - 0.4}]] \
+        gate [list [expr {$xc - 0.3}] [expr {$pc - 0.13}] [expr {$xc + 0.3}] [expr {$wy1 + 0.6}]]]
+}
+
+# MIM terminals: the top plate contact, and the bottom plate's via3 strips
+proc mim_top {dev} { lindex [dict get $dev plates] 0 }
+proc mim_strips {dev} {
+    set out {}
+    foreach c [dict get $dev cuts] {
+        lassign $c x0 y0 x1 y1
+        lappend out [list [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y1 + 0.08}]]
+    }
+    return $out
+}
+
+# The kit has one generator for each nominal width of res_high_po; the one
+# just below w is stretched to w.
+proc res {w l} {
+    set kind 0p35
+    foreach {nominal name} {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} {
+        if {$w >= $nominal} {set kind $name}
+    }
+    pcell res_high_po_$kind w $w l $l wmax $w
+}
+
+# GENERATED DEVICES
+set g_switch [mos nfet_01v8 [expr {$switch_w / $switch_rows}] [expr {$switch_nf / $switch_rows}] $switch_l viagl 100 viagr 100]
+set g_cascode [mos nfet_g5v0d10v5 [expr {$cascode_w / $cascode_rows}] [expr {$cascode_nf / $cascode_rows}] $cascode_l]
+set g_out_n [mos nfet_01v8 $out_n_w $out_n_nf $out_n_l viagl 100 viagr 100]
+set g_out_p [mos pfet_01v8 $out_p_w $out_p_nf $out_p_l viagl 100 viagr 100]
+set g_pre_n [mos nfet_01v8 $pre_n_w $pre_n_nf $pre_n_l viagl 100 viagr 100]
+set g_pre_p [mos pfet_01v8 $pre_p_w $pre_p_nf $pre_p_l viagl 100 viagr 100]
+set g_gclamp [mos nfet_01v8 $gclamp_w $gclamp_nf $gclamp_l viagl 100 viagr 100]
+
+# SWITCH AND CASCODE ROWS
+# The switch rows stack down from y = 0 and the cascode rows up from above
+# them, all centred on x = 0.
+lassign [dict get $g_switch well] - sy0 - sy1
+lassign [dict get $g_cascode well] - cy0 - cy1
+set switch {}
+for {set k 0} {$k < $switch_rows} {incr k} {
+    set dev [place $g_switch xswitch$k 0 [expr {-$k * ($sy1 - $sy0 + $row_gap)}]]
+    lappend switch [straps $dev vss mid gate vss]
+}
+set cascode {}
+set base [expr {$sy1 + $hv_gap - $cy0}]
+for {set k 0} {$k < $cascode_rows} {incr k} {
+    set dev [place $g_cascode xcascode$k 0 [expr {$base + $k * ($cy1 - $cy0 + $row_gap)}]]
+    lappend cascode [straps $dev mid drain cg ""]
+}
+set sw_top [lindex $switch 0]
+set sw_bot [lindex $switch end]
+set cas_bot [lindex $cascode 0]
+set cas_top [lindex $cascode end]
+
+# gate links of stacked rows
+foreach rows [list $switch $cascode] net {gate cg} {
+    set first [lindex $rows end]
+    set last [lindex $rows 0]
+    foreach side {left right} dir {1 -1} {
+        set x [dict get $first $side]
+        rect metal2 $x [dict get $first ylo] [expr {$x + $dir * 0.6}] [dict get $last yhi]
+    }
+}
+
+# metal3 stripes: vss or drain on even slots, mid on odd slots
+set xa [min [dict get $sw_top xa] [dict get $cas_top xa]]
+set xb [max [dict get $sw_top xb] [dict get $cas_top xb]]
+set k 0
+foreach slot [slots [expr {$xa + 0.2}] [expr {$xb - 0.2}]] {
+    lassign $slot x0 x1
+    if {$k % 2} {
+        strap mid metal3 $x0 [expr {[lindex [dict get $sw_bot high] 0] + 0.2}] $x1 [lindex [dict get $cas_top low] 1]
+        set mid_stripe $slot
+    } else {
+        if {$x0 >= [dict get $sw_top xa] && $x1 <= [dict get $sw_top xb]} {
+            strap vss metal3 $x0 [lindex [dict get $sw_bot low] 0] $x1 [lindex [dict get $sw_top low] 1]
+        }
+        if {$x0 >= [dict get $cas_top xa] && $x1 <= [dict get $cas_top xb]} {
+            strap drain metal3 $x0 [lindex [dict get $cas_bot high] 0] $x1 [lindex [dict get $cas_top high] 1]
+        }
+    }
+    incr k
+}
+ties $sw_top vss
+strap vss metal4 [expr {[lindex [dict get $sw_top sides] 0] - 0.6}] [lindex [dict get $sw_bot low] 0] \
+    [expr {[lindex [dict get $sw_top sides] 1] + 0.6}] [lindex [dict get $sw_top low] 1]
+# The drain plate covers only the top row's drain bar, to keep it off the mid stripes.
+strap drain metal4 [dict get $cas_top xa] [lindex [dict get $cas_top high] 0] \
+    [dict get $cas_top xb] [lindex [dict get $cas_top high] 1]
+
+# cascode gate column on the left links
+set cg_x0 [dict get $cas_top left]
+strap cg metal3 $cg_x0 [dict get $cas_bot ylo] [expr {$cg_x0 + 0.6}] [dict get $cas_top yhi]
+
+# DRIVER OUTPUT HALF
+# Row one holds the gate clamp, the output nfet and the output pfet under
+# the switch; row two holds the first inverter under the output pair.
+set row1 [list $g_gclamp $g_out_n $g_out_p]
+set total [expr {2 * $side_gap}]
+foreach g $row1 {set total [expr {$total + [width $g]}]}
+set row1_top [expr {-($switch_rows - 1) * ($sy1 - $sy0 + $row_gap) + $sy0 - $gap}]
+set x [expr {-$total / 2.0}]
+set placed {}
+foreach g $row1 name {xgclamp xout_n xout_p} {
+    lassign [dict get $g well] wx0 - wx1 wy1
+    lappend placed [place $g $name [expr {$x - $wx0}] [expr {$row1_top - $wy1}]]
+    set x [expr {$x + $wx1 - $wx0 + $side_gap}]
+}
+lassign $placed d_gclamp d_out_n d_out_p
+set s_gclamp [straps $d_gclamp vss gate gate_clamp vss]
+set s_out_n [straps $d_out_n vss gate dmid vss]
+set s_out_p [straps $d_out_p vdd_drv gate dmid vdd_drv]
+
+set row2_top [expr {[tcl::mathfunc::min {*}[lmap d $placed {lindex [dict get $d well] 1}]] - $gap}]
+proc centre {d} { lassign [dict get $d well] x0 - x1 -; expr {($x0 + $x1) / 2.0} }
+set d_pre_n [place $g_pre_n xpre_n [centre $d_out_n] [expr {$row2_top - [lindex [dict get $g_pre_n well] 3]}]]
+set d_pre_p [place $g_pre_p xpre_p [centre $d_out_p] [expr {$row2_top - [lindex [dict get $g_pre_p well] 3]}]]
+set s_pre_n [straps $d_pre_n vss dmid drv_mid vss]
+set s_pre_p [straps $d_pre_p vdd_drv dmid drv_mid vdd_drv]
+
+# output stripes up to the switch gate bar, and a gate bar between the rows
+set gate_top [lindex [dict get $sw_bot gbot] 1]
+foreach s [list $s_gclamp $s_out_n] {stripes $s vss gate [lindex [dict get $s high] 0] $gate_top}
+stripes $s_out_p vdd_drv gate [lindex [dict get $s_out_p high] 0] $gate_top
+strap gate metal3 [dict get $s_gclamp xa] [expr {$row1_top + 0.3}] [dict get $s_out_p xb] [expr {$row1_top + $gap - 0.3}]
+
+# first inverter into the output gates
+foreach s [list $s_pre_n $s_pre_p] up [list $s_out_n $s_out_p] source {vss vdd_drv} {
+    stripes $s $source dmid [lindex [dict get $s high] 0] [lindex [dict get $up gbot] 1]
+}
+lassign [dict get $s_out_n gbot] y0 y1
+strap dmid metal3 [dict get $s_out_n left] $y0 [dict get $s_out_p right] $y1
+lassign [dict get $s_pre_n gbot] y0 y1
+strap drv_mid metal3 [dict get $s_pre_n left] $y0 [dict get $s_pre_p right] $y1
+set drv_mid_pin [list [dict get $s_pre_n left] $y0 [dict get $s_pre_p right] $y1]
+
+# supplies of the driver on metal4
+foreach s [list $s_gclamp $s_out_n $s_out_p $s_pre_n $s_pre_p] net {vss vss vdd_drv vss vdd_drv} {ties $s $net}
+lassign [dict get $s_out_n low] y0 y1
+strap vss metal4 [expr {[lindex [dict get $s_gclamp sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_out_n sides] 1] + 0.6}] $y1
+lassign [dict get $s_out_p low] y0 y1
+strap vdd_drv metal4 [expr {[lindex [dict get $s_out_p sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_out_p sides] 1] + 0.6}] $y1
+lassign [dict get $s_pre_n low] y0 y1
+strap vss metal4 [expr {[lindex [dict get $s_pre_n sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_pre_n sides] 1] + 0.6}] [lindex [dict get $sw_top low] 1]
+lassign [dict get $s_pre_p low] y0 y1
+strap vdd_drv metal4 [expr {[lindex [dict get $s_pre_p sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_pre_p sides] 1] + 0.6}] [lindex [dict get $s_out_p low] 1]
+
+# BIAS AND CLAMP DEVICES
+set g_ref_hv [mos nfet_g5v0d10v5 $ref_hv_w 1 $ref_hv_l]
+set g_ref_lv [mos nfet_01v8 $ref_lv_w 1 $ref_lv_l viagl 100 viagr 100]
+set g_feed [res $feed_w $feed_l]
+set g_header [mos pfet_01v8 $header_w $header_nf $header_l viagl 100 viagr 100]
+set g_pass_p [mos pfet_01v8 $pass_p_w 1 $pass_p_l viagl 100 viagr 100]
+set g_pass_n [mos nfet_01v8 $pass_n_w 1 $pass_n_l]
+set g_pull [mos nfet_01v8 $pull_n_w 1 $pull_n_l]
+
+# The zone left of the column is filled from the top down, each row
+# right-aligned against the column.
+set column_left [tcl::mathfunc::min {*}[lmap s [concat $switch $cascode [list $s_gclamp $s_pre_n]] {dict get $s left}]]
+set zone_right [expr {$column_left - $side_gap}]
+proc row {geos names top right} {
+    global side_gap
+    set out {}
+    set x $right
+    set half [expr {[tcl::mathfunc::max {*}[lmap g $geos {height $g}]] / 2.0}]
+    foreach g [lreverse $geos] name [lreverse $names] {
+        lassign [dict get $g well] wx0 wy0 wx1 wy1
+        set out [linsert $out 0 [place $g $name [expr {$x - $wx1}] [expr {$top - $half - ($wy0 + $wy1) / 2.0}]]]
+        set x [expr {$x - ($wx1 - $wx0) - $side_gap}]
+    }
+    return $out
+}
+proc bottom {devs} { tcl::mathfunc::min {*}[lmap d $devs {lindex [dict get $d well] 1}] }
+
+# diode pair, side by side
+set ref_top [expr {[lindex [dict get $g_cascode well] 3] + $base + ($cascode_rows - 1) * ($cy1 - $cy0 + $row_gap)}]
+lassign [row [list $g_ref_lv $g_ref_hv] {xref_lv xref_hv} $ref_top $zone_right] d_ref_lv d_ref_hv
+set s_ref_lv [straps $d_ref_lv vss ref ref vss]
+set s_ref_hv [straps $d_ref_hv ref cg cg "" 1]
+lassign [dict get $s_ref_lv high] y0 y1
+lassign [dict get $s_ref_hv high] y2 y3
+# The ref piece is wide metal3, so its neighbours keep 0.4 um away.
+strap ref metal3 [dict get $s_ref_lv xa] [expr {[max $y0 $y2] + 0.15}] [dict get $s_ref_hv xb] [min $y1 $y3]
+strap ref metal3 [dict get $s_ref_lv xa] [expr {$y0 + 0.15}] [dict get $s_ref_lv xb] [lindex [dict get $s_ref_lv gtop] 1]
+strap vss metal3 [dict get $s_ref_lv xa] [expr {[lindex [dict get $s_ref_lv low] 0] + 0.1}] [dict get $s_ref_lv xb] [expr {[lindex [dict get $s_ref_lv low] 1] - 0.1}]
+ties $s_ref_lv vss 0
+
+# feed resistor under the thick diode, header under the resistor
+set feed_top [expr {[bottom [list $d_ref_lv $d_ref_hv]] - $gap}]
+set d_feed [place $g_feed xfeed [centre $d_ref_hv] [expr {$feed_top - [lindex [dict get $g_feed well] 3]}]]
+set feed_cg [head $d_feed 1 cg]
+set feed_bias [head $d_feed 0 bias_top]
+strap cg metal3 [dict get $s_ref_hv xa] [lindex $feed_cg 1] [dict get $s_ref_hv xb] [expr {[lindex [dict get $s_ref_hv low] 1] - 0.1}]
+
+set header_top [expr {[bottom [list $d_feed]] - $gap}]
+lassign [row [list $g_header] {xheader} $header_top $zone_right] d_header
+set s_header [straps $d_header vdd bias_top bias_en_b vdd]
+stripes $s_header vdd bias_top [lindex [dict get $s_header high] 0] [lindex $feed_bias 3]
+strap bias_top metal3 [min [dict get $s_header xa] [lindex $feed_bias 0]] [lindex $feed_bias 1] \
+    [max [dict get $s_header xb] [lindex $feed_bias 2]] [lindex $feed_bias 3]
+ties $s_header vdd
+lassign [dict get $s_header low] y0 y1
+strap vdd metal4 [expr {[lindex [dict get $s_header sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_header sides] 1] + 0.6}] $y1
+set vdd_pin [list [expr {[lindex [dict get $s_header sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_header sides] 1] + 0.6}] $y1]
+
+# input pass gate and drv_in pull-down
+set clamp_top [expr {[bottom [list $d_header]] - $gap}]
+lassign [row [list $g_pass_p $g_pass_n $g_pull] {xpass_p xpass_n xpull} $clamp_top $zone_right] d_pass_p d_pass_n d_pull
+set s_pass_p [straps $d_pass_p drv_in rf_in in_clamp vdd]
+set s_pass_n [straps $d_pass_n rf_in drv_in in_pass "" 1]
+set s_pull [tiny $d_pull drv_in vss in_clamp]
+foreach net {rf_in drv_in} key {high low} {
+    lassign [dict get $s_pass_p $key] y0 y1
+    lassign [dict get $s_pass_n $key] y2 y3
+    set x1 [dict get $s_pass_n xb]
+    if {$net eq "drv_in"} {set x1 [lindex [dict get $s_pull drain] 2]}
+    if {$key eq "high"} {set y0 [expr {[max $y0 $y2] + 0.05}]; set y1 [min $y1 $y3]} \
+        else {set y0 [max $y0 $y2]; set y1 [expr {[min $y1 $y3] - 0.05}]}
+    set x0 [expr {[dict get $s_pass_p xa] + 0.15}]
+    strap $net metal3 $x0 $y0 $x1 $y1
+    set ${net}_pin [list $x0 $y0 $x1 $y1]
+}
+lassign [dict get $s_pass_p gtop] y0 y1
+lassign [dict get $s_pull gate] x0 - x1 y2
+bar in_clamp metal2 $x0 [expr {$y2 - 0.1}] $x1 $y1
+strap in_clamp metal3 [dict get $s_pass_p xa] $y0 [lindex [dict get $s_pull gate] 2] $y1
+set in_clamp_pin [list [dict get $s_pass_p xa] $y0 [lindex [dict get $s_pull gate] 2] $y1]
+ties $s_pass_p vdd 0
+lassign [dict get $s_pass_p low] y0 y1
+set x [expr {[lindex [dict get $s_pass_p sides] 0] - 0.13}]
+strap vdd metal4 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [lindex $vdd_pin 3]
+strap vdd metal4 [expr {$x - 0.5}] [lindex $vdd_pin 1] [lindex $vdd_pin 2] [lindex $vdd_pin 3]
+
+# vss trunk on the zone's left edge
+set zone_left [tcl::mathfunc::min {*}[lmap s [list $s_ref_lv $s_header $s_pass_p] {dict get $s left}]]
+set trunk [list [expr {$zone_left - 2.5}] [expr {$zone_left - 1.5}]]
+
+# CASCODE GATE BYPASS
+# The array's top plates leave at the top and its bottom plates at the
+# bottom, so cg is joined above the array and vss below it.
+set g_bypass [pcell cap_mim_m3_1 w $bypass_w l $bypass_l wmax $bypass_w lmax $bypass_l nx $bypass_nx ny $bypass_ny]
+set top_edge [tcl::mathfunc::max {*}[lmap r [dict get $g_bypass m4] {lindex $r 3}]]
+set bottom_edge [tcl::mathfunc::min {*}[lmap r [dict get $g_bypass m4] {lindex $r 1}]]
+set line0 [expr {[max $ref_top [dict get $cas_top yhi]] + 0.8}]
+set line1 [expr {$line0 + 1.2}]
+set bypass_x [expr {[lindex $trunk 0] - 2.0 - [lindex [dict get $g_bypass well] 2]}]
+set bypass_y [expr {$line0 - 0.8 - $top_edge}]
+set d_bypass [place $g_bypass xbypass $bypass_x $bypass_y]
+lassign [dict get $d_bypass well] bx0 by0 bx1 by1
+set strips [mim_strips $d_bypass]
+proc over_strip {r strips} {
+    foreach c $strips {
+        if {[lindex $r 0] < [lindex $c 2] && [lindex $r 2] > [lindex $c 0]} {return 1}
+    }
+    return 0
+}
+set low_bar [list [expr {$bypass_y + $bottom_edge - 2.0}] [expr {$bypass_y + $bottom_edge - 0.8}]]
+foreach r [dict get $d_bypass m4] {
+    lassign $r x0 y0 x1 y1
+    set strip [over_strip $r $strips]
+    if {!$strip && abs($y1 - ($bypass_y + $top_edge)) < 0.01} {rect metal4 $x0 [expr {$y1 - 0.1}] $x1 [expr {$line0 + 0.1}]}
+    if {$strip && abs($y0 - ($bypass_y + $bottom_edge)) < 0.01} {rect metal4 $x0 [expr {[lindex $low_bar 1] - 0.1}] $x1 [expr {$y0 + 0.1}]}
+}
+
+# cg line over the zone, from the array to the cascode gate column
+strap cg metal3 $cg_x0 [dict get $cas_bot ylo] [expr {$cg_x0 + 0.6}] $line1
+strap cg metal4 $bx0 $line0 [expr {$cg_x0 + 0.6}] $line1
+strap cg metal4 [dict get $s_ref_hv xa] [lindex $feed_cg 1] [dict get $s_ref_hv xb] $line1
+
+# vss below the array, out to the first inverter and up the trunk
+set column_vss [list [expr {[lindex [dict get $s_pre_n sides] 0] - 0.6}] [expr {[lindex [dict get $s_pre_n sides] 1] + 0.6}]]
+strap vss metal4 $bx0 [lindex $low_bar 0] [lindex $column_vss 1] [lindex $low_bar 1]
+strap vss metal4 [lindex $column_vss 0] [lindex $low_bar 0] [lindex $column_vss 1] [lindex [dict get $s_pre_n low] 1]
+lassign [dict get $s_ref_lv low] y0 y1
+strap vss metal3 [lindex $trunk 0] [expr {$y0 + 0.1}] [dict get $s_ref_lv xa] [expr {$y1 - 0.1}]
+strap vss metal4 [lindex $trunk 0] [lindex $low_bar 0] [lindex $trunk 1] [expr {$y1 - 0.1}]
+lassign [dict get $s_pull source] x0 y0 x1 y1
+strap vss metal3 $x0 [lindex $low_bar 0] $x1 $y1
+strap vss metal4 $x0 [lindex $low_bar 0] $x1 [lindex $low_bar 1]
+
+# SHUNT TRIM AND BLEED
+set g_trim [pcell cap_mim_m3_1 w $trim_w l $trim_l wmax $trim_w lmax $trim_l]
+set g_bleed [res $bleed_w $bleed_l]
+set heads [lsort -real -index 1 [dict get $g_bleed heads]]
+set bleed_x [expr {[dict get $cas_top right] + $side_gap - [lindex [dict get $g_bleed well] 0]}]
+lassign [dict get $cas_bot high] y0 y1
+set bleed_y [expr {($y0 + $y1) / 2.0 - ([lindex $heads 0 1] + [lindex $heads 0 3]) / 2.0}]
+set d_bleed [place $g_bleed xbleed $bleed_x $bleed_y]
+set bleed_drain [head $d_bleed 0 drain]
+set bleed_trim [head $d_bleed 1 trim]
+strap drain metal3 {*}$bleed_drain
+strap drain metal4 [expr {[dict get $cas_top xb] - 1.7}] [lindex $bleed_drain 1] [lindex $bleed_drain 2] [lindex $bleed_drain 3]
+strap trim metal3 {*}$bleed_trim
+
+lassign [dict get $g_trim well] tx0 ty0 tx1 ty1
+lassign [lindex [dict get $g_trim plates] 0] px0
+set trim_y [expr {[max $ref_top [lindex $bleed_trim 3]] + $gap - $ty0}]
+set trim2_x [expr {$bleed_x + 0.5 - $px0}]
+set trim1_x [expr {$trim2_x - ($tx1 - $tx0) - 2.0}]
+set d_trim1 [place $g_trim xtrim1 $trim1_x $trim_y]
+set d_trim2 [place $g_trim xtrim2 $trim2_x $trim_y]
+set plate1 [mim_top $d_trim1]
+set plate2 [mim_top $d_trim2]
+set strip1 [lindex [mim_strips $d_trim1] 0]
+set strip2 [lindex [mim_strips $d_trim2] 0]
+
+# drain plate up to trim1's top plate
+strap drain metal4 [lindex $plate1 0] [lindex [dict get $cas_top high] 0] [min [lindex $plate1 2] [dict get $cas_top xb]] [expr {[lindex $plate1 1] + 1.0}]
+# trim1's bottom plate to trim2's top plate, and the bleed down to it
+set bridge [list [lindex $strip1 0] [expr {[lindex $plate2 1] - 0.4}] [expr {[lindex $plate2 0] + 1.0}] [min [lindex $plate2 3] [lindex $strip1 3]]]
+strap trim metal4 {*}$bridge
+strap trim metal4 [lindex $bleed_trim 0] [lindex $bleed_trim 1] [lindex $bleed_trim 2] [expr {[lindex $bridge 1] + 0.5}]
+# trim2's bottom plate down to the switch source plate
+lassign [dict get $sw_top low] y0 y1
+strap vss metal4 [lindex [dict get $sw_top sides] 1] $y0 [lindex $strip2 2] $y1
+strap vss metal4 [lindex $strip2 0] $y0 [lindex $strip2 2] [expr {[lindex $strip2 3] - 0.5}]
+
+# PORTS
+proc link_pin {s} { list [dict get $s left] [dict get $s ylo] [expr {[dict get $s left] + 0.6}] [dict get $s yhi] }
+pin rf_in metal3 {*}$rf_in_pin
+pin drv_in metal3 {*}$drv_in_pin
+pin drv_mid metal3 {*}$drv_mid_pin
+pin drain metal4 [dict get $cas_top xa] [lindex [dict get $cas_top high] 0] [dict get $cas_top xb] [lindex [dict get $cas_top high] 1]
+pin gate metal3 [dict get $s_gclamp xa] [expr {$row1_top + 0.3}] [dict get $s_out_p xb] [expr {$row1_top + $gap - 0.3}]
+pin cg metal4 $bx0 $line0 [expr {$cg_x0 + 0.6}] $line1
+pin mid metal3 [lindex $mid_stripe 0] [expr {[lindex [dict get $sw_top high] 0] + 0.2}] [lindex $mid_stripe 1] [lindex [dict get $cas_bot low] 1]
+pin trim metal4 {*}$bridge
+pin in_pass metal2 {*}[link_pin $s_pass_n]
+pin in_clamp metal3 {*}$in_clamp_pin
+pin gate_clamp metal2 {*}[link_pin $s_gclamp]
+pin bias_en_b metal2 {*}[link_pin $s_header]
+pin vdd metal4 {*}$vdd_pin
+lassign [dict get $s_out_p low] y0 y1
+pin vdd_drv metal4 [expr {[lindex [dict get $s_out_p sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_out_p sides] 1] + 0.6}] $y1
+lassign [dict get $sw_top low] y0 y1
+pin vss metal4 [expr {[lindex [dict get $sw_top sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $sw_top sides] 1] + 0.6}] $y1
+
+# OUTPUT
+select top cell
+save pa_core
+gds write pa_core.gds
