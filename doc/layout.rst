@@ -8,28 +8,34 @@ pa_core is drawn by one Magic script, ``layout/pa_core.tcl``, which places the k
 Floorplan
 ---------
 
-The core is 138.3 um by 92.5 um (12,788 um\ :sup:`2`). From left to right it holds:
+The core is 166.4 um by 105.9 um (17,626 um\ :sup:`2`). From left to right it holds:
 
 - the four 35.2 um cascode gate bypass MIMs as one 2 by 2 array, with cg joined above the array and vss below it,
 - the bias and clamp zone: the two bias diodes side by side, the feed resistor under the thick-oxide diode, the bias header, and the input pass gate with the drv_in pull-down,
-- the power column, centred on x = 0: the driver's output rows, the switch, the two cascode rows, and the shunt trim MIMs on top,
-- the bleed resistor, right of the cascode and running up to the trim.
+- the power column, centred on x = 0: the driver's output rows, the switch, the cascode with the drain bus on top,
+- the bleed resistor, right of the cascode, and the shunt trim MIMs above it.
 
-The switch is one row of 44 fingers. The cascode is two rows of 35 fingers, placed 2 um above it so that the thick-oxide marker stays clear of the thin-oxide switch. The output inverter of driver_out (its nfet and the 30-finger pfet) sits directly under the switch, beside the gate clamp, and the first inverter sits under the output pair.
+The switch is one row of 44 fingers. The cascode is one row of 70 fingers (57.3 um wide), placed 2 um above the switch so that the thick-oxide marker stays clear of the thin-oxide switch. The mid bus fills that gap. The output inverter of driver_out (its nfet and the 30-finger pfet) sits directly under the switch, beside the gate clamp, and the first inverter sits under the output pair.
+
+The single cascode row costs area. With two rows of 35 fingers the core was 12,788 um\ :sup:`2`, and the wider power column moves the bias zone and the MIM array 14 um further left and the bleed and trim 14 um further right.
 
 Straps and matching
 -------------------
 
-Every multi-finger device has its sources on one metal2 bar and its drains on another, each covering half of the finger width, with a via1 column on every contact strip. Metal3 stripes 1 um wide at a 1.6 um pitch run across the switch and cascode rows and alternate between two nets:
+The switch and the cascode are strapped as a comb, so that drain and mid never run side by side or cross above the fingers:
 
-- the outer and centre slots carry vss over the switch and drain over the cascode rows, and are joined by metal4 plates (vss over the switch's source bar, drain over the top cascode row),
-- the slots between them carry mid from the switch's drain bar up through both cascode rows.
+- every cascode drain strip leaves upwards on its own metal2 strip (0.4 um wide, a via1 column over the upper half of the finger) into the drain bus, 2 um of metal3 and metal4 along the top of the row,
+- every cascode source strip leaves downwards the same way into the mid bus, metal2 and metal3 between the two devices,
+- every switch drain strip leaves upwards on a metal2 strip (0.26 um wide, the finger pitch allows no more) into the same mid bus,
+- the switch sources share a metal2 bar over the lower half of the fingers, covered by a metal3 and a metal4 plate that carry vss.
 
-The pattern is symmetric about the centre of the array, so every finger sees the same strap length to its own net.
+The pattern is the same for every finger, so every finger sees the same strap length to its own net. Along the mid bus the outer cascode fingers are up to 18 um further from the switch than the centre ones, which adds under 0.1 ohm to their path.
 
-The switch gate pads, which alternate between the top and bottom of the fingers, are joined on metal1 and metal2 into a gate bus above and below the array and linked at both ends. The driver's output stripes land on the lower bus across most of its length, from under the middle of the array outwards, so every finger switches together. The same bars and links carry cg on the cascode rows, and a metal3 column on their left links joins both rows to the bias.
+The cascode is contacted on its mid side only, so no cg metal lies between the drain strips and the drain bus. Its gate row is a metal1 bar, fed by a metal3 line with a via stack between every pair of mid strips, and a metal3 column on the left links it to the bias. Note that one-sided contacts raise the cascode's distributed poly resistance about four times over contacts at both ends. Extraction is capacitance only, so the benches do not see this.
 
-Guard rings of the driver, the switch, the gate clamp, the thin bias diode and the two pfets of the bias and clamp zone are tied to their body nets through metal. The cascode, the thick diode, the pass nfet and the pull-down reach vss through their rings and the substrate only, since the core has one ground.
+The switch gate pads alternate between the top and bottom of the fingers. The bottom pads are joined on metal1 and a metal2 bar, on which the driver's output stripes land across most of its length. The top pads are joined on a metal1 bar that the mid strips cross, and it is fed at both ends, beyond the outer source strips, from metal2 links to the bottom bar.
+
+Every guard ring is tied to its body net through metal. The cascode ring sides go down to the switch's vss plate on metal4 columns, and the thick-oxide bias diode joins the left column. The pass nfet and the pull-down have their ring sides joined under the pull-down's source on metal1, because their gate bars and the rf_in and drv_in straps cover the ring sides on metal2 and metal3.
 
 Strap resistance
 ----------------
@@ -42,20 +48,57 @@ Extraction is capacitance only, so the resistances below are hand estimates from
    * - Path
      - Geometry
      - Estimate
-   * - vss, port to switch sources
-     - 7 stripes with about 10 via2 and 10 via3 cuts each, 23 strips with about 6 via1 cuts each
-     - 0.17 ohm
-   * - mid, switch drains to cascode sources
-     - 8 stripes 1 um wide, 7 um to the lower and 20 um to the upper cascode row, 22 plus 36 strips of via1
-     - 0.17 ohm
    * - drain, cascode drains to port
-     - 9 stripes over 4.7 um bars with 22 via2 cuts each, 36 strips with 14 via1 cuts each
-     - 0.05 ohm
-   * - switch gate bus
-     - two metal2 bars of 0.86 um by 24 um, fed along their length
+     - 35 strips with 14 via1 and 5 via2 cuts each, about 3 um of metal2 each, a 2 um by 57 um metal3 and metal4 bus with 552 via3 cuts
+     - 0.11 ohm
+   * - mid, cascode sources
+     - 36 strips with 14 via1 cuts each, about 3 um of metal2 each, a 2.6 um metal2 and metal3 bus
+     - 0.07 ohm
+   * - mid, switch drains
+     - 22 strips with 7 via1 cuts each, about 2.5 um of metal2 each
+     - 0.09 ohm
+   * - vss, port to switch sources
+     - 23 strips with 7 via1 cuts each, one metal2 bar under metal3 and metal4 plates with 275 via2 and 285 via3 cuts
+     - 0.06 ohm
+   * - switch gate bus, bottom
+     - a metal2 bar of 0.86 um by 24 um, fed along its length
      - under 1 ohm end to end
+   * - switch gate bus, top
+     - a metal1 bar of 0.26 um by 21.5 um, fed at both ends
+     - 2.6 ohm from an end to the centre
 
-The stack's straps add about 0.4 ohm to its on-resistance, 4% of the 9.8 ohm at tt. The stack carries about 60 mA peak and 15 mA dc, under 2 mA dc for each metal3 stripe.
+The stack's straps add about 0.33 ohm to its on-resistance, 3% of the 9.8 ohm at tt. The stack carries about 60 mA peak and 15 mA dc, which is 0.43 mA dc on each cascode drain strip and 0.68 mA dc on each switch drain strip. The top gate bar feeds 22 fingers whose own poly resistance is far higher, so it does not skew their switching.
+
+Drain capacitance
+-----------------
+
+The class-E stage must see as little drain capacitance as possible. The previous layout strapped both devices with metal3 stripes at a 1.6 um pitch that alternated between drain and mid over the cascode rows, under a metal4 drain plate that crossed the mid stripes. The comb removed that coupling. The table gives the drain's wiring capacitance in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), apart from the devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drain to
+     - Interleaved stripes
+     - Comb
+   * - mid
+     - 137.1 fF
+     - 74.3 fF
+   * - cg
+     - 45.2 fF
+     - 34.5 fF
+   * - vss
+     - 8.3 fF
+     - 14.5 fF
+   * - trim
+     - 5.1 fF
+     - 5.1 fF
+   * - total
+     - 195.7 fF
+     - 128.4 fF
+
+The remaining coupling to mid and cg lies mostly inside the generated device, between the full-length metal1 and local interconnect strips of neighbouring fingers and the poly gates between them, which the straps cannot reach. The drain bus adds some coupling to vss through the guard ring under it.
+
+With the testbench on the extracted core at tt (``signoff sim signoff/pa_core.toml core_block --corner tt``), the drain capacitance fell from 0.504 pF to 0.453 pF, against 0.337 pF on the schematic. The switch gate's wiring fell from 82.4 fF to 80.1 fF and the driver's supply power from 6.49 mW to 6.46 mW, against 5.21 mW on the schematic. Most of the rest of the gate's wiring is in the driver's own output stripes. The class-E shunt trim must still allow for the 0.12 pF that the drain carries over the schematic.
 
 Results
 -------
@@ -78,9 +121,9 @@ From ``signoff run signoff/pa_core.toml`` on the extracted netlist, capacitance 
      - 1.662 V
      - 1.772 V
    * - Drain capacitance at vdd, gate low
-     - 0.504 pF
-     - 0.519 pF
-     - 0.494 pF
+     - 0.453 pF
+     - 0.467 pF
+     - 0.442 pF
    * - Gate rise time, 10 to 90%
      - 61 ps
      - 74 ps
@@ -90,10 +133,10 @@ From ``signoff run signoff/pa_core.toml`` on the extracted netlist, capacitance 
      - 78 ps
      - 62 ps
    * - driver_out supply power
-     - 6.49 mW
-     - 5.74 mW
-     - 7.47 mW
+     - 6.46 mW
+     - 5.72 mW
+     - 7.44 mW
 
-The same testbench on the schematic (``signoff sim signoff/pa_core.toml core_block --corner tt --schematic``) gives 10.6 ohm, 0.337 pF, 55 ps and 53 ps, and 5.21 mW. The drawn drain carries 0.17 pF more than the schematic. Most of it is wiring between drain and mid (137 fF), from the interleaved contact strips of the cascode fingers, and a further 45 fF couples the drain to cg. The class-E shunt trim must allow for it.
+The same testbench on the schematic (``signoff sim signoff/pa_core.toml core_block --corner tt --schematic``) gives 10.6 ohm, 0.337 pF, 55 ps and 53 ps, and 5.21 mW.
 
 The same run gives zero DRC errors in both the kit's KLayout deck and Magic's full rules, and an LVS match of 21 devices and 15 ports in the schematic's port order. It also catches the planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) in LVS. Antenna and density rules are not run.

@@ -1,7 +1,7 @@
 # DEVICE SIZES
 # W is the total width, as in the schematic; each finger is W/nf wide.
-set switch_w 220;   set switch_nf 44;  set switch_l 0.15;  set switch_rows 1
-set cascode_w 700;  set cascode_nf 70; set cascode_l 0.5;  set cascode_rows 2
+set switch_w 220;   set switch_nf 44;  set switch_l 0.15
+set cascode_w 700;  set cascode_nf 70; set cascode_l 0.5
 set trim_w 6.92;    set trim_l 6.92
 set bleed_w 0.35;   set bleed_l 22
 set feed_w 1;       set feed_l 6
@@ -21,9 +21,9 @@ set header_w 24;    set header_nf 6;   set header_l 0.18
 # SPACING
 set stripe 1.0        ;# metal3 stripe over the switch and cascode rows
 set stripe_pitch 1.6
-set row_gap 0.6       ;# between rows of one device
 set hv_gap 2.0        ;# thin-oxide to thick-oxide wells
 set gap 1.5           ;# between other devices
+set bus 2.0           ;# drain bus height
 set side_gap 2.6      ;# between devices side by side, clear of their gate links
 
 set ports {rf_in drv_in drv_mid drain gate cg mid trim in_pass in_clamp gate_clamp bias_en_b vdd vdd_drv vss}
@@ -69,7 +69,7 @@ proc strap {net layer x0 y0 x1 y1} {
         set iy0 [expr {[max $by0 [min $y0 $y1]] + $inset}]
         set ix1 [expr {[min $bx1 [max $x0 $x1]] - $inset}]
         set iy1 [expr {[min $by1 [max $y0 $y1]] - $inset}]
-        if {$ix1 - $ix0 >= $size && $iy1 - $iy0 >= $size} {
+        if {$ix1 - $ix0 >= $size - 1e-6 && $iy1 - $iy0 >= $size - 1e-6} {
             rect $via $ix0 $iy0 $ix1 $iy1
         }
     }
@@ -162,30 +162,45 @@ proc mos {kind w nf l args} {
 }
 
 # SOURCE, DRAIN, GATE AND GUARD STRAPS OF ONE DEVICE
-# Even strips go to the metal2 bar of net even, odd strips to the bar of
-# net odd; the even bar is the lower one unless flip is set. Gate pads on
-# both sides are joined on metal1 and metal2 and linked around the device.
-proc straps {dev even odd gate bulk {flip 0} {reach 0.6} {link 0.6}} {
+# Even strips go to net even and odd strips to net odd, each in the way its
+# mode says: a metal2 bar over the low or high half of the fingers, or one
+# metal2 strip per contact strip leaving the device up or down. A gate row
+# that strips cross stays on metal1 and is fed by a metal3 line through
+# patches between the strips; any other gate row gets a metal2 bar.
+proc straps {dev even odd gate bulk {modes {low high}} {reach 0.6} {link 0.6}} {
     set xs [dict get $dev strips]
     lassign [dict get $dev sd] ya yb
+    lassign [dict get $dev well] - wy0 - wy1
     set xa [expr {[lindex $xs 0] - 0.16}]
     set xb [expr {[lindex $xs end] + 0.16}]
     set ym [expr {($ya + $yb) / 2.0}]
-    set low [list [expr {$ya + 0.1}] [expr {$ym - 0.14}]]
-    set high [list [expr {$ym + 0.14}] [expr {$yb - 0.1}]]
-    if {$flip} {set nets [list $odd $even]} else {set nets [list $even $odd]}
-    bar [lindex $nets 0] metal2 $xa [lindex $low 0] $xb [lindex $low 1]
-    bar [lindex $nets 1] metal2 $xa [lindex $high 0] $xb [lindex $high 1]
+    set half [dict create low [list [expr {$ya + 0.1}] [expr {$ym - 0.14}]] high [list [expr {$ym + 0.14}] [expr {$yb - 0.1}]]]
+    set pitch [expr {[lindex $xs 1] - [lindex $xs 0]}]
+    set hw [expr {[max 0.13 [min 0.2 [expr {$pitch - 0.49}]]]}]
+    set cross [dict create gtop {} gbot {}]
     set k 0
     foreach x $xs {
         set net [expr {$k % 2 ? $odd : $even}]
-        lassign [expr {$net eq [lindex $nets 0] ? $low : $high}] y0 y1
+        set mode [lindex $modes [expr {$k % 2}]]
+        lassign [dict get $half [expr {$mode in {low down} ? "low" : "high"}]] y0 y1
         rect metal1 [expr {$x - 0.13}] [expr {$y0 - 0.03}] [expr {$x + 0.13}] [expr {$y1 + 0.03}]
         rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+        if {$mode eq "up"} {
+            bar $net metal2 [expr {$x - $hw}] [expr {$y0 - 0.1}] [expr {$x + $hw}] $wy1
+            dict lappend cross gtop $x
+        } elseif {$mode eq "down"} {
+            bar $net metal2 [expr {$x - $hw}] $wy0 [expr {$x + $hw}] [expr {$y1 + 0.1}]
+            dict lappend cross gbot $x
+        }
         incr k
     }
+    foreach net [list $even $odd] mode $modes {
+        if {$mode ni {low high}} continue
+        lassign [dict get $half $mode] y0 y1
+        bar $net metal2 $xa $y0 $xb $y1
+    }
 
-    # guard ring sides, where the generator put metal1 on them
+    # guard ring sides
     set sides [dict get $dev sides]
     set xs0 [expr {[lindex [lindex $sides 0] 0] - 0.06}]
     set xs1 [expr {[lindex [lindex $sides end] 2] + 0.06}]
@@ -200,36 +215,66 @@ proc straps {dev even odd gate bulk {flip 0} {reach 0.6} {link 0.6}} {
     set left [expr {$xs0 - 0.3 - $link}]
     set right [expr {$xs1 + 0.3 + $link}]
 
-    # gate bars above and below the fingers
+    # gate rows above and below the fingers
     set ends {}
+    set lines {}
     foreach key {gtop gbot} dir {1 -1} {
         set pads [dict get $dev $key]
         if {![llength $pads]} continue
-        set px0 1e9; set px1 -1e9
-        foreach p $pads {
-            set px0 [min $px0 [lindex $p 0]]
-            set px1 [max $px1 [lindex $p 2]]
-            set yc [expr {([lindex $p 1] + [lindex $p 3]) / 2.0}]
-        }
+        set px0 [tcl::mathfunc::min {*}[lmap p $pads {lindex $p 0}]]
+        set px1 [tcl::mathfunc::max {*}[lmap p $pads {lindex $p 2}]]
+        set yc [expr {([lindex $pads 0 1] + [lindex $pads 0 3]) / 2.0}]
         if {$px1 - $px0 < 0.26} {
             set xc [expr {($px0 + $px1) / 2.0}]
             set px0 [expr {$xc - 0.13}]
             set px1 [expr {$xc + 0.13}]
         }
+        set crossing [dict get $cross $key]
+        if {[llength $crossing] && [lindex $crossing 0] > [lindex $xs 0] && [lindex $crossing end] < [lindex $xs end]} {
+            # The outer strips stay clear of this row, so the bar is fed at its ends.
+            set e0 [expr {[lindex $xs 0] - 0.2}]
+            set e1 [expr {[lindex $xs end] + 0.2}]
+            rect metal1 $e0 [expr {$yc - 0.13}] $e1 [expr {$yc + 0.13}]
+            rect via1 [expr {$e0 + 0.06}] [expr {$yc - 0.13}] [expr {$e0 + 0.32}] [expr {$yc + 0.13}]
+            rect via1 [expr {$e1 - 0.32}] [expr {$yc - 0.13}] [expr {$e1 - 0.06}] [expr {$yc + 0.13}]
+            bar $gate metal2 $left [expr {$yc - 0.13}] [expr {$e0 + 0.38}] [expr {$yc + 0.13}]
+            bar $gate metal2 [expr {$e1 - 0.38}] [expr {$yc - 0.13}] $right [expr {$yc + 0.13}]
+            lappend ends [expr {$yc - 0.13}] [expr {$yc + 0.13}]
+            set y$key [list [expr {$yc - 0.13}] [expr {$yc + 0.13}]]
+            continue
+        }
+        if {[llength $crossing] > 1} {
+            set px0 [min $px0 [expr {([lindex $crossing 0] + [lindex $crossing 1]) / 2.0 - 0.13}]]
+            set px1 [max $px1 [expr {([lindex $crossing end-1] + [lindex $crossing end]) / 2.0 + 0.13}]]
+        }
         rect metal1 [expr {$px0 - 0.06}] [expr {$yc - 0.13}] [expr {$px1 + 0.06}] [expr {$yc + 0.13}]
-        rect via1 $px0 [expr {$yc - 0.13}] $px1 [expr {$yc + 0.13}]
-        set inner [expr {$yc - $dir * 0.13}]
-        set outer [expr {$yc + $dir * (0.13 + $reach)}]
-        bar $gate metal2 $left $inner $right $outer
-        lappend ends $inner $outer
+        if {[llength $crossing]} {
+            foreach x0 [lrange $crossing 0 end-1] x1 [lrange $crossing 1 end] {
+                set xm [expr {($x0 + $x1) / 2.0}]
+                bar $gate metal2 [expr {$x0 + $hw + 0.14}] [expr {$yc - 0.21}] [expr {$x1 - $hw - 0.14}] [expr {$yc + 0.21}]
+                rect via1 [expr {$xm - 0.13}] [expr {$yc - 0.13}] [expr {$xm + 0.13}] [expr {$yc + 0.13}]
+            }
+            lappend lines [list [expr {$yc - 0.25}] [expr {$yc + 0.25}]]
+            lappend ends [expr {$yc - 0.25}] [expr {$yc + 0.25}]
+            set y$key [list [expr {$yc - 0.25}] [expr {$yc + 0.25}]]
+        } else {
+            rect via1 $px0 [expr {$yc - 0.13}] $px1 [expr {$yc + 0.13}]
+            set inner [expr {$yc - $dir * 0.13}]
+            set outer [expr {$yc + $dir * (0.13 + $reach)}]
+            bar $gate metal2 $left $inner $right $outer
+            lappend ends $inner $outer
+            set y$key [list [min $inner $outer] [max $inner $outer]]
+        }
     }
     set ylo [tcl::mathfunc::min {*}$ends]
     set yhi [tcl::mathfunc::max {*}$ends]
-    rect metal2 $left $ylo [expr {$left + $link}] $yhi
-    rect metal2 [expr {$right - $link}] $ylo $right $yhi
-    return [dict create xa $xa xb $xb low $low high $high left $left right $right \
-        ylo $ylo yhi $yhi sides [list $xs0 $xs1] \
-        gbot [list $ylo [expr {$ylo + 0.26 + $reach}]] gtop [list [expr {$yhi - 0.26 - $reach}] $yhi]]
+    bar $gate metal2 $left $ylo [expr {$left + $link}] $yhi
+    bar $gate metal2 [expr {$right - $link}] $ylo $right $yhi
+    foreach line $lines {strap $gate metal3 $left [lindex $line 0] $right [lindex $line 1]}
+    set out [dict create xa $xa xb $xb low [dict get $half low] high [dict get $half high] left $left right $right \
+        ylo $ylo yhi $yhi sides [list $xs0 $xs1] wy0 $wy0 wy1 $wy1]
+    foreach key {gtop gbot} {if {[info exists y$key]} {dict set out $key [set y$key]}}
+    return $out
 }
 
 # Stripes of alternate nets across a span: the ends and centre carry the first.
@@ -348,74 +393,56 @@ proc res {w l} {
 }
 
 # GENERATED DEVICES
-set g_switch [mos nfet_01v8 [expr {$switch_w / $switch_rows}] [expr {$switch_nf / $switch_rows}] $switch_l viagl 100 viagr 100]
-set g_cascode [mos nfet_g5v0d10v5 [expr {$cascode_w / $cascode_rows}] [expr {$cascode_nf / $cascode_rows}] $cascode_l]
+set g_switch [mos nfet_01v8 $switch_w $switch_nf $switch_l viagl 100 viagr 100]
+set g_cascode [mos nfet_g5v0d10v5 $cascode_w $cascode_nf $cascode_l topc 0 viagl 100 viagr 100]
 set g_out_n [mos nfet_01v8 $out_n_w $out_n_nf $out_n_l viagl 100 viagr 100]
 set g_out_p [mos pfet_01v8 $out_p_w $out_p_nf $out_p_l viagl 100 viagr 100]
 set g_pre_n [mos nfet_01v8 $pre_n_w $pre_n_nf $pre_n_l viagl 100 viagr 100]
 set g_pre_p [mos pfet_01v8 $pre_p_w $pre_p_nf $pre_p_l viagl 100 viagr 100]
 set g_gclamp [mos nfet_01v8 $gclamp_w $gclamp_nf $gclamp_l viagl 100 viagr 100]
 
-# SWITCH AND CASCODE ROWS
-# The switch rows stack down from y = 0 and the cascode rows up from above
-# them, all centred on x = 0.
+# SWITCH AND CASCODE
+# The cascode sits one hv_gap above the switch, both centred on x = 0. Mid
+# leaves both devices on metal2 strips into the mid bus between them, and
+# the drain leaves the cascode upwards into the drain bus on top, so the two
+# nets never run side by side over the fingers. The cascode gate is
+# contacted on the mid side only, which keeps cg off the drain.
 lassign [dict get $g_switch well] - sy0 - sy1
 lassign [dict get $g_cascode well] - cy0 - cy1
-set switch {}
-for {set k 0} {$k < $switch_rows} {incr k} {
-    set dev [place $g_switch xswitch$k 0 [expr {-$k * ($sy1 - $sy0 + $row_gap)}]]
-    lappend switch [straps $dev vss mid gate vss]
-}
-set cascode {}
-set base [expr {$sy1 + $hv_gap - $cy0}]
-for {set k 0} {$k < $cascode_rows} {incr k} {
-    set dev [place $g_cascode xcascode$k 0 [expr {$base + $k * ($cy1 - $cy0 + $row_gap)}]]
-    lappend cascode [straps $dev mid drain cg ""]
-}
-set sw_top [lindex $switch 0]
-set sw_bot [lindex $switch end]
-set cas_bot [lindex $cascode 0]
-set cas_top [lindex $cascode end]
+set sw [straps [place $g_switch xswitch 0 0] vss mid gate vss {low up}]
+set d_cas [place $g_cascode xcascode 0 [expr {$sy1 + $hv_gap - $cy0}]]
+set cas [straps $d_cas mid drain cg vss {down up}]
 
-# gate links of stacked rows
-foreach rows [list $switch $cascode] net {gate cg} {
-    set first [lindex $rows end]
-    set last [lindex $rows 0]
-    foreach side {left right} dir {1 -1} {
-        set x [dict get $first $side]
-        rect metal2 $x [dict get $first ylo] [expr {$x + $dir * 0.6}] [dict get $last yhi]
-    }
+set mid_bus [list [expr {[dict get $sw wy1] - 0.2}] [expr {[dict get $cas wy0] + 0.2}]]
+set drain_bus [list [expr {[dict get $cas wy1] - 1.0}] [expr {[dict get $cas wy1] - 1.0 + $bus}]]
+set xa [min [dict get $sw xa] [dict get $cas xa]]
+set xb [max [dict get $sw xb] [dict get $cas xb]]
+lassign $mid_bus y0 y1
+strap mid metal2 $xa $y0 $xb $y1
+strap mid metal3 $xa [expr {$y0 + 0.1}] $xb [expr {$y1 - 0.1}]
+lassign $drain_bus y0 y1
+foreach x [lmap {a b} [dict get $d_cas strips] {set b}] {
+    if {$x ne ""} {bar drain metal2 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1}
+}
+foreach layer {metal3 metal4} {strap drain $layer [dict get $cas xa] $y0 [dict get $cas xb] $y1}
+
+# switch sources on metal3 and metal4 over their bar
+lassign [dict get $sw low] y0 y1
+lassign [dict get $sw sides] x0 x1
+foreach layer {metal3 metal4} {strap vss $layer [expr {$x0 - 0.6}] $y0 [expr {$x1 + 0.6}] $y1}
+
+# cascode guard ring down to the switch source plate on metal4
+lassign [dict get $cas sides] x0 x1
+lassign [dict get $cas low] - y1
+lassign [dict get $cas high] - y2
+strap vss metal4 [expr {$x0 - 0.6}] $y0 [expr {$x1 + 0.6}] [lindex [dict get $sw low] 1]
+foreach x [list [expr {$x0 + 0.145}] [expr {$x1 - 0.145}]] {
+    strap vss metal3 [expr {$x - 0.3}] [expr {[lindex [dict get $cas gbot] 1] + 0.3}] [expr {$x + 0.3}] [expr {$y2 - 0.1}]
+    strap vss metal4 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
 }
 
-# metal3 stripes: vss or drain on even slots, mid on odd slots
-set xa [min [dict get $sw_top xa] [dict get $cas_top xa]]
-set xb [max [dict get $sw_top xb] [dict get $cas_top xb]]
-set k 0
-foreach slot [slots [expr {$xa + 0.2}] [expr {$xb - 0.2}]] {
-    lassign $slot x0 x1
-    if {$k % 2} {
-        strap mid metal3 $x0 [expr {[lindex [dict get $sw_bot high] 0] + 0.2}] $x1 [lindex [dict get $cas_top low] 1]
-        set mid_stripe $slot
-    } else {
-        if {$x0 >= [dict get $sw_top xa] && $x1 <= [dict get $sw_top xb]} {
-            strap vss metal3 $x0 [lindex [dict get $sw_bot low] 0] $x1 [lindex [dict get $sw_top low] 1]
-        }
-        if {$x0 >= [dict get $cas_top xa] && $x1 <= [dict get $cas_top xb]} {
-            strap drain metal3 $x0 [lindex [dict get $cas_bot high] 0] $x1 [lindex [dict get $cas_top high] 1]
-        }
-    }
-    incr k
-}
-ties $sw_top vss
-strap vss metal4 [expr {[lindex [dict get $sw_top sides] 0] - 0.6}] [lindex [dict get $sw_bot low] 0] \
-    [expr {[lindex [dict get $sw_top sides] 1] + 0.6}] [lindex [dict get $sw_top low] 1]
-# The drain plate covers only the top row's drain bar, to keep it off the mid stripes.
-strap drain metal4 [dict get $cas_top xa] [lindex [dict get $cas_top high] 0] \
-    [dict get $cas_top xb] [lindex [dict get $cas_top high] 1]
-
-# cascode gate column on the left links
-set cg_x0 [dict get $cas_top left]
-strap cg metal3 $cg_x0 [dict get $cas_bot ylo] [expr {$cg_x0 + 0.6}] [dict get $cas_top yhi]
+# cascode gate column, left of the link to clear the guard ring tie
+set cg_x0 [expr {[dict get $cas left] - 0.4}]
 
 # DRIVER OUTPUT HALF
 # Row one holds the gate clamp, the output nfet and the output pfet under
@@ -423,7 +450,7 @@ strap cg metal3 $cg_x0 [dict get $cas_bot ylo] [expr {$cg_x0 + 0.6}] [dict get $
 set row1 [list $g_gclamp $g_out_n $g_out_p]
 set total [expr {2 * $side_gap}]
 foreach g $row1 {set total [expr {$total + [width $g]}]}
-set row1_top [expr {-($switch_rows - 1) * ($sy1 - $sy0 + $row_gap) + $sy0 - $gap}]
+set row1_top [expr {$sy0 - $gap}]
 set x [expr {-$total / 2.0}]
 set placed {}
 foreach g $row1 name {xgclamp xout_n xout_p} {
@@ -444,7 +471,7 @@ set s_pre_n [straps $d_pre_n vss dmid drv_mid vss]
 set s_pre_p [straps $d_pre_p vdd_drv dmid drv_mid vdd_drv]
 
 # output stripes up to the switch gate bar, and a gate bar between the rows
-set gate_top [lindex [dict get $sw_bot gbot] 1]
+set gate_top [lindex [dict get $sw gbot] 1]
 foreach s [list $s_gclamp $s_out_n] {stripes $s vss gate [lindex [dict get $s high] 0] $gate_top}
 stripes $s_out_p vdd_drv gate [lindex [dict get $s_out_p high] 0] $gate_top
 strap gate metal3 [dict get $s_gclamp xa] [expr {$row1_top + 0.3}] [dict get $s_out_p xb] [expr {$row1_top + $gap - 0.3}]
@@ -466,22 +493,22 @@ strap vss metal4 [expr {[lindex [dict get $s_gclamp sides] 0] - 0.6}] $y0 [expr 
 lassign [dict get $s_out_p low] y0 y1
 strap vdd_drv metal4 [expr {[lindex [dict get $s_out_p sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_out_p sides] 1] + 0.6}] $y1
 lassign [dict get $s_pre_n low] y0 y1
-strap vss metal4 [expr {[lindex [dict get $s_pre_n sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_pre_n sides] 1] + 0.6}] [lindex [dict get $sw_top low] 1]
+strap vss metal4 [expr {[lindex [dict get $s_pre_n sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_pre_n sides] 1] + 0.6}] [lindex [dict get $sw low] 1]
 lassign [dict get $s_pre_p low] y0 y1
 strap vdd_drv metal4 [expr {[lindex [dict get $s_pre_p sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_pre_p sides] 1] + 0.6}] [lindex [dict get $s_out_p low] 1]
 
 # BIAS AND CLAMP DEVICES
-set g_ref_hv [mos nfet_g5v0d10v5 $ref_hv_w 1 $ref_hv_l]
+set g_ref_hv [mos nfet_g5v0d10v5 $ref_hv_w 1 $ref_hv_l viagl 100 viagr 100]
 set g_ref_lv [mos nfet_01v8 $ref_lv_w 1 $ref_lv_l viagl 100 viagr 100]
 set g_feed [res $feed_w $feed_l]
 set g_header [mos pfet_01v8 $header_w $header_nf $header_l viagl 100 viagr 100]
 set g_pass_p [mos pfet_01v8 $pass_p_w 1 $pass_p_l viagl 100 viagr 100]
-set g_pass_n [mos nfet_01v8 $pass_n_w 1 $pass_n_l]
-set g_pull [mos nfet_01v8 $pull_n_w 1 $pull_n_l]
+set g_pass_n [mos nfet_01v8 $pass_n_w 1 $pass_n_l viagr 100]
+set g_pull [mos nfet_01v8 $pull_n_w 1 $pull_n_l viagr 100]
 
 # The zone left of the column is filled from the top down, each row
 # right-aligned against the column.
-set column_left [tcl::mathfunc::min {*}[lmap s [concat $switch $cascode [list $s_gclamp $s_pre_n]] {dict get $s left}]]
+set column_left [tcl::mathfunc::min $cg_x0 {*}[lmap s [list $sw $cas $s_gclamp $s_pre_n] {dict get $s left}]]
 set zone_right [expr {$column_left - $side_gap}]
 proc row {geos names top right} {
     global side_gap
@@ -498,10 +525,10 @@ proc row {geos names top right} {
 proc bottom {devs} { tcl::mathfunc::min {*}[lmap d $devs {lindex [dict get $d well] 1}] }
 
 # diode pair, side by side
-set ref_top [expr {[lindex [dict get $g_cascode well] 3] + $base + ($cascode_rows - 1) * ($cy1 - $cy0 + $row_gap)}]
+set ref_top [dict get $cas wy1]
 lassign [row [list $g_ref_lv $g_ref_hv] {xref_lv xref_hv} $ref_top $zone_right] d_ref_lv d_ref_hv
 set s_ref_lv [straps $d_ref_lv vss ref ref vss]
-set s_ref_hv [straps $d_ref_hv ref cg cg "" 1]
+set s_ref_hv [straps $d_ref_hv ref cg cg vss {high low}]
 lassign [dict get $s_ref_lv high] y0 y1
 lassign [dict get $s_ref_hv high] y2 y3
 # The ref piece is wide metal3, so its neighbours keep 0.4 um away.
@@ -509,6 +536,12 @@ strap ref metal3 [dict get $s_ref_lv xa] [expr {[max $y0 $y2] + 0.15}] [dict get
 strap ref metal3 [dict get $s_ref_lv xa] [expr {$y0 + 0.15}] [dict get $s_ref_lv xb] [lindex [dict get $s_ref_lv gtop] 1]
 strap vss metal3 [dict get $s_ref_lv xa] [expr {[lindex [dict get $s_ref_lv low] 0] + 0.1}] [dict get $s_ref_lv xb] [expr {[lindex [dict get $s_ref_lv low] 1] - 0.1}]
 ties $s_ref_lv vss 0
+
+# thick diode ring over to the cascode ring column
+ties $s_ref_hv vss 1
+lassign [dict get $s_ref_hv low] y0 y1
+set x [expr {[lindex [dict get $s_ref_hv sides] 1] - 0.345}]
+strap vss metal4 $x [expr {$y0 + 0.1}] [expr {[lindex [dict get $cas sides] 0] + 0.445}] [min [expr {$y1 - 0.1}] [lindex [dict get $cas low] 1]]
 
 # feed resistor under the thick diode, header under the resistor
 set feed_top [expr {[bottom [list $d_ref_lv $d_ref_hv]] - $gap}]
@@ -532,7 +565,7 @@ set vdd_pin [list [expr {[lindex [dict get $s_header sides] 0] - 0.6}] $y0 [expr
 set clamp_top [expr {[bottom [list $d_header]] - $gap}]
 lassign [row [list $g_pass_p $g_pass_n $g_pull] {xpass_p xpass_n xpull} $clamp_top $zone_right] d_pass_p d_pass_n d_pull
 set s_pass_p [straps $d_pass_p drv_in rf_in in_clamp vdd]
-set s_pass_n [straps $d_pass_n rf_in drv_in in_pass "" 1]
+set s_pass_n [straps $d_pass_n rf_in drv_in in_pass "" {high low}]
 set s_pull [tiny $d_pull drv_in vss in_clamp]
 foreach net {rf_in drv_in} key {high low} {
     lassign [dict get $s_pass_p $key] y0 y1
@@ -551,6 +584,19 @@ bar in_clamp metal2 $x0 [expr {$y2 - 0.1}] $x1 $y1
 strap in_clamp metal3 [dict get $s_pass_p xa] $y0 [lindex [dict get $s_pull gate] 2] $y1
 set in_clamp_pin [list [dict get $s_pass_p xa] $y0 [lindex [dict get $s_pull gate] 2] $y1]
 ties $s_pass_p vdd 0
+
+# pass nfet and pull-down rings to the pull-down source on metal1, under the
+# gate bars and drain straps that box in their ring sides
+lassign [dict get $s_pull source] x0 y0 x1 y1
+set xc [expr {($x0 + $x1) / 2.0}]
+set sides [list [lindex [dict get $d_pass_n sides] end] [lindex [dict get $d_pull sides] end]]
+set xn [expr {([lindex $sides 0 0] + [lindex $sides 0 2]) / 2.0}]
+set xp [expr {([lindex $sides 1 0] + [lindex $sides 1 2]) / 2.0}]
+rect metal1 [expr {$xn - 0.13}] $y0 [expr {$xp + 0.13}] [expr {$y0 + 0.36}]
+foreach x [list $xn $xp] side $sides {
+    rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {[lindex $side 1] + 0.1}]
+}
+rect via1 [expr {$xc - 0.13}] [expr {$y0 + 0.05}] [expr {$xc + 0.13}] [expr {$y0 + 0.31}]
 lassign [dict get $s_pass_p low] y0 y1
 set x [expr {[lindex [dict get $s_pass_p sides] 0] - 0.13}]
 strap vdd metal4 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [lindex $vdd_pin 3]
@@ -566,7 +612,7 @@ set trunk [list [expr {$zone_left - 2.5}] [expr {$zone_left - 1.5}]]
 set g_bypass [pcell cap_mim_m3_1 w $bypass_w l $bypass_l wmax $bypass_w lmax $bypass_l nx $bypass_nx ny $bypass_ny]
 set top_edge [tcl::mathfunc::max {*}[lmap r [dict get $g_bypass m4] {lindex $r 3}]]
 set bottom_edge [tcl::mathfunc::min {*}[lmap r [dict get $g_bypass m4] {lindex $r 1}]]
-set line0 [expr {[max $ref_top [dict get $cas_top yhi]] + 0.8}]
+set line0 [expr {$ref_top + 0.8}]
 set line1 [expr {$line0 + 1.2}]
 set bypass_x [expr {[lindex $trunk 0] - 2.0 - [lindex [dict get $g_bypass well] 2]}]
 set bypass_y [expr {$line0 - 0.8 - $top_edge}]
@@ -588,7 +634,7 @@ foreach r [dict get $d_bypass m4] {
 }
 
 # cg line over the zone, from the array to the cascode gate column
-strap cg metal3 $cg_x0 [dict get $cas_bot ylo] [expr {$cg_x0 + 0.6}] $line1
+strap cg metal3 $cg_x0 [dict get $cas ylo] [expr {$cg_x0 + 0.6}] $line1
 strap cg metal4 $bx0 $line0 [expr {$cg_x0 + 0.6}] $line1
 strap cg metal4 [dict get $s_ref_hv xa] [lindex $feed_cg 1] [dict get $s_ref_hv xb] $line1
 
@@ -607,14 +653,15 @@ strap vss metal4 $x0 [lindex $low_bar 0] $x1 [lindex $low_bar 1]
 set g_trim [pcell cap_mim_m3_1 w $trim_w l $trim_l wmax $trim_w lmax $trim_l]
 set g_bleed [res $bleed_w $bleed_l]
 set heads [lsort -real -index 1 [dict get $g_bleed heads]]
-set bleed_x [expr {[dict get $cas_top right] + $side_gap - [lindex [dict get $g_bleed well] 0]}]
-lassign [dict get $cas_bot high] y0 y1
+set bleed_x [expr {[dict get $cas right] + $side_gap - [lindex [dict get $g_bleed well] 0]}]
+lassign [dict get $cas high] y0 y1
 set bleed_y [expr {($y0 + $y1) / 2.0 - ([lindex $heads 0 1] + [lindex $heads 0 3]) / 2.0}]
 set d_bleed [place $g_bleed xbleed $bleed_x $bleed_y]
 set bleed_drain [head $d_bleed 0 drain]
 set bleed_trim [head $d_bleed 1 trim]
 strap drain metal3 {*}$bleed_drain
-strap drain metal4 [expr {[dict get $cas_top xb] - 1.7}] [lindex $bleed_drain 1] [lindex $bleed_drain 2] [lindex $bleed_drain 3]
+strap drain metal4 [lindex $bleed_drain 0] [lindex $bleed_drain 1] [lindex $bleed_drain 2] [lindex $drain_bus 1]
+strap drain metal4 [dict get $cas xb] [lindex $drain_bus 0] [lindex $bleed_drain 2] [lindex $drain_bus 1]
 strap trim metal3 {*}$bleed_trim
 
 lassign [dict get $g_trim well] tx0 ty0 tx1 ty1
@@ -629,15 +676,15 @@ set plate2 [mim_top $d_trim2]
 set strip1 [lindex [mim_strips $d_trim1] 0]
 set strip2 [lindex [mim_strips $d_trim2] 0]
 
-# drain plate up to trim1's top plate
-strap drain metal4 [lindex $plate1 0] [lindex [dict get $cas_top high] 0] [min [lindex $plate1 2] [dict get $cas_top xb]] [expr {[lindex $plate1 1] + 1.0}]
+# drain bus up to trim1's top plate
+strap drain metal4 [lindex $plate1 0] [lindex $drain_bus 0] [min [lindex $plate1 2] [dict get $cas xb]] [expr {[lindex $plate1 1] + 1.0}]
 # trim1's bottom plate to trim2's top plate, and the bleed down to it
 set bridge [list [lindex $strip1 0] [expr {[lindex $plate2 1] - 0.4}] [expr {[lindex $plate2 0] + 1.0}] [min [lindex $plate2 3] [lindex $strip1 3]]]
 strap trim metal4 {*}$bridge
 strap trim metal4 [lindex $bleed_trim 0] [lindex $bleed_trim 1] [lindex $bleed_trim 2] [expr {[lindex $bridge 1] + 0.5}]
 # trim2's bottom plate down to the switch source plate
-lassign [dict get $sw_top low] y0 y1
-strap vss metal4 [lindex [dict get $sw_top sides] 1] $y0 [lindex $strip2 2] $y1
+lassign [dict get $sw low] y0 y1
+strap vss metal4 [lindex [dict get $sw sides] 1] $y0 [lindex $strip2 2] $y1
 strap vss metal4 [lindex $strip2 0] $y0 [lindex $strip2 2] [expr {[lindex $strip2 3] - 0.5}]
 
 # PORTS
@@ -645,10 +692,10 @@ proc link_pin {s} { list [dict get $s left] [dict get $s ylo] [expr {[dict get $
 pin rf_in metal3 {*}$rf_in_pin
 pin drv_in metal3 {*}$drv_in_pin
 pin drv_mid metal3 {*}$drv_mid_pin
-pin drain metal4 [dict get $cas_top xa] [lindex [dict get $cas_top high] 0] [dict get $cas_top xb] [lindex [dict get $cas_top high] 1]
+pin drain metal4 [dict get $cas xa] [lindex $drain_bus 0] [dict get $cas xb] [lindex $drain_bus 1]
 pin gate metal3 [dict get $s_gclamp xa] [expr {$row1_top + 0.3}] [dict get $s_out_p xb] [expr {$row1_top + $gap - 0.3}]
 pin cg metal4 $bx0 $line0 [expr {$cg_x0 + 0.6}] $line1
-pin mid metal3 [lindex $mid_stripe 0] [expr {[lindex [dict get $sw_top high] 0] + 0.2}] [lindex $mid_stripe 1] [lindex [dict get $cas_bot low] 1]
+pin mid metal3 $xa [expr {[lindex $mid_bus 0] + 0.1}] $xb [expr {[lindex $mid_bus 1] - 0.1}]
 pin trim metal4 {*}$bridge
 pin in_pass metal2 {*}[link_pin $s_pass_n]
 pin in_clamp metal3 {*}$in_clamp_pin
@@ -657,8 +704,8 @@ pin bias_en_b metal2 {*}[link_pin $s_header]
 pin vdd metal4 {*}$vdd_pin
 lassign [dict get $s_out_p low] y0 y1
 pin vdd_drv metal4 [expr {[lindex [dict get $s_out_p sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_out_p sides] 1] + 0.6}] $y1
-lassign [dict get $sw_top low] y0 y1
-pin vss metal4 [expr {[lindex [dict get $sw_top sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $sw_top sides] 1] + 0.6}] $y1
+lassign [dict get $sw low] y0 y1
+pin vss metal4 [expr {[lindex [dict get $sw sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $sw sides] 1] + 0.6}] $y1
 
 # OUTPUT
 select top cell

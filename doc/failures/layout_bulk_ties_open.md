@@ -8,3 +8,5 @@ The metal3 tie over each guard ring side was offset outward from the side's meta
 
 ## Fix
 The metal2 patch on each guard ring side is 0.5 um wide and the tie is centred on it. The stripes over a device keep 0.1 um inside its source and drain bars, so a tie never comes within 0.3 um of a stripe. The same run showed that three stripes of 0.35 um over a four-finger device also land no via2. Narrow devices now get three stripes at the minimum metal3 spacing, each at least 0.4 um wide.
+
+The rings of the cascode, the thick-oxide bias diode, the pass nfet and the pull-down first reached vss only through the substrate, which LVS accepts because the core has one ground. They are now tied with metal as well. The cascode ring sides go down to the switch's vss plate on metal4, the thick diode's ring joins the cascode's left column, and the pass nfet and pull-down rings meet under the pull-down's source on metal1.
