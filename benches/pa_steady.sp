@@ -1,4 +1,4 @@
-jestx pa_steady: enables high from the operating point, 20 ns to settle, 32 periods measured
+jestx pa_steady: enables high from the operating point, 88 periods to settle, 32 periods measured
 
 .include spice/output_network.spice
 .include spice/pa_core.spice
@@ -26,16 +26,69 @@ rload rf_out 0 50
 set num_threads=1
 save v(xdut.gate) v(rf_out) v(rf_in) i(vrf) v(vsup) i(vsense_drv) i(vsense_stage) i(vsense_aux)
 + v(xdut.mid) v(xdut.drain) v(xdut.trim) v(xdut.xnet.res_c) v(xdut.xnet.match) v(xdut.xnet.trap_c)
-tran 1p 33.196721n 0 2p
++ i(l.xdut.xnet.lfeed) i(l.xdut.xnet.lres)
++ @r.xdut.xnet.rfeed[p] @r.xdut.xnet.rres[p] @r.xdut.xnet.rser[p] @r.xdut.xnet.rtrap[p]
+* 120 periods of 2.44 GHz. The cascode gate settles with a time constant near 25 ns
+* after the RF starts, so the last 32 periods begin at 88 periods (36.065574 ns).
+tran 1p 49.180328n 0 2p
+let window_start = 36.065574e-9
+let last_period = 48.770492e-9
+let f0 = 2.44e9
 
-* THIN-OXIDE STRESS
-meas tran vds_peak_v max v(xdut.mid)
+* THIN-OXIDE STRESS, SETTLED
+meas tran vds_peak_v max v(xdut.mid) from=$&window_start
+
+* STAGE POWER OVER THE WINDOW
+let pstage = v(vsup) * i(vsense_stage)
+meas tran pstage_avg avg pstage from=$&window_start > /dev/null
+meas tran vsup_avg avg v(vsup) from=$&window_start > /dev/null
 
 * DRAIN AT SWITCH TURN-ON
 * Taken at the last rise of the switch gate through 0.5 V, near the switch threshold.
-meas tran t_turn_on when v(xdut.gate)=0.5 rise=last
+* The slope ratio is the drain's slope there over its steepest fall: 0 is zero slope.
+meas tran t_turn_on when v(xdut.gate)=0.5 rise=last > /dev/null
 meas tran vdrain_turn_on_v find v(xdut.drain) at=t_turn_on
 meas tran vmid_turn_on_v find v(xdut.mid) at=t_turn_on
+let dvdrain = deriv(v(xdut.drain))
+meas tran slope_turn_on find dvdrain at=t_turn_on > /dev/null
+meas tran slope_fall min dvdrain from=$&last_period > /dev/null
+let turn_on_slope = slope_turn_on / slope_fall
+echo "turn_on_slope = $&turn_on_slope"
+
+* STACK CAPACITANCE AND TURN-ON LOSS
+* While the switch is off, the current that the feed coil and resonator leave at the
+* drain charges the stack alone, so C = i / (dv/dt). It is read on the drain's fall
+* through vdd in the off half-period before turn-on, or just above the turn-on voltage
+* where the switch turns on higher than vdd.
+let level = vsup_avg
+if vdrain_turn_on_v > vsup_avg - 0.05
+  let level = vdrain_turn_on_v + 0.1
+end
+let istack = i(l.xdut.xnet.lfeed) - i(l.xdut.xnet.lres)
+let off_start = t_turn_on - 0.5 / f0
+meas tran t_level when v(xdut.drain)=$&level fall=1 td=$&off_start > /dev/null
+meas tran istack_level find istack at=t_level > /dev/null
+meas tran slope_level find dvdrain at=t_level > /dev/null
+let cstack_pf = 1e12 * istack_level / slope_level
+let turn_on_mw = 0.5 * cstack_pf * 1e-12 * vdrain_turn_on_v^2 * f0 * 1e3
+let turn_on_pct = 100 * turn_on_mw / (1e3 * pstage_avg)
+echo "cstack_pf = $&cstack_pf"
+echo "turn_on_mw = $&turn_on_mw"
+echo "turn_on_pct = $&turn_on_pct"
+
+* COIL LOSSES
+meas tran loss_feed avg @r.xdut.xnet.rfeed[p] from=$&window_start > /dev/null
+meas tran loss_res avg @r.xdut.xnet.rres[p] from=$&window_start > /dev/null
+meas tran loss_ser avg @r.xdut.xnet.rser[p] from=$&window_start > /dev/null
+meas tran loss_trap avg @r.xdut.xnet.rtrap[p] from=$&window_start > /dev/null
+let feed_mw = 1e3 * loss_feed
+let res_mw = 1e3 * loss_res
+let ser_mw = 1e3 * loss_ser
+let trap_mw = 1e3 * loss_trap
+echo "ploss_feed = $&feed_mw"
+echo "ploss_res = $&res_mw"
+echo "ploss_ser = $&ser_mw"
+echo "ploss_trap = $&trap_mw"
 
 * MIM STRESS
 let v_trim_top = abs(v(xdut.drain) - v(xdut.trim))

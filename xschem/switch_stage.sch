@@ -8,7 +8,7 @@ T {220 um in 44 fingers: 3.9 ohm at tt, gate near 0.4 pF for the driver} 60 40 0
 T {700 um, L 0.5: 7 ohm at cg 1.75 V; its drain capacitance is most of the class-E shunt} 60 -200 0 0 0.25 0.25 {}
 T {trim 0.05 pF as two 0.1 pF in series, so each takes half the RF swing of the drain} 260 -60 0 0 0.25 0.25 {}
 T {about 20 kohm: gives the mid plate a DC level at the drain, carries no DC current, 0.3% of the output at f0} 400 -250 0 0 0.25 0.25 {}
-T {wire loads, estimated at 0.15 fF/um} 560 -260 0 0 0.25 0.25 {}
+T {wire loads from the drawn core's extraction, coupling taken to vss} 560 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Msw
 W=220
 L=0.15
@@ -48,12 +48,12 @@ mult=1}
 C {devices/lab_pin.sym} 400 -180 0 1 {name=l19 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 400 -120 0 1 {name=l20 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 600 -150 0 0 {name=CW1 lvs_ignore=open m=1 value=30f footprint=1206 device="wire load"}
-C {devices/capa.sym} 700 -150 0 0 {name=CW2 lvs_ignore=open m=1 value=10f footprint=1206 device="wire load"}
-C {devices/capa.sym} 800 -150 0 0 {name=CW3 lvs_ignore=open m=1 value=25f footprint=1206 device="wire load"}
-T {drain, 200 um} 570 -100 0 0 0.2 0.2 {}
-T {mid, 60 um} 680 -100 0 0 0.2 0.2 {}
-T {gate, 160 um} 780 -100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 -150 0 0 {name=CW1 lvs_ignore=open m=1 value=130f footprint=1206 device="wire load"}
+C {devices/capa.sym} 700 -150 0 0 {name=CW2 lvs_ignore=open m=1 value=110f footprint=1206 device="wire load"}
+C {devices/capa.sym} 800 -150 0 0 {name=CW3 lvs_ignore=open m=1 value=64f footprint=1206 device="wire load"}
+T {drain bus and fingers} 570 -100 0 0 0.2 0.2 {}
+T {mid, less its 74 fF to drain} 680 -100 0 0 0.2 0.2 {}
+T {gate bus, 80 fF with the driver trunk} 780 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
