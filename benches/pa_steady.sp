@@ -85,10 +85,10 @@ let feed_mw = 1e3 * loss_feed
 let res_mw = 1e3 * loss_res
 let ser_mw = 1e3 * loss_ser
 let trap_mw = 1e3 * loss_trap
-echo "ploss_feed = $&feed_mw"
-echo "ploss_res = $&res_mw"
-echo "ploss_ser = $&ser_mw"
-echo "ploss_trap = $&trap_mw"
+echo "ploss_feed_mw = $&feed_mw"
+echo "ploss_res_mw = $&res_mw"
+echo "ploss_ser_mw = $&ser_mw"
+echo "ploss_trap_mw = $&trap_mw"
 
 * MIM STRESS
 let v_trim_top = abs(v(xdut.drain) - v(xdut.trim))

@@ -60,5 +60,60 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - S3
      - pout, pae, h2 and h3 are judged on the extracted core in the specification, yet no extracted run was tied to them, and a drawn block would drop its wire loads.
      - a miss could ship
-     - Not built yet: pa_core has no layout. The rule is kept for the next step. pa_steady will run with the extracted pa_core at all four corners for these rows, and every run that still uses a schematic keeps its CW wire loads.
-     - on the pending list until the core is drawn
+     - pa_core is drawn (``layout/pa_core.tcl``) and has its layout key in ``signoff/jestx.toml``, so pa_steady, pa_wakeup and pa_powerdown simulate its Magic extraction at every corner. Every schematic still simulated keeps its CW wire loads, now back-annotated from that extraction.
+     - ``signoff run signoff/jestx.toml``, the pout, pae, h2 and h3 rows
+   * - D1
+     - At tt the drain was at 1.92 V, 44% of its peak, when the switch turned on. The stage was hard-switched, with 43% drain efficiency at tt.
+     - the specification's sizing of the shunt; PAE margin
+     - Tuned with the finite-feed design set on the extracted core (``doc/failures/class_e_turn_on.md``): 150 ohm load, 6.15 nH feed coil, 8.6 ohm of excess reactance. The drain is at 0.92 V, the cascode's knee, at turn-on at tt, and the turn-on loss is 1.7% of the stage's power. pa_steady prints the drain and mid at turn-on, the slope ratio, the stack capacitance and the loss at every corner.
+     - pa_steady, the project row turn_on_loss at tt
+   * - D2
+     - 8.52 dBm and 26.6% PAE at ss_hot on the schematic left nothing for the extracted core.
+     - blocks pout and pae extracted
+     - On the extracted core at ss_hot: 9.13 dBm and 29.5% PAE. The schematic with the extracted wire loads gives 8.55 dBm and 26.4% there, under the 9.0 dBm and 28% asked of it, because its stack reads 0.8 ohm more than the extracted one (``doc/losses.rst``).
+     - the pout and pae rows at every corner
+   * - D3
+     - The cascode's width sets both its share of the stack's resistance and most of the shunt capacitance.
+     - PAE
+     - Swept together with the switch (cascode 500 to 900 um, switch 180 to 260 um) in the schematic design-set search, where a 900 um cascode with a 260 um switch led on PAE at ss_hot. The 700 um and 220 um pair, whose drawn drain capacitance was known, met the turn-on row on the extracted core with 29.5% PAE at ss_hot, so it was kept. The wider pair was not drawn.
+     - switch_block and core_block at tt and ss_hot
+   * - D4
+     - A script wrote the driver and clamp schematics.
+     - style
+     - The writer is removed. The .sch files are kept by hand, each size's reason beside its device.
+     - reading the files
+   * - D5
+     - pa_steady's vds_peak_v included the start from the operating point.
+     - a mismeasured row
+     - The peak is taken over the settled window of the last 32 periods. pa_wakeup keeps judging wake-up and power-down.
+     - pa_steady, vds_peak_mismatch
+   * - D6
+     - pa_powerdown's pin currents move with the time step.
+     - an unstable figure for pd_current
+     - Not built yet. The whole-period average with a fixed step and the reading with the RF source stopped come with the sequencer's leakage.
+     - pa_powerdown at ff_hot, on the pending list
+   * - E1
+     - Probes of v(xdut.xcore.xstage.mid) are lost once pa_core is flat.
+     - turns met rows red on the first extracted run
+     - gate, cg, mid and trim are ports of pa_core (mid and trim of switch_stage too), labelled in the layout, and every bench probes them at pa's level. pa_steady and pa_wakeup were each run on the extraction and with ``--schematic`` once the layout key was in place.
+     - pa_steady and pa_wakeup on the extracted core
+   * - E2
+     - The CW wire loads are ideal capacitors, which LVS refuses.
+     - pa_core's LVS can't pass
+     - Every CW instance is marked lvs_ignore, and make netlists each child twice from one .sch (``build/xschem`` with the loads, ``build/xschem/lvs`` without). ``build/lvs/pa_core.spice`` joins the LVS views under spice/pa_core.spice.
+     - pa_core.toml's lvs
+   * - E3
+     - No zero-slope solution above omega C R of 0.70 at 50% duty; the tuning asked could not be reached at 130 ohm.
+     - the tuning could not be reached
+     - Turn-on is judged by the energy it dumps, held to 2% at tt. The stack's capacitance is read in pa_steady itself by charge balance while the switch is off (0.43 pF at tt extracted). Zero slope is not reached (the drain falls at 21% of its steepest rate at turn-on).
+     - pa_steady, turn_on_loss
+   * - E4
+     - driver_block loaded the driver with a typed copy of the switch; the model would read schematic benches.
+     - the driver's power misstated
+     - driver_block and clamps_block load the driver with switch_stage itself, running into its output network. core_block (``signoff/pa_core.toml``) measures the stack's on-resistance and drain capacitance and the driver's power and edges on the extracted core. The model that reads it is not built yet.
+     - driver_block, core_block
+   * - E5
+     - Yosys's write_spice gets the kit cells' port order wrong.
+     - pa_powerdown would measure a miswired sequencer
+     - Not built yet. The sequencer's transistor netlist comes with the flow.
+     - on the pending list

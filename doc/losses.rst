@@ -1,0 +1,42 @@
+Loss budget
+===========
+
+The table splits the supply power of the whole amplifier at tt and at ss_hot. Every figure comes from pa_steady on the extracted core, in the run ``signoff run signoff/jestx.toml`` that closed the stage's tuning, over the settled window of 32 periods. pa_steady prints the power in each coil's series resistance (ploss_*_mw) and the turn-on loss (turn_on_mw), half C V squared at f0 with the stack capacitance that it reads from the drain's own fall. The stack's conduction is what the stage's supply power leaves after the output and the other losses, so it also holds the small losses in the bleed resistor and the bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the supply power
+     - tt (34.07 mW)
+     - ss_hot (27.31 mW)
+   * - Output power at 2.44 GHz
+     - 12.19 mW (35.8%)
+     - 8.19 mW (30.0%)
+   * - Stack conduction, by difference
+     - 6.97 mW (20.5%)
+     - 5.98 mW (21.9%)
+   * - Discharge at turn-on
+     - 0.45 mW (1.3%)
+     - 1.99 mW (7.3%)
+   * - Feed coil, 6.15 nH
+     - 3.71 mW (10.9%)
+     - 2.41 mW (8.8%)
+   * - Series resonator, 5.25 nH
+     - 0.93 mW (2.7%)
+     - 0.59 mW (2.2%)
+   * - L-match series coil, 4.61 nH
+     - 1.44 mW (4.2%)
+     - 0.96 mW (3.5%)
+   * - Second-harmonic trap, 2.305 nH
+     - 0.62 mW (1.8%)
+     - 0.51 mW (1.9%)
+   * - Driver (driver_pre and driver_out)
+     - 7.71 mW (22.6%)
+     - 6.65 mW (24.4%)
+   * - Bias and control
+     - 0.05 mW (0.1%)
+     - 0.03 mW (0.1%)
+
+The driver and the stack's conduction are the largest losses after the output. The feed coil carries the stage's whole DC current (15 mA at tt) through its series resistance of 7.9 ohm, which is about half its loss. At ss_hot the switch turns on with the drain at 1.9 V, so the discharge at turn-on grows fourfold.
+
+The schematic with the wire loads back-annotated from the extraction gives 8.55 dBm and 26.4% PAE at ss_hot (``signoff sim signoff/jestx.toml pa_steady --corner ss_hot --schematic``), 0.6 dB and 3 points under the extracted core. The drawn stack measures 9.8 ohm at tt (core_block on the extraction) against 10.6 ohm on the schematic (switch_block), while the stack capacitance that pa_steady reads is 0.43 pF extracted and 0.46 pF on the schematic. The cause of the lower resistance was not isolated.
