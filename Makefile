@@ -15,7 +15,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # MAIN BENCHES AT TYPICAL
-main: deps netlists cosim
+main: deps netlists layout cosim
 	$(SIGNOFF) sim $(CONFIG) pa_steady --corner tt
 	$(SIGNOFF) sim $(CONFIG) pa_wakeup --corner tt
 

@@ -1,7 +1,9 @@
 CPU budget
 ==========
 
-Every bench is bounded by count: pa_steady runs 81 RF periods with a 2 ps step bound, and the wake-up and power-down benches run 720 ns with a 4 ps bound. We measured the cost of one step by running each deck of the last ``signoff run`` once more on one thread, with ngspice's ``rusage`` added, on the 8-core machine of this session. The netlists are the schematics with estimated wire loads.
+Every bench is bounded by count. pa_steady runs 120 RF periods with a 2 ps step bound, and the wake-up and power-down benches run 720 ns with a 4 ps bound. The whole-amplifier benches simulate pa_core's extraction, 189 devices and 62 wiring capacitors in place of the schematic's 21 devices, which costs about eight times more a step than the schematic (0.15 ms).
+
+We took the cost of one step from the run folders of ``signoff run signoff/jestx.toml`` on an 8-core machine, as the time between the deck's cells file and its raw file or, for pa_powerdown, which writes none, its log, with seven runs at a time, so the figures include the sharing of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -13,22 +15,20 @@ Every bench is bounded by count: pa_steady runs 81 RF periods with a 2 ps step b
      - Cost of one step
    * - pa_steady
      - tt
-     - 17,506
-     - 2.6 s
-     - 0.15 ms
+     - 25,930
+     - about 30 s
+     - 1.2 ms
    * - pa_wakeup
      - tt
-     - 202,147
-     - 29.6 s
-     - 0.15 ms
+     - 204,376
+     - about 227 s
+     - 1.1 ms
    * - pa_powerdown
      - ff_hot
-     - 203,971
-     - 28.3 s
-     - 0.14 ms
+     - 200,852
+     - about 263 s
+     - 1.3 ms
 
-A whole ``signoff run signoff/jestx.toml`` runs 36 pa_steady runs (four corners and 32 mismatch samples), eight pa_wakeup runs, one pa_powerdown run, the two logic benches and the two planted faults. It took 88 s of wall time and 6.9 CPU-minutes on 8 cores. On 2 cores it should take near 4 minutes.
+A whole ``signoff run signoff/jestx.toml`` runs 36 pa_steady runs (four corners and 32 mismatch samples), eight pa_wakeup runs, one pa_powerdown run, the block benches that project rows use (32 mismatch runs of driver_block and bias_block), the two logic benches and the two planted faults. It took 13 minutes of wall time and 63 CPU-minutes on the 8-core machine. ``signoff run signoff/pa_core.toml`` adds DRC, LVS, extraction and three short core_block runs. On 2 cores the whole CI should take near 40 minutes.
 
-An extracted core simulated finger by finger is expected to cost up to twice as much a step. The 30-minute aim for CI then still holds.
-
-The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line. The run that closed the first working amplifier took 106 s.
+The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line.

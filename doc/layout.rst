@@ -98,7 +98,7 @@ The class-E stage must see as little drain capacitance as possible. The previous
 
 The remaining coupling to mid and cg lies mostly inside the generated device, between the full-length metal1 and local interconnect strips of neighbouring fingers and the poly gates between them, which the straps cannot reach. The drain bus adds some coupling to vss through the guard ring under it.
 
-With the testbench on the extracted core at tt (``signoff sim signoff/pa_core.toml core_block --corner tt``), the drain capacitance fell from 0.504 pF to 0.453 pF, against 0.337 pF on the schematic. The switch gate's wiring fell from 82.4 fF to 80.1 fF and the driver's supply power from 6.49 mW to 6.46 mW, against 5.21 mW on the schematic. Most of the rest of the gate's wiring is in the driver's own output stripes. The class-E shunt trim must still allow for the 0.12 pF that the drain carries over the schematic.
+With the testbench on the extracted core at tt (``signoff sim signoff/pa_core.toml core_block --corner tt``), the drain capacitance fell from 0.504 pF to 0.453 pF, against 0.337 pF on the schematic. The switch gate's wiring fell from 82.4 fF to 80.1 fF and the driver's supply power from 6.49 mW to 6.46 mW, against 5.21 mW on the schematic. Most of the rest of the gate's wiring is in the driver's own output stripes. The class-E load was then tuned on the extraction, and the wire loads of switch_stage were back-annotated from it (130 fF on the drain, 110 fF on mid and 64 fF on the gate), so the schematic figures quoted here are those of the schematic before that change.
 
 Results
 -------

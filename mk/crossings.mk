@@ -7,8 +7,13 @@ CROSSINGS_REFERENCE := tt,ss_cold,ss_hot,ff_hot
 
 # CORNER CROSSINGS, OUTSIDE CI
 # The second run repeats the same benches at the CI corners for comparison.
-crossings: netlists
+# --corner also judges the rows held at tt alone (active_power, turn_on_loss) at every
+# corner given, and a miss there ends signoff sim with status 1. Both runs are made in
+# any case, and the target fails afterwards if either of them did.
+crossings: netlists layout
+	status=0; \
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) \
-	  --samples 0 -j 3 --out build/signoff/crossings
+	  --samples 0 -j 3 --out build/signoff/crossings || status=1; \
 	$(SIGNOFF) sim $(CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_REFERENCE) \
-	  --samples 0 -j 3 --out build/signoff/crossings_ref
+	  --samples 0 -j 3 --out build/signoff/crossings_ref || status=1; \
+	exit $$status

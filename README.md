@@ -15,32 +15,44 @@ rf_in --[pass gate]--[driver_pre]--[driver_out]--gate--[switch_stage]--drain--[o
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from the run `signoff run signoff/jestx.toml` of the commit that added this table. The specification judges output power, PAE and harmonics on the extracted core, so those rows stay open until the core is drawn.
+The figures below come from the run `signoff run signoff/jestx.toml` of the commit that added this table. The whole-amplifier benches (pa_steady, pa_wakeup, pa_powerdown) simulate pa_core's Magic extraction (capacitance only), with driver_pre, the enable inverters and the output network from their netlists. signoff's table words these rows "met on the schematic", because part of each bench has no layout. Block benches simulate the schematics with wire loads, which were back-annotated from the extraction.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Output power after wake-up, typical | at least 8 dBm | 10.35 dBm | tt | schematic |
-| Output power after wake-up | at least 8 dBm | 8.62 dBm | ss_hot | schematic |
-| Output power, steady state | at least 8 dBm | 8.52 dBm | ss_hot | schematic |
-| PAE with driver and bias | at least 25% | 26.62% | ss_hot | schematic |
-| PAE at typical (stretch) | at least 35% | 33.23% (missed) | tt | schematic |
-| Second harmonic | at most -25 dBc | -35.8 dBc | ff_hot | schematic |
-| Third harmonic | at most -25 dBc | -40.2 dBc | ss_cold | schematic |
-| Largest non-harmonic component | at most -25 dBc | -60.6 dBc | ss_hot | schematic |
-| Active supply power | at most 40 mW | 32.0 mW | tt | schematic |
-| Peak thin-oxide drain-source voltage at 1.9 V | at most 1.98 V | 1.38 V | ff_hot | schematic |
-| Peak thin-oxide drain-source voltage at 1.9 V, mismatch | at most 1.98 V | 1.56 V | tt, 16 samples | schematic |
-| Wake-up, enable to within 1 dB | at most 500 ns | 248 ns | every corner | schematic, sequencer co-simulated |
-| Power-down supply current | at most 2 uA | 0.19 uA | ff_hot | schematic, sequencer cells not included |
-| Output power over mismatch | at least 8 dBm | 10.25 dBm | tt, 16 samples | schematic |
-| PAE over mismatch | at least 25% | 33.09% | tt, 16 samples | schematic |
-| Largest MIM voltage (project row) | at most 5 V | 4.27 V | ff_hot | schematic |
-| RF source power in power-down (project row) | at most 20 uW | 0.48 uW | ff_hot | schematic |
+| Output power after wake-up, typical | at least 8 dBm | 10.88 dBm | tt | extracted core, sequencer co-simulated |
+| Output power after wake-up | at least 8 dBm | 9.19 dBm | ss_hot | extracted core, sequencer co-simulated |
+| Output power, steady state | at least 8 dBm | 9.13 dBm | ss_hot | extracted core |
+| PAE with driver and bias | at least 25% | 29.51% | ss_hot | extracted core |
+| PAE at typical (stretch) | at least 35% | 35.43% | tt | extracted core |
+| Second harmonic | at most -25 dBc | -29.3 dBc | ff_hot | extracted core |
+| Third harmonic | at most -25 dBc | -34.6 dBc | ff_hot | extracted core |
+| Largest non-harmonic component | at most -25 dBc | -65.0 dBc | ss_hot | extracted core |
+| Active supply power | at most 40 mW | 34.1 mW | tt | extracted core |
+| Peak thin-oxide drain-source voltage at 1.9 V | at most 1.98 V | 1.34 V | ff_hot | extracted core, wake-up and power-down |
+| Peak thin-oxide drain-source voltage at 1.9 V, mismatch | at most 1.98 V | 1.09 V | tt, 16 samples | extracted core, settled |
+| Wake-up, enable to within 1 dB | at most 500 ns | 249 ns | every corner | extracted core, sequencer co-simulated |
+| Power-down supply current | at most 2 uA | 0.23 uA | ff_hot | extracted core, sequencer cells not included |
+| Output power over mismatch | at least 8 dBm | 10.79 dBm | tt, 16 samples | extracted core |
+| PAE over mismatch | at least 25% | 35.17% | tt, 16 samples | extracted core |
+| Turn-on loss (project row) | at most 2% | 1.71% | tt | extracted core |
+| Largest MIM voltage (project row) | at most 5 V | 3.66 V | ff_hot | extracted core |
+| RF source power in power-down (project row) | at most 20 uW | 1.98 uW | ff_hot | extracted core |
+| Switch-gate duty cycle over mismatch (project row) | 45 to 55% | 50.08 to 51.16% | tt, 16 samples | schematic |
+| Cascode gate over mismatch (project row) | 1.55 to 1.78 V | 1.741 to 1.746 V | tt, 16 samples | schematic |
+| Stack on-resistance (pa_core row) | at most 18 ohm | 13.5 ohm | ss_hot | extracted core, `signoff run signoff/pa_core.toml` |
 | Sequencer bench failures | 0 | 0 | RTL | Verilator |
 | Unknown outputs after reset | 0 | 0 | RTL | Icarus |
 | Model against transistors, noise floor, sequencer flow | | not built yet | | |
 
-At tt the switch stage takes 25.2 mW, the driver 6.8 mW and the bias and control 0.05 mW, for 10.3 dBm out and a drain efficiency of 43%. The drain is still at 1.9 V when the switch turns on, so the stage is not yet tuned for zero-voltage switching (see signoff/pending).
+At tt the switch stage takes 26.3 mW, the driver 7.7 mW and the bias and control 0.05 mW, for 10.86 dBm out and a drain efficiency of 46%. The drain is at 0.92 V, the cascode's knee, when the switch turns on, and falls there at 21% of its steepest rate, so the turn-on is at zero voltage down to the knee but not at zero slope. doc/losses.rst splits the supply power at tt and ss_hot. The fixed-seed mismatch run (16 samples at tt) moves the switch-gate duty cycle by 1.1 points and the cascode gate by 5.5 mV, and the output power by 0.13 dB.
+
+On the schematic with the back-annotated wire loads the stage reads 0.6 dB and 3 points of PAE lower at ss_hot (8.55 dBm, 26.4%) than the extracted core. The tuning was made on the extraction, which the specification judges. doc/crossings.rst holds the crossing runs outside CI.
+
+## Layout
+
+pa_core is drawn by layout/pa_core.tcl (`make layout`) in 166.4 um by 105.9 um (pa_core.area_um2 = 17,626), with zero DRC errors and an LVS match in `signoff run signoff/pa_core.toml`. doc/layout.rst describes the floorplan, the comb straps of the stack, and the strap resistances, which are estimates because extraction is capacitance only. `make layout-png` writes the picture with layout/picture.py.
+
+![pa_core layout](doc/pa_core_layout.png)
 
 ## Ports
 
@@ -58,18 +70,18 @@ pa_seq (rtl/pa_seq.sv) takes clk at 32 MHz, rst_n and en, and drives the three e
 
 ## Use
 
-The project needs these tools on PATH: ngspice 45, xschem, Verilator, Icarus Verilog, make, and `signoff`, the project's sign-off tool. SKY130 is read from `$PDK_ROOT/sky130A`. Python needs numpy and pytest, which both commands install from requirements.txt. scipy, named in the specification, is not needed, because the transforms are plain sums over whole periods.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, make, and `signoff`, the project's sign-off tool. SKY130 is read from `$PDK_ROOT/sky130A`. Python needs numpy and pytest, which both commands install from requirements.txt. scipy, named in the specification, is not needed, because the transforms are plain sums over whole periods.
 
 ```
-make main    # netlists, the co-simulation library, pa_steady and pa_wakeup at tt
+make main    # netlists, the core layout, the co-simulation library, pa_steady and pa_wakeup at tt
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what it uses and calls `make test`. Block benches are make targets: `make blocks`, or one of bench-switch, bench-network, bench-bias, bench-driver and bench-clamps.
+`.ci/run` installs what it uses and calls `make test`. Block benches are make targets: `make blocks`, or one of bench-switch, bench-network, bench-bias, bench-driver and bench-clamps. `make crossings` runs the crossing corners outside CI.
 
 ## Sign-off
 
-`signoff` judges every row of the specification, held in signoff/jestx.limits.toml, which is a copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows are open the run ends in SIGNOFF OPEN at best, and each open item stands in signoff/pending with its reason. CI prints that list.
+`signoff` judges every row of the specification, held in signoff/jestx.limits.toml, which is a copy of the locked limits. signoff/pa_core.toml signs off the drawn core: DRC, LVS, extraction, the core_block bench and a planted layout fault. Only a last line of SIGNOFF PASS is signed off. While rows are open the run ends in SIGNOFF OPEN at best, and each open item stands in signoff/pending with its reason. CI prints that list.
 
 ## Files
 
@@ -77,9 +89,11 @@ make test    # pytest, then signoff run on every configuration in signoff/
 |---|---|
 | xschem/ | leaf cells: driver_pre, driver_out, switch_stage, cascode_bias, pd_clamps |
 | spice/ | pa_core, output_network, pa |
+| layout/ | pa_core.tcl for Magic and the script that draws its picture |
 | rtl/, tb/ | pa_seq, its co-simulation wrapper, its Verilator bench and Icarus reset test |
 | benches/ | ngspice decks for the whole amplifier and for each block |
 | jestx/ | measurement: transforms over whole periods, wake-up envelope, worst-case picker |
-| signoff/ | configuration, locked limits, pending list |
+| signoff/ | configurations of the amplifier and of the drawn core, locked limits, pending list |
+| crossings/ | configuration of the crossing corners, run outside CI |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
-| doc/ | design review, CPU budget, notes on design failures |
+| doc/ | design review, loss budget, layout, crossings, CPU budget, notes on design failures |
