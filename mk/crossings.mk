@@ -7,9 +7,8 @@ CROSSINGS_REFERENCE := tt,ss_cold,ss_hot,ff_hot
 
 # CORNER CROSSINGS, OUTSIDE CI
 # The second run repeats the same benches at the CI corners for comparison.
-# --corner also judges the rows held at tt alone (active_power, turn_on_loss) at every
-# corner given, and a miss there ends signoff sim with status 1. Both runs are made in
-# any case, and the target fails afterwards if either of them did.
+# --corner also judges the rows held at tt alone at every corner given, and a miss there
+# ends signoff sim with status 1. Both runs are made anyway, and the target fails if either did.
 crossings: netlists layout
 	status=0; \
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) \

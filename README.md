@@ -1,6 +1,6 @@
 # jestx
 
-jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio SoC. It delivers about 10 dBm into 50 ohm from a 1.8 V supply, powers down to a fraction of a microamp, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil that resonates the cascode's own drain capacitance, a series resonator, and an L-match whose shunt arm is a trap at the second harmonic.
+jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio SoC. It delivers about 10.9 dBm into 50 ohm from a 1.8 V supply, powers down to a fraction of a microamp, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil that resonates the cascode's own drain capacitance, a series resonator, and an L-match whose shunt arm is a trap at the second harmonic.
 
 ```
             drive_en   gate_en    bias_en           pa_seq (32 MHz)
