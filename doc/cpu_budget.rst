@@ -31,4 +31,4 @@ We took the cost of one step from the run folders of ``signoff run signoff/jestx
 
 A whole ``signoff run signoff/jestx.toml`` runs 36 pa_steady runs (four corners and 32 mismatch samples), eight pa_wakeup runs, one pa_powerdown run, the block benches that project rows use (32 mismatch runs of driver_block and bias_block), the two logic benches and the two planted faults. It took 13 minutes of wall time and 63 CPU-minutes on the 8-core machine. ``signoff run signoff/pa_core.toml`` adds DRC, LVS, extraction and three short core_block runs. On 2 cores the whole CI should take near 40 minutes.
 
-The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line.
+The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line. The run that closed the drawn core took 770 s on the 8-core machine, of which the spec check of ``signoff/jestx.toml`` took 469 s and its faults 254 s.
