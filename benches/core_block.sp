@@ -36,12 +36,19 @@ let cg_v = v(cg)
 let vsupply = v(ref)
 let tend = 20/v(rate)
 set tend_sim = $&tend
+set supply_volts = $&vsupply
 echo "ron_stack_ohm = $&ron_stack"
 echo "cg_v = $&cg_v"
 
+* STACK CURRENT AGAINST DRAIN VOLTAGE, GATE HIGH
+* Written for the model: the stack leaves its linear region at the currents of the class-E cycle.
+dc vdrain 0 $supply_volts 0.02
+let istack = -i(vdrain)
+wrdata core_stack.txt istack
+
 * DRAIN CAPACITANCE AT VDD, GATE LOW
 alter vdm dc = 0
-alter vdrain dc = $&vsupply
+alter vdrain dc = $supply_volts
 ac lin 1 2.44e9 2.44e9
 let cd = -imag(i(vdrain)) / (2 * pi * 2.44e9) * 1e12
 echo "cdrain_pf = $&cd"
@@ -77,6 +84,16 @@ let pdrv_mw = -idrv*vsupply*1e3
 echo "trise_ps = $&trise_ps"
 echo "tfall_ps = $&tfall_ps"
 echo "pdrv_mw = $&pdrv_mw"
+
+* DRAIN CHARGE AGAINST VOLTAGE, GATE LOW
+* The drain is ramped from 0 to 5 V in 100 ps, near its own slew in the class-E cycle, so mid
+* charges through the cascode only as far as it does at speed. Written for the model.
+alter vdm dc = 0
+alter @vdrain[pulse] = [ 0 5 20p 100p 100p 200p 1n ]
+save v(drain) i(vdrain)
+tran 0.5p 130p 0 0.5p
+let qdrain = -integ(i(vdrain))
+wrdata core_charge.txt v(drain) qdrain
 .endc
 
 .end

@@ -30,7 +30,9 @@ rbias bias_src bias_en_b 1k
 
 * DEVICE UNDER TEST
 x1 rf_in drv_in gate bias_top in_pass in_clamp gate_clamp bias_en_b vdd_clp 0 pd_clamps
-x2 drv_in pre_out vdd_drv 0 driver_pre
+* driver_pre has a sense source of its own, so its share of the driver's power is printed
+vsense_pre vdd_drv vdd_pre 0
+x2 drv_in pre_out vdd_pre 0 driver_pre
 x3 pre_out gate vdd_drv 0 driver_out
 
 * SWITCH STAGE AS THE LOAD
@@ -47,7 +49,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(gate) v(src) v(rf_in) v(ref) v(rate) i(vdrv)
+save v(gate) v(src) v(rf_in) v(ref) v(rate) i(vdrv) i(vsense_pre)
 
 * ACTIVE
 run
@@ -86,6 +88,8 @@ let gate_swing_pct = 100*levels/(16*vsupply)
 
 meas tran idrv avg i(vdrv) from=$&tstart to=$&tstop > /dev/null
 let pdrv_mw = -idrv*vsupply*1e3
+meas tran ipre avg i(vsense_pre) from=$&tstart to=$&tstop > /dev/null
+let ppre_mw = ipre*vsupply*1e3
 
 let pin = v(rf_in)*(v(src) - v(rf_in))/50
 meas tran pin_avg avg pin from=$&tstart to=$&tstop > /dev/null
@@ -95,6 +99,7 @@ echo "trise_ps = $&trise_ps"
 echo "tfall_ps = $&tfall_ps"
 echo "gate_swing_pct = $&gate_swing_pct"
 echo "pdrv_mw = $&pdrv_mw"
+echo "ppre_mw = $&ppre_mw"
 echo "pin_uw = $&pin_uw"
 
 * POWER-DOWN

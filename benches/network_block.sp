@@ -28,6 +28,32 @@ echo "rej2_db = $&rej2_db"
 echo "rej3_db = $&rej3_db"
 echo "zdrain_re_ohm = $&zre"
 echo "zdrain_im_ohm = $&zim"
+
+* ELEMENT VALUES AT THIS CORNER
+* The MIMs follow the corner's capacitor skew. The coils' resistances are their Q-12 losses.
+op
+let lfeed_nh = @l.xnet.lfeed[inductance] * 1e9
+let rfeed_ohm = @r.xnet.rfeed[resistance]
+let lres_nh = @l.xnet.lres[inductance] * 1e9
+let rres_ohm = @r.xnet.rres[resistance]
+let cres_pf = @c.xnet.xcres.c1[capacitance] * 1e12
+let lser_nh = @l.xnet.lser[inductance] * 1e9
+let rser_ohm = @r.xnet.rser[resistance]
+let ltrap_nh = @l.xnet.ltrap[inductance] * 1e9
+let rtrap_ohm = @r.xnet.rtrap[resistance]
+let ctrap_pf = @c.xnet.xctrap.c1[capacitance] * 1e12
+let rload_ohm = @rload[resistance]
+echo "lfeed_nh = $&lfeed_nh"
+echo "rfeed_ohm = $&rfeed_ohm"
+echo "lres_nh = $&lres_nh"
+echo "rres_ohm = $&rres_ohm"
+echo "cres_pf = $&cres_pf"
+echo "lser_nh = $&lser_nh"
+echo "rser_ohm = $&rser_ohm"
+echo "ltrap_nh = $&ltrap_nh"
+echo "rtrap_ohm = $&rtrap_ohm"
+echo "ctrap_pf = $&ctrap_pf"
+echo "rload_ohm = $&rload_ohm"
 .endc
 
 .end

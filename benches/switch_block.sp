@@ -21,6 +21,8 @@ let ron_stack = 0.1 / istack
 let ron_switch = v(mid) / istack
 let ron_cascode = (0.1 - v(mid)) / istack
 let cg_v = v(cg)
+let vtop = v(vsup)
+set gate_top = $&vtop
 echo "ron_stack_ohm = $&ron_stack"
 echo "ron_switch_ohm = $&ron_switch"
 echo "ron_cascode_ohm = $&ron_cascode"
@@ -33,6 +35,12 @@ alter vdrain_off dc = 3.6
 ac lin 1 2.44e9 2.44e9
 let cd2 = -imag(i(vdrain_off)) / (2 * pi * 2.44e9) * 1e12
 echo "cdrain_3v6_pf = $&cd2"
+
+* STACK CONDUCTANCE AGAINST GATE VOLTAGE
+* Written to switch_gate.txt for the model, which scales it to the drawn core's on-resistance.
+dc vgate 0 $gate_top 0.02
+let gstack = -i(vdrain) / 0.1
+wrdata switch_gate.txt gstack
 .endc
 
 .end

@@ -1,0 +1,223 @@
+"""The model's command bench: block benches at this corner, the model, and the transistors.
+
+signoff runs it from the project's root with SIGNOFF_HEADER (models, corner, temperature and
+vdd) and SIGNOFF_NETLIST (the cells, pa_core extracted) set. Each block deck is simulated in
+SIGNOFF_DIR with that header in place of its own models. The core is also simulated at
+vdd -/+ SUPPLY_STEP for AM-PM. pa_steady runs on the extracted core for the comparison.
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import F0_HZ, PERIODS, MeasureError, steady
+from . import model
+
+SUPPLY_STEP = 0.05
+NOISE_OFFSET_HZ = 20e6
+ROOT = Path(__file__).resolve().parent.parent
+
+CORE_FIGURES = ("ron_stack_ohm", "cdrain_pf", "trise_ps", "tfall_ps", "pdrv_mw", "cg_v")
+DRIVER_FIGURES = ("duty_pct", "ppre_mw", "pin_uw")
+BIAS_FIGURES = ("ibias_ua", "cg_at_1v7_v", "cg_at_1v8_v", "cg_at_1v9_v")
+NOISE_FIGURES = ("vth_v", "input_noise_nv", "edge_slope_v_ns", "rpoly_ohm", "poly_noise_nv")
+
+
+# DECKS UNDER SIGNOFF'S HEADER
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("not run by signoff: %s unset" % ", ".join(missing))
+    settings = {name: os.environ[name] for name in names}
+    try:
+        settings["vdd"] = float(settings["SIGNOFF_VDD"])
+        settings["temp"] = float(settings["SIGNOFF_TEMP"])
+    except ValueError:
+        raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number")
+    return settings
+
+
+def header_at(text, vdd):
+    """signoff's header with its supply replaced."""
+    line = re.compile(r"(?im)^\.param\s+vdd\s*=.*$")
+    if len(line.findall(text)) != 1:
+        raise MeasureError("the header sets vdd %d times, not once" % len(line.findall(text)))
+    return line.sub(".param vdd=%.6g" % vdd, text)
+
+
+def deck_text(path, header, netlist):
+    """A bench deck under the header, with pa_core taken from the netlist, not spice/."""
+    lines = Path(path).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"(?i)\s*\.include\s+(\S+)", line)
+        if match:
+            name = match[1].strip("'\"")
+            if Path(name).name == "pa_core.spice":
+                continue
+            line = ".include %s" % (ROOT / name)
+        body.append(line)
+    return "\n".join([lines[0], ".include %s" % header, ".include %s" % netlist] + body) + "\n"
+
+
+def simulate(folder, name, text):
+    """Run one deck in its own folder and return its log."""
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    (work / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasureError("%s: ngspice exited with %d, see %s"
+                           % (name, result.returncode, work / "run.log"))
+    return work, log
+
+
+# MODEL FROM THE BLOCKS
+
+def stage_from(core, gate_table, duty_pct, vdd):
+    return model.Stage(vdd=vdd, ron=core["ron_stack_ohm"], c_stack=core["cdrain_pf"] * 1e-12,
+                       t_rise=core["trise_ps"] * 1e-12, t_fall=core["tfall_ps"] * 1e-12,
+                       duty=duty_pct / 100, gate_table=gate_table,
+                       charge_table=core["charge_table"], stack_table=core["stack_table"])
+
+
+def core_tables(folder):
+    """The drain's charge and the on stack's current against drain voltage, from core_block."""
+    tables = {}
+    for key, name, columns in (("charge_table", "core_charge.txt", (1, 3)),
+                               ("stack_table", "core_stack.txt", (0, 1))):
+        path = Path(folder) / name
+        if not path.exists():
+            raise MeasureError("core_block wrote no %s in %s" % (name, folder))
+        tables[key] = model.read_table(path.read_text(), str(path), columns)
+    return tables
+
+
+def model_figures(blocks, vdd, temp):
+    """Every figure of the model from the parsed block figures at this corner."""
+    network = model.Network.from_figures(blocks["network"])
+    driver, bias = blocks["driver"], blocks["bias"]
+    p_bias = bias["ibias_ua"] * 1e-6 * vdd
+    p_in = driver["pin_uw"] * 1e-6
+
+    solutions = {}
+    for step, core in blocks["core"].items():
+        supply = vdd + step
+        stage = stage_from(core, blocks["gate_table"], driver["duty_pct"], supply)
+        solution = model.solve(stage, network)
+        p_driver = (core["pdrv_mw"] + driver["ppre_mw"]) * 1e-3
+        solutions[step] = (supply, solution, p_driver)
+
+    supply, solution, p_driver = solutions[0.0]
+    figures = model.figures(solution, p_driver, p_bias, p_in)
+    figures["am_pm_deg_per_v"] = model.am_pm_deg_per_v(
+        [(point[0], point[1].phase_deg) for point in solutions.values()])
+    figures["ron_ohm"] = blocks["core"][0.0]["ron_stack_ohm"]
+    figures["cstack_pf"] = blocks["core"][0.0]["cdrain_pf"]
+
+    noise = blocks["noise"]
+    poly_expected = model.thermal_noise_v2_hz(noise["rpoly_ohm"], temp)
+    figures["poly_noise_ratio"] = (noise["poly_noise_nv"] * 1e-9) ** 2 / poly_expected
+    if not 0.5 < figures["poly_noise_ratio"] < 2:
+        raise MeasureError("res_high_po gives %.3g of its thermal noise in .noise"
+                           % figures["poly_noise_ratio"])
+    figures["noise_dbc_hz"] = model.phase_noise_dbc_hz(
+        (noise["input_noise_nv"] * 1e-9) ** 2, noise["edge_slope_v_ns"] * 1e9)
+    return figures
+
+
+def run(transistors=True, jobs=4):
+    settings = environment()
+    folder = Path(settings["SIGNOFF_DIR"]) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    header_source = Path(settings["SIGNOFF_HEADER"]).read_text()
+    netlist = settings["SIGNOFF_NETLIST"]
+    vdd, temp = settings["vdd"], settings["temp"]
+
+    headers = {}
+    for step in (-SUPPLY_STEP, 0.0, SUPPLY_STEP):
+        path = folder / ("header_%+.0fmv.spice" % (1e3 * step))
+        path.write_text(header_at(header_source, vdd + step))
+        headers[step] = path
+
+    decks = {"core_%+.0fmv" % (1e3 * step): ("benches/core_block.sp", headers[step])
+             for step in headers}
+    decks.update({name: ("benches/%s.sp" % name, headers[0.0])
+                  for name in ("switch_block", "network_block", "driver_block", "bias_block",
+                               "driver_noise")})
+    if transistors:
+        decks["pa_steady"] = ("benches/pa_steady.sp", headers[0.0])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(simulate, folder, name,
+                                     deck_text(ROOT / deck, header, netlist))
+                   for name, (deck, header) in decks.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    def figures_of(name, names):
+        return model.read_figures(results[name][1], names, name)
+
+    blocks = {
+        "core": {step: dict(figures_of("core_%+.0fmv" % (1e3 * step), CORE_FIGURES),
+                            **core_tables(results["core_%+.0fmv" % (1e3 * step)][0]))
+                 for step in headers},
+        "network": figures_of("network_block", model.Network.FIGURES),
+        "driver": figures_of("driver_block", DRIVER_FIGURES),
+        "bias": figures_of("bias_block", BIAS_FIGURES),
+        "noise": figures_of("driver_noise", NOISE_FIGURES),
+    }
+    table = results["switch_block"][0] / "switch_gate.txt"
+    if not table.exists():
+        raise MeasureError("switch_block wrote no switch_gate.txt")
+    blocks["gate_table"] = model.read_table(table.read_text(), str(table))
+
+    figures = model_figures(blocks, vdd, temp)
+    figures["cg_v"] = blocks["core"][0.0]["cg_v"]
+    figures["cg_slope_mv_per_v"] = 1e3 * (blocks["bias"]["cg_at_1v9_v"]
+                                          - blocks["bias"]["cg_at_1v7_v"]) / 0.2
+
+    if transistors:
+        measured = steady.measure(str(results["pa_steady"][0] / "pa_steady.raw"), F0_HZ, PERIODS)
+        figures["transistor_pout_dbm"] = measured["pout_dbm"]
+        figures["transistor_pae_pct"] = measured["pae_pct"]
+        figures["pout_error_db"] = figures["pout_dbm"] - measured["pout_dbm"]
+        figures["pae_error_pct"] = figures["pae_pct"] - measured["pae_pct"]
+    return figures
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(
+        prog="jestx.modelbench",
+        description="Block benches at signoff's corner, the class-E model, and pa_steady.")
+    arguments.add_argument("--no-transistors", action="store_true",
+                           help="leave out pa_steady and the comparison")
+    arguments.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    options = arguments.parse_args(argv)
+    try:
+        figures = run(not options.no_transistors, max(1, options.jobs))
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError("%s came out as %r" % (name, value))
+    except MeasureError as error:
+        sys.stderr.write("jestx.modelbench: error: %s\n" % " ".join(str(error).split()))
+        return 1
+
+    print("note: noise_dbc_hz is an estimate from .noise at the driver's threshold, "
+          "since ngspice has no periodic noise analysis")
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
