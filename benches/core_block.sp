@@ -86,12 +86,12 @@ echo "tfall_ps = $&tfall_ps"
 echo "pdrv_mw = $&pdrv_mw"
 
 * DRAIN CHARGE AGAINST VOLTAGE, GATE LOW
-* The drain is ramped from 0 to 5 V in 100 ps, near its own slew in the class-E cycle, so mid
+* The drain is ramped from 0 to 7 V at 50 V/ns, near its own slew in the class-E cycle, so mid
 * charges through the cascode only as far as it does at speed. Written for the model.
 alter vdm dc = 0
-alter @vdrain[pulse] = [ 0 5 20p 100p 100p 200p 1n ]
+alter @vdrain[pulse] = [ 0 7 20p 140p 140p 200p 1n ]
 save v(drain) i(vdrain)
-tran 0.5p 130p 0 0.5p
+tran 0.5p 170p 0 0.5p
 let qdrain = -integ(i(vdrain))
 wrdata core_charge.txt v(drain) qdrain
 .endc

@@ -193,15 +193,22 @@ class Stage:
     def charge(self, v):
         """Charge on the drain and its slope, from the table, else c_stack times v.
 
-        The table's end slopes carry on past its ends. c_stack is the slope at vdd.
+        The ramp's last 5% is dropped, because mid still charges after the drain has
+        stopped. Above the rest, the slope is the mean over its top fifth.
         """
         if self.charge_table is None:
             return self.c_stack * v, np.full_like(v, self.c_stack)
         volts, coulombs = self.charge_table[:, 0], self.charge_table[:, 1]
+        kept = volts <= volts[0] + 0.95 * (volts[-1] - volts[0])
+        volts, coulombs = volts[kept], np.maximum.accumulate(coulombs[kept])
+        top = volts >= volts[0] + 0.8 * (volts[-1] - volts[0])
         slopes = np.diff(coulombs) / np.diff(volts)
+        slopes = np.append(slopes, (coulombs[-1] - coulombs[top][0]) / (volts[-1] - volts[top][0]))
         segment = np.clip(np.searchsorted(volts, v) - 1, 0, len(slopes) - 1)
+        segment = np.where(v > volts[-1], len(slopes) - 1, segment)
+        base = np.where(v > volts[-1], len(volts) - 1, segment)
         slope = slopes[segment]
-        return coulombs[segment] + slope * (v - volts[segment]), slope
+        return coulombs[base] + slope * (v - volts[base]), slope
 
     def gate(self, t):
         """Gate voltage at times t within one period."""
@@ -298,16 +305,29 @@ def solve(stage, network, samples=SAMPLES):
         linear[np.diag_indices(samples)] -= g
         share = stage.share(time)
 
-        def residual(v):
+        def residual(v, blend):
             charge, capacitance = stage.charge(v)
             current, conductance = stage.stack_current(v)
+            charge = blend * charge + (1 - blend) * stage.c_stack * v
+            capacitance = blend * capacitance + (1 - blend) * stage.c_stack
+            current = blend * current + (1 - blend) * v / stage.ron
+            conductance = blend * conductance + (1 - blend) / stage.ron
             value = linear @ v + derivative @ charge + share * current - source
             jacobian = linear + derivative * capacitance
             jacobian[np.diag_indices(samples)] += share * conductance
             return value, jacobian
 
-        result = scipy.optimize.root(residual, drain, jac=True, method="hybr",
-                                     options={"xtol": 1e-10})
+        # where Newton stalls, the tables are blended in from the linear stage in steps
+        for steps in (1, 4, 16):
+            start = drain
+            for blend in np.arange(1, steps + 1) / steps:
+                result = scipy.optimize.root(residual, start, args=(blend,), jac=True,
+                                             method="hybr", options={"xtol": 1e-10})
+                if not result.success:
+                    break
+                start = result.x
+            if result.success:
+                break
         if not result.success:
             raise ModelError("the periodic steady state did not converge: %s" % result.message)
         drain = result.x

@@ -122,6 +122,7 @@ def model_figures(blocks, vdd, temp):
     figures = model.figures(solution, p_driver, p_bias, p_in)
     figures["am_pm_deg_per_v"] = model.am_pm_deg_per_v(
         [(point[0], point[1].phase_deg) for point in solutions.values()])
+    figures["phase_deg"] = solution.phase_deg
     figures["ron_ohm"] = blocks["core"][0.0]["ron_stack_ohm"]
     figures["cstack_pf"] = blocks["core"][0.0]["cdrain_pf"]
 
@@ -181,7 +182,8 @@ def run(transistors=True, jobs=4):
         raise MeasureError("switch_block wrote no switch_gate.txt")
     blocks["gate_table"] = model.read_table(table.read_text(), str(table))
 
-    figures = model_figures(blocks, vdd, temp)
+    figures = {"vdd_v": vdd, "temp_c": temp}
+    figures.update(model_figures(blocks, vdd, temp))
     figures["cg_v"] = blocks["core"][0.0]["cg_v"]
     figures["cg_slope_mv_per_v"] = 1e3 * (blocks["bias"]["cg_at_1v9_v"]
                                           - blocks["bias"]["cg_at_1v7_v"]) / 0.2

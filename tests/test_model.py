@@ -1,0 +1,184 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from jestx import model, modelbench
+
+F0 = 2.44e9
+W0 = 2 * math.pi * F0
+
+
+def ideal_class_e(r_load=50.0, loaded_q=40.0):
+    """Sokal's lossless stage: large feed coil, shunt C and excess reactance at their optimum."""
+    l_tuned = loaded_q * r_load / W0
+    network = model.Network(l_feed=100e-6, r_feed=1e-4,
+                            l_res=l_tuned + model.CLASS_E_EXCESS * r_load / W0, r_res=0.0,
+                            c_res=1 / (W0**2 * l_tuned), l_ser=0.0, r_ser=0.0, r_load=r_load)
+    stage = model.Stage(vdd=1.8, ron=1e-3, c_stack=model.CLASS_E_SHUNT / (W0 * r_load),
+                        t_rise=0.0, t_fall=0.0)
+    return stage, network
+
+
+# CLOSED FORM
+
+def test_lossless_stage_gives_the_class_e_power():
+    stage, network = ideal_class_e()
+    solution = model.solve(stage, network)
+    ratio = solution.p_out / model.class_e_power(stage.vdd, network.r_load)
+    assert ratio == pytest.approx(1.0, abs=0.02)
+    assert solution.p_stage == pytest.approx(solution.p_out, rel=0.002)
+
+
+def test_lossless_stage_peaks_at_3_56_vdd():
+    stage, network = ideal_class_e()
+    solution = model.solve(stage, network)
+    assert solution.drain.max() / stage.vdd == pytest.approx(3.56, rel=0.02)
+
+
+def test_power_scales_with_the_square_of_supply():
+    stage, network = ideal_class_e()
+    low = model.solve(stage, network).p_out
+    high = model.solve(dataclasses.replace(stage, vdd=2 * stage.vdd), network).p_out
+    assert high / low == pytest.approx(4.0, rel=1e-6)
+
+
+# NONLINEAR PATH
+
+def test_linear_tables_give_the_linear_solution():
+    stage, network = ideal_class_e()
+    stage = dataclasses.replace(stage, ron=10.0, t_rise=50e-12, t_fall=50e-12)
+    volts = np.linspace(-1, 20, 50)
+    tabled = dataclasses.replace(
+        stage, charge_table=np.column_stack([volts, stage.c_stack * volts]),
+        stack_table=np.column_stack([volts, volts / stage.ron]))
+    plain = model.solve(stage, network)
+    nonlinear = model.solve(tabled, network)
+    assert nonlinear.p_out == pytest.approx(plain.p_out, rel=1e-6)
+    assert nonlinear.p_switch == pytest.approx(plain.p_switch, rel=1e-6)
+
+
+def test_saturated_stack_delivers_less():
+    stage, network = ideal_class_e()
+    stage = dataclasses.replace(stage, ron=10.0)
+    volts = np.linspace(0, 2, 21)
+    limited = dataclasses.replace(
+        stage, stack_table=np.column_stack([volts, np.minimum(volts / 10.0, 0.02)]))
+    assert model.solve(limited, network).p_out < 0.9 * model.solve(stage, network).p_out
+
+
+def test_switch_and_output_take_the_whole_supply_power_without_coil_loss():
+    stage, network = ideal_class_e()
+    stage = dataclasses.replace(stage, ron=8.0, t_rise=40e-12, t_fall=40e-12)
+    solution = model.solve(stage, network)
+    assert solution.p_switch > 0.05 * solution.p_stage
+    assert solution.p_out + solution.p_switch == pytest.approx(solution.p_stage, rel=0.005)
+
+
+# FIGURES AND WORST PICKS
+
+def test_pae_takes_input_power_off_and_adds_driver_and_bias():
+    stage, network = ideal_class_e()
+    solution = model.solve(stage, network)
+    figures = model.figures(solution, p_driver=5e-3, p_bias=1e-3, p_in=1e-3)
+    expected = 100 * (solution.p_out - 1e-3) / (solution.p_stage + 6e-3)
+    assert figures["pae_pct"] == pytest.approx(expected)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(solution.p_out * 1e3))
+
+
+def test_am_pm_slope_is_independent_of_order():
+    points = [(1.75, 10.0), (1.85, 12.0), (1.80, 11.0)]
+    assert model.am_pm_deg_per_v(points) == pytest.approx(20.0)
+    assert model.am_pm_deg_per_v(points[::-1]) == pytest.approx(20.0)
+    assert model.am_pm_deg_per_v([(1.75, 12.0), (1.85, 10.0)]) == pytest.approx(-20.0)
+
+
+def test_am_pm_unwraps_across_180_degrees():
+    assert model.am_pm_deg_per_v([(1.7, 179.0), (1.9, -179.0)]) == pytest.approx(10.0)
+
+
+def test_phase_noise_from_a_known_density():
+    value = model.phase_noise_dbc_hz(1e-18, 1e10, f0=F0)
+    assert value == pytest.approx(10 * math.log10((2 * math.pi * F0) ** 2 * 1e-18 / 1e20 / 2))
+    assert model.phase_noise_dbc_hz(4e-18, 1e10, f0=F0) == pytest.approx(value + 6.0206, abs=1e-3)
+    assert model.phase_noise_dbc_hz(1e-18, 2e10, f0=F0) == pytest.approx(value - 6.0206, abs=1e-3)
+
+
+def test_thermal_noise_of_one_kilohm():
+    assert math.sqrt(model.thermal_noise_v2_hz(1e3, 26.85)) == pytest.approx(4.07e-9, rel=0.002)
+
+
+# BAD PARAMETERS
+
+def test_missing_figure_fails():
+    with pytest.raises(model.ModelError, match="ron_stack_ohm"):
+        model.read_figures("cdrain_pf = 0.45\n", ("ron_stack_ohm", "cdrain_pf"), "core_block")
+
+
+@pytest.mark.parametrize("text", ["ron_stack_ohm = \n", "ron_stack_ohm = abc\n",
+                                  "ron_stack_ohm = nan\n", "ron_stack_ohm = 1.2.3\n",
+                                  "ron_stack_ohm = inf\n"])
+def test_garbled_figure_fails(text):
+    with pytest.raises(model.ModelError):
+        model.read_figures(text, ("ron_stack_ohm",), "core_block")
+
+
+def test_figures_read_with_the_last_value_winning():
+    text = "doing analysis\nron_stack_ohm = 12\nvds_peak_v          =  9.9e-01 at=  4.8e-08\nron_stack_ohm = 9.5\n"
+    figures = model.read_figures(text, ("ron_stack_ohm", "vds_peak_v"), "core_block")
+    assert figures == {"ron_stack_ohm": 9.5, "vds_peak_v": 0.99}
+
+
+def test_garbled_table_fails():
+    with pytest.raises(model.ModelError):
+        model.read_table("0 1\n0.1 2\n0.2 x\n0.3 4\n", "table")
+    with pytest.raises(model.ModelError):
+        model.read_table("0 1\n0.1 2\n", "table")
+    with pytest.raises(model.ModelError):
+        model.read_table("", "table")
+
+
+def test_table_drops_a_flat_start_and_picks_columns():
+    table = model.read_table("0 0 0 0\n1 0 1 0\n2 0.5 2 1\n3 1 3 2\n", "ramp", (1, 3))
+    assert table.tolist() == [[0, 0], [0.5, 1], [1, 2]]
+
+
+@pytest.mark.parametrize("change", [{"r_feed": 0.0}, {"c_res": -1e-12}, {"l_ser": float("nan")},
+                                    {"l_trap": 2e-9}])
+def test_network_out_of_range_fails(change):
+    stage, network = ideal_class_e()
+    with pytest.raises(model.ModelError):
+        model.solve(stage, dataclasses.replace(network, **change))
+
+
+@pytest.mark.parametrize("change", [{"ron": 0.0}, {"c_stack": float("nan")}, {"duty": 0.9},
+                                    {"t_rise": 1e-9}])
+def test_stage_out_of_range_fails(change):
+    stage, network = ideal_class_e()
+    with pytest.raises(model.ModelError):
+        model.solve(dataclasses.replace(stage, **change), network)
+
+
+# COMMAND BENCH
+
+def test_header_gets_one_supply():
+    header = "* tt\n.temp 27\n.param vdd=1.8\n"
+    assert modelbench.header_at(header, 1.75).splitlines()[-1] == ".param vdd=1.75"
+    with pytest.raises(model.MeasureError):
+        modelbench.header_at("* tt\n.temp 27\n", 1.75)
+
+
+def test_deck_takes_pa_core_from_the_netlist(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.include spice/pa_core.spice\n.include spice/pa.spice\nx1 a b pa\n.end\n")
+    text = modelbench.deck_text(deck, "/h.spice", "/n.spice")
+    lines = text.splitlines()
+    assert lines[:3] == ["title", ".include /h.spice", ".include /n.spice"]
+    assert not any("pa_core.spice" in line for line in lines)
+    assert ".include %s" % (modelbench.ROOT / "spice/pa.spice") in lines
+
+
+def test_bench_fails_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert modelbench.main(["--no-transistors"]) == 1
