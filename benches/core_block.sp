@@ -54,7 +54,7 @@ let cd = -imag(i(vdrain)) / (2 * pi * 2.44e9) * 1e12
 echo "cdrain_pf = $&cd"
 
 * GATE DRIVE
-save v(gate) v(ref) v(rate) i(vdrv)
+save v(gate) v(drv_mid) v(ref) v(rate) i(vdrv)
 tran 1p $tend_sim 0 1p
 let period = 1/v(rate)[0]
 let tstart = 8*period
@@ -65,10 +65,14 @@ let vlow = 0.1*vsupply
 let vhigh = 0.9*vsupply
 let rises = 0
 let falls = 0
+let delays = 0
 let count = 1
 while count <= 10
   meas tran up when v(gate)=$&vhalf rise=$&count td=$&tstart > /dev/null
   meas tran down when v(gate)=$&vhalf fall=1 td=$&up > /dev/null
+  let before = up - period/2
+  meas tran mid_up when v(drv_mid)=$&vhalf rise=1 td=$&before > /dev/null
+  let delays = delays + up - mid_up
   let before = up - period/4
   meas tran rise_time trig v(gate) val=$&vlow rise=1 td=$&before targ v(gate) val=$&vhigh rise=1 td=$&before > /dev/null
   let before = down - period/4
@@ -79,11 +83,13 @@ while count <= 10
 end
 let trise_ps = rises/10*1e12
 let tfall_ps = falls/10*1e12
+let tdelay_ps = delays/10*1e12
 meas tran idrv avg i(vdrv) from=$&tstart to=$&tstop > /dev/null
 let pdrv_mw = -idrv*vsupply*1e3
 echo "trise_ps = $&trise_ps"
 echo "tfall_ps = $&tfall_ps"
 echo "pdrv_mw = $&pdrv_mw"
+echo "tdelay_ps = $&tdelay_ps"
 
 * DRAIN CHARGE AGAINST VOLTAGE, GATE LOW
 * The drain is ramped from 0 to 7 V at 50 V/ns, near its own slew in the class-E cycle, so mid

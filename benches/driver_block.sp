@@ -49,7 +49,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(gate) v(src) v(rf_in) v(ref) v(rate) i(vdrv) i(vsense_pre)
+save v(gate) v(src) v(rf_in) v(pre_out) v(ref) v(rate) i(vdrv) i(vsense_pre)
 
 * ACTIVE
 run
@@ -65,10 +65,16 @@ let high = 0
 let rises = 0
 let falls = 0
 let levels = 0
+let delays = 0
 let count = 1
 while count <= 16
   meas tran up when v(gate)=$&vhalf rise=$&count td=$&tstart > /dev/null
   meas tran down when v(gate)=$&vhalf fall=1 td=$&up > /dev/null
+  let before = up - period/2
+  meas tran pre_up when v(pre_out)=$&vhalf rise=1 td=$&before > /dev/null
+  let before = pre_up - period/2
+  meas tran src_up when v(src)=0.9 rise=1 td=$&before > /dev/null
+  let delays = delays + pre_up - src_up
   let high = high + down - up
   let before = up - period/4
   meas tran rise_time trig v(gate) val=$&vlow rise=1 td=$&before targ v(gate) val=$&vhigh rise=1 td=$&before > /dev/null
@@ -85,6 +91,7 @@ let duty_pct = 100*high/(16*period)
 let trise_ps = rises/16*1e12
 let tfall_ps = falls/16*1e12
 let gate_swing_pct = 100*levels/(16*vsupply)
+let tpre_ps = delays/16*1e12
 
 meas tran idrv avg i(vdrv) from=$&tstart to=$&tstop > /dev/null
 let pdrv_mw = -idrv*vsupply*1e3
@@ -101,6 +108,7 @@ echo "gate_swing_pct = $&gate_swing_pct"
 echo "pdrv_mw = $&pdrv_mw"
 echo "ppre_mw = $&ppre_mw"
 echo "pin_uw = $&pin_uw"
+echo "tpre_ps = $&tpre_ps"
 
 * POWER-DOWN
 alterparam powerdown=1

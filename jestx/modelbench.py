@@ -22,8 +22,9 @@ SUPPLY_STEP = 0.05
 NOISE_OFFSET_HZ = 20e6
 ROOT = Path(__file__).resolve().parent.parent
 
-CORE_FIGURES = ("ron_stack_ohm", "cdrain_pf", "trise_ps", "tfall_ps", "pdrv_mw", "cg_v")
-DRIVER_FIGURES = ("duty_pct", "ppre_mw", "pin_uw")
+CORE_FIGURES = ("ron_stack_ohm", "cdrain_pf", "trise_ps", "tfall_ps", "pdrv_mw", "tdelay_ps",
+                "cg_v")
+DRIVER_FIGURES = ("duty_pct", "ppre_mw", "pin_uw", "tpre_ps")
 BIAS_FIGURES = ("ibias_ua", "cg_at_1v7_v", "cg_at_1v8_v", "cg_at_1v9_v")
 NOISE_FIGURES = ("vth_v", "input_noise_nv", "edge_slope_v_ns", "rpoly_ohm", "poly_noise_nv")
 
@@ -106,23 +107,25 @@ def core_tables(folder):
 def model_figures(blocks, vdd, temp):
     """Every figure of the model from the parsed block figures at this corner."""
     network = model.Network.from_figures(blocks["network"])
-    driver, bias = blocks["driver"], blocks["bias"]
-    p_bias = bias["ibias_ua"] * 1e-6 * vdd
-    p_in = driver["pin_uw"] * 1e-6
+    p_bias = blocks["bias"]["ibias_ua"] * 1e-6 * vdd
 
+    # the output's phase is taken from the RF source, through both halves of the driver
     solutions = {}
     for step, core in blocks["core"].items():
-        supply = vdd + step
-        stage = stage_from(core, blocks["gate_table"], driver["duty_pct"], supply)
+        driver = blocks["driver"][step]
+        stage = stage_from(core, blocks["gate_table"], driver["duty_pct"], vdd + step)
         solution = model.solve(stage, network)
-        p_driver = (core["pdrv_mw"] + driver["ppre_mw"]) * 1e-3
-        solutions[step] = (supply, solution, p_driver)
+        delay = (driver["tpre_ps"] + core["tdelay_ps"]) * 1e-12
+        phase = solution.phase_deg - 360 * model.F0_HZ * delay
+        solutions[step] = (vdd + step, solution, phase)
 
-    supply, solution, p_driver = solutions[0.0]
-    figures = model.figures(solution, p_driver, p_bias, p_in)
+    _, solution, phase = solutions[0.0]
+    driver, core = blocks["driver"][0.0], blocks["core"][0.0]
+    figures = model.figures(solution, (core["pdrv_mw"] + driver["ppre_mw"]) * 1e-3, p_bias,
+                            driver["pin_uw"] * 1e-6)
     figures["am_pm_deg_per_v"] = model.am_pm_deg_per_v(
-        [(point[0], point[1].phase_deg) for point in solutions.values()])
-    figures["phase_deg"] = solution.phase_deg
+        [(point[0], point[2]) for point in solutions.values()])
+    figures["phase_deg"] = phase
     figures["ron_ohm"] = blocks["core"][0.0]["ron_stack_ohm"]
     figures["cstack_pf"] = blocks["core"][0.0]["cdrain_pf"]
 
@@ -151,11 +154,12 @@ def run(transistors=True, jobs=4):
         path.write_text(header_at(header_source, vdd + step))
         headers[step] = path
 
-    decks = {"core_%+.0fmv" % (1e3 * step): ("benches/core_block.sp", headers[step])
-             for step in headers}
+    decks = {}
+    for step in headers:
+        decks["core_%+.0fmv" % (1e3 * step)] = ("benches/core_block.sp", headers[step])
+        decks["driver_%+.0fmv" % (1e3 * step)] = ("benches/driver_block.sp", headers[step])
     decks.update({name: ("benches/%s.sp" % name, headers[0.0])
-                  for name in ("switch_block", "network_block", "driver_block", "bias_block",
-                               "driver_noise")})
+                  for name in ("switch_block", "network_block", "bias_block", "driver_noise")})
     if transistors:
         decks["pa_steady"] = ("benches/pa_steady.sp", headers[0.0])
 
@@ -173,7 +177,8 @@ def run(transistors=True, jobs=4):
                             **core_tables(results["core_%+.0fmv" % (1e3 * step)][0]))
                  for step in headers},
         "network": figures_of("network_block", model.Network.FIGURES),
-        "driver": figures_of("driver_block", DRIVER_FIGURES),
+        "driver": {step: figures_of("driver_%+.0fmv" % (1e3 * step), DRIVER_FIGURES)
+                   for step in headers},
         "bias": figures_of("bias_block", BIAS_FIGURES),
         "noise": figures_of("driver_noise", NOISE_FIGURES),
     }
