@@ -112,7 +112,7 @@ let vsup = v(vsup)
 let idrv = i(vsense_drv)
 let istage = i(vsense_stage)
 let ibias = i(vsense_aux)
-write pa_steady.raw vout vin iin vsup idrv istage ibias
+write pa_steady.raw vout vin iin vsup idrv istage ibias v(xdut.drain) v(xdut.gate)
 .endc
 
 .end

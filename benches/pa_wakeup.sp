@@ -28,7 +28,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(rf_out) v(en) v(drive_en) v(xdut.drv_in) v(xdut.mid) v(xdut.cg)
+save v(rf_out) v(en) v(bias_en) v(gate_en) v(drive_en) v(xdut.drv_in) v(xdut.mid) v(xdut.cg)
 tran 4p 720n 0 4p
 
 * THIN-OXIDE STRESS AND CLAMPED INPUT
@@ -40,7 +40,7 @@ meas tran cg_final_v avg v(xdut.cg) from=480n to=500n
 * WAVEFORMS FOR THE POST SCRIPT
 let vout = v(rf_out)
 let ven = v(en)
-write pa_wakeup.raw vout ven
+write pa_wakeup.raw vout ven v(bias_en) v(gate_en) v(drive_en)
 .endc
 
 .end

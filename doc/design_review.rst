@@ -110,8 +110,8 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - E4
      - driver_block loaded the driver with a typed copy of the switch; the model would read schematic benches.
      - the driver's power misstated
-     - driver_block and clamps_block load the driver with switch_stage itself, running into its output network. core_block (``signoff/pa_core.toml``) measures the stack's on-resistance and drain capacitance and the driver's power and edges on the extracted core. The model that reads it is not built yet.
-     - driver_block, core_block
+     - driver_block and clamps_block load the driver with switch_stage itself, running into its output network. core_block (``signoff/pa_core.toml``) measures the stack's on-resistance, its current against drain voltage, the drain's charge, and the driver's power, edges and delay on the extracted core. The model's command bench simulates core_block on the extraction at its own corner and compares itself with pa_steady on the same extraction: +0.18 dB at tt (doc/model.rst).
+     - core_block, the model bench, model_pout
    * - E5
      - Yosys's write_spice gets the kit cells' port order wrong.
      - pa_powerdown would measure a miswired sequencer
