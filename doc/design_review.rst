@@ -90,8 +90,8 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - D6
      - pa_powerdown's pin currents move with the time step.
      - an unstable figure for pd_current
-     - Not built yet. The whole-period average with a fixed step and the reading with the RF source stopped come with the sequencer's leakage.
-     - pa_powerdown at ff_hot, on the pending list
+     - pa_powerdown runs at a fixed step of a 25th of the RF period and averages over 61 whole periods (25 ns) with the RF source running (600 to 625 ns) and again after it stops (650 to 675 ns). It prints each pin's current (stage, driver, bias and clamps, sequencer) in both windows. At ff_hot on the extracted core with the routed sequencer, the total is 0.419 uA running and 0.306 uA stopped, against 0.432 and 0.319 uA at a step four times finer; no pin returns current, and the driver's pin still moves by 12 nA with the step (doc/failures/powerdown_transistor_sequencer.md).
+     - pa_powerdown at ff_hot, pd_current
    * - E1
      - Probes of v(xdut.xcore.xstage.mid) are lost once pa_core is flat.
      - turns met rows red on the first extracted run
@@ -115,5 +115,5 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - E5
      - Yosys's write_spice gets the kit cells' port order wrong.
      - pa_powerdown would measure a miswired sequencer
-     - Not built yet. The sequencer's transistor netlist comes with the flow.
-     - on the pending list
+     - ``make seq-flow`` writes the routed sequencer with OpenROAD's write_cdl and the kit's CDL (the flow's own target for 6_final.cdl), and ``jestx.flowreport ports`` checks that every kit cell it instantiates has the port order of the kit's spice netlist before pa_powerdown includes it. pa_powerdown powers it from the macro's supply through its own sense source, clock stopped in OFF.
+     - ``make seq-flow``, pa_powerdown at ff_hot, pd_current

@@ -62,3 +62,9 @@ $(DATASHEET_WAKEUP)/done: $(DATASHEET_WAKEUP_INPUTS) mk/datasheet.mk | $(DATASHE
 	    -j 1 --out $(@D) || echo "$(@D): signoff sim ended with status $$?"
 	$(DATASHEET_PLOTS) check pa_wakeup $(DATASHEET_ENVELOPE)
 	touch $@
+
+# FIGURES AND AREA
+# After `make signoff`: the table of every row with its limit, value, corner and source.
+.PHONY: datasheet-figures
+datasheet-figures:
+	$(PYTHON) -m jestx.datasheet doc/datasheet_figures.rst

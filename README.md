@@ -15,7 +15,7 @@ rf_in --[pass gate]--[driver_pre]--[driver_out]--gate--[switch_stage]--drain--[o
 
 ## Results
 
-The figures below come from the run `signoff run signoff/jestx.toml` of the commit that added this table. The whole-amplifier benches (pa_steady, pa_wakeup, pa_powerdown) simulate pa_core's Magic extraction (capacitance only), with driver_pre, the enable inverters and the output network from their netlists. signoff's table words these rows "met on the schematic", because part of each bench has no layout. Block benches simulate the schematics with wire loads, which were back-annotated from the extraction.
+doc/datasheet.rst is the datasheet: the enable sequence, the curves, the area, and every row of the specification with its limit, value, corner, source (model, schematic or extracted core) and the run that made it, tabled by `make datasheet-figures` from the reports of the last `signoff run`. The figures below come from the run `signoff run signoff/jestx.toml` of the commit that added this table. The whole-amplifier benches (pa_steady, pa_wakeup, pa_powerdown) simulate pa_core's Magic extraction (capacitance only), with driver_pre, the enable inverters and the output network from their netlists. signoff's table words these rows "met on the schematic", because part of each bench has no layout. Block benches simulate the schematics with wire loads, which were back-annotated from the extraction.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
@@ -31,18 +31,22 @@ The figures below come from the run `signoff run signoff/jestx.toml` of the comm
 | Peak thin-oxide drain-source voltage at 1.9 V | at most 1.98 V | 1.34 V | ff_hot | extracted core, wake-up and power-down |
 | Peak thin-oxide drain-source voltage at 1.9 V, mismatch | at most 1.98 V | 1.09 V | tt, 16 samples | extracted core, settled |
 | Wake-up, enable to within 1 dB | at most 500 ns | 249 ns | every corner | extracted core, sequencer co-simulated |
-| Power-down supply current | at most 2 uA | 0.23 uA | ff_hot | extracted core, sequencer cells not included |
+| Power-down supply current | at most 2 uA | 0.42 uA | ff_hot | extracted core and routed sequencer at transistor level, RF source running |
 | Output power over mismatch | at least 8 dBm | 10.79 dBm | tt, 16 samples | extracted core |
 | PAE over mismatch | at least 25% | 35.17% | tt, 16 samples | extracted core |
 | Turn-on loss (project row) | at most 2% | 1.71% | tt | extracted core |
 | Largest MIM voltage (project row) | at most 5 V | 3.66 V | ff_hot | extracted core |
-| RF source power in power-down (project row) | at most 20 uW | 1.98 uW | ff_hot | extracted core |
+| RF source power in power-down (project row) | at most 20 uW | 1.66 uW | ff_hot | extracted core |
 | Switch-gate duty cycle over mismatch (project row) | 45 to 55% | 50.08 to 51.16% | tt, 16 samples | schematic |
 | Cascode gate over mismatch (project row) | 1.55 to 1.78 V | 1.741 to 1.746 V | tt, 16 samples | schematic |
 | Stack on-resistance (pa_core row) | at most 18 ohm | 13.5 ohm | ss_hot | extracted core, `signoff run signoff/pa_core.toml` |
 | Sequencer bench failures | 0 | 0 | RTL | Verilator |
 | Unknown outputs after reset | 0 | 0 | RTL | Icarus |
-| Model against transistors, noise floor, sequencer flow | | not built yet | | |
+| Model less transistors, output power | within 0.5 dB | +0.18 dB | tt | model against pa_steady on the extracted core |
+| Output noise floor at 20 MHz (stretch) | at most -130 dBc/Hz | -164.4 dBc/Hz | tt | model, an estimate from .noise of the driver |
+| Sequencer route violations | 0 | 0 | flow | routed sequencer, `make seq-flow` |
+| Sequencer setup slack, slow corner | at least 0 | 22.86 ns | flow, 5% derate | routed sequencer |
+| Sequencer hold slack, fast corner | at least 0 | 0.168 ns | flow, 5% derate | routed sequencer |
 
 At tt the switch stage takes 26.3 mW, the driver 7.7 mW and the bias and control 0.05 mW, for 10.86 dBm out and a drain efficiency of 46%. The drain is at 0.92 V, the cascode's knee, when the switch turns on, and falls there at 21% of its steepest rate, so the turn-on is at zero voltage down to the knee but not at zero slope. doc/losses.rst splits the supply power at tt and ss_hot. The fixed-seed mismatch run (16 samples at tt) moves the switch-gate duty cycle by 1.1 points and the cascode gate by 5.5 mV, and the output power by 0.13 dB.
 
@@ -70,14 +74,14 @@ pa_seq (rtl/pa_seq.sv) takes clk at 32 MHz, rst_n and en, and drives the three e
 
 ## Use
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, make, and `signoff`, the project's sign-off tool. SKY130 is read from `$PDK_ROOT/sky130A`. Python needs numpy and pytest, which both commands install from requirements.txt. scipy, named in the specification, is not needed, because the transforms are plain sums over whole periods.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, make, and `signoff`, the project's sign-off tool. SKY130 is read from `$PDK_ROOT/sky130A`. OpenROAD with the stock flow in `$FLOW_HOME` and Yosys route the sequencer. Python needs numpy, scipy, matplotlib and pytest, which both commands install from requirements.txt.
 
 ```
 make main    # netlists, the core layout, the co-simulation library, pa_steady and pa_wakeup at tt
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what it uses and calls `make test`. Block benches are make targets: `make blocks`, or one of bench-switch, bench-network, bench-bias, bench-driver and bench-clamps. `make crossings` runs the crossing corners outside CI.
+`.ci/run` installs what it uses and calls `make test`. Block benches are make targets: `make blocks`, or one of bench-switch, bench-network, bench-bias, bench-driver and bench-clamps. `make crossings` runs the crossing corners outside CI. `make seq-flow` runs the kit's OpenROAD flow on pa_seq (flow/) and writes its routed transistor netlist; `make model` prints the model's figures at tt and `make model-records` writes doc/model_records.rst over supply and temperature; `make datasheet` draws the datasheet's plots and `make datasheet-figures` its table after a sign-off run.
 
 ## Sign-off
 
@@ -92,8 +96,10 @@ make test    # pytest, then signoff run on every configuration in signoff/
 | layout/ | pa_core.tcl for Magic and the script that draws its picture |
 | rtl/, tb/ | pa_seq, its co-simulation wrapper, its Verilator bench and Icarus reset test |
 | benches/ | ngspice decks for the whole amplifier and for each block |
-| jestx/ | measurement: transforms over whole periods, wake-up envelope, worst-case picker |
+| jestx/ | measurement (transforms over whole periods, wake-up envelope, worst-case picker), the class-E model and its bench, model records, plots, the flow's report reader, the datasheet's table |
+| flow/ | the OpenROAD flow's configuration, constraints and report script for pa_seq |
+| mk/ | make rules by topic |
 | signoff/ | configurations of the amplifier and of the drawn core, locked limits, pending list |
 | crossings/ | configuration of the crossing corners, run outside CI |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
-| doc/ | design review, loss budget, layout, crossings, CPU budget, notes on design failures |
+| doc/ | datasheet, design review, model and its records, loss budget, layout, crossings, CPU budget, notes on design failures |
