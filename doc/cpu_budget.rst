@@ -23,12 +23,12 @@ We took the cost of one step from the run folders of ``signoff run signoff/jestx
      - 204,376
      - about 227 s
      - 1.1 ms
-   * - pa_powerdown
+   * - pa_powerdown, routed sequencer at transistor level
      - ff_hot
-     - 200,852
-     - about 263 s
-     - 1.3 ms
+     - 42,611
+     - about 277 s, run alone
+     - 6.5 ms
 
-A whole ``signoff run signoff/jestx.toml`` runs 36 pa_steady runs (four corners and 32 mismatch samples), eight pa_wakeup runs, one pa_powerdown run, the block benches that project rows use (32 mismatch runs of driver_block and bias_block), the two logic benches and the two planted faults. It took 13 minutes of wall time and 63 CPU-minutes on the 8-core machine. ``signoff run signoff/pa_core.toml`` adds DRC, LVS, extraction and three short core_block runs. On 2 cores the whole CI should take near 40 minutes.
+A whole ``signoff run signoff/jestx.toml`` runs 36 pa_steady runs (four corners and 32 mismatch samples), eight pa_wakeup runs, one pa_powerdown run, the block benches that project rows use (32 mismatch runs of driver_block and bias_block), the two logic benches, the model's bench (its block benches and a pa_steady run, four at a time), the sequencer's flow report, and the planted faults. It took 13 minutes of wall time and 63 CPU-minutes on the 8-core machine. ``signoff run signoff/pa_core.toml`` adds DRC, LVS, extraction and three short core_block runs. On 2 cores the whole CI should take near 40 minutes.
 
 The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line. The run that closed the drawn core took 770 s on the 8-core machine, of which the spec check of ``signoff/jestx.toml`` took 469 s and its faults 254 s.
