@@ -29,6 +29,6 @@ We took the cost of one step from the run folders of ``signoff run signoff/jestx
      - about 277 s, run alone
      - 6.5 ms
 
-A whole ``signoff run signoff/jestx.toml`` runs 36 pa_steady runs (four corners and 32 mismatch samples), eight pa_wakeup runs, one pa_powerdown run, the block benches that project rows use (32 mismatch runs of driver_block and bias_block), the two logic benches, the model's bench (its block benches and a pa_steady run, four at a time), the sequencer's flow report, and the planted faults. It took 13 minutes of wall time and 63 CPU-minutes on the 8-core machine. ``signoff run signoff/pa_core.toml`` adds DRC, LVS, extraction and three short core_block runs. On 2 cores the whole CI should take near 40 minutes.
+A whole ``signoff run signoff/jestx.toml`` runs 36 pa_steady runs (four corners and 32 mismatch samples), eight pa_wakeup runs, one pa_powerdown run, the block benches that project rows use (32 mismatch runs of driver_block and bias_block), the two logic benches, the model's bench (its block benches and a pa_steady run, four at a time), the sequencer's flow report, and the three planted faults. ``signoff run signoff/pa_core.toml`` adds DRC, LVS, extraction and three short core_block runs.
 
-The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line. The run that closed the drawn core took 770 s on the 8-core machine, of which the spec check of ``signoff/jestx.toml`` took 469 s and its faults 254 s.
+The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line. On the 8-core machine, the CI run of commit 591c6f6 took 1253 s, of which the rows of ``signoff/jestx.toml`` took 645 s and its faults 482 s, and the builds (netlists, layout, the co-simulation library and the sequencer's flow), pytest and the pa_core configuration the other 126 s. ``/usr/bin/time`` around that run counted 75 CPU-minutes, so on 2 cores the whole CI should take at least 38 minutes.

@@ -37,7 +37,8 @@ SOURCES = {
 }
 
 # "9.13079 dBm (at least 8) at ss_hot; 4 values from ..." as signoff writes a row's item.
-ITEM = re.compile(r"^(?P<value>-?[0-9.eE+-]+) (?P<unit>\S*) ?\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
+ITEM = re.compile(r"^(?P<value>-?[0-9.eE+-]+) (?P<unit>\S*) ?\((?P<limit>[^)]*)\) at (?P<where>[^;]+)"
+                  r"(?:; (?P<count>[0-9]+) values from (?P<low>-?[0-9.eE+-]+) to (?P<high>-?[0-9.eE+-]+))?$")
 
 
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>[^:]+): (?P<text>.*)$")
@@ -60,15 +61,33 @@ def read_assignments(path):
     return values
 
 
-def spec_rows(config):
-    """The [[spec]] rows of a configuration and of the files it includes, in order."""
+def read_config(config):
+    """The [[spec]] rows of a configuration and of the files it includes, in order, and
+    the names of its benches that simulate no corner."""
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
-    rows = []
+    rows, cornerless = [], set()
     if "include" in data:
-        rows += spec_rows(data["include"])
+        rows, cornerless = read_config(data["include"])
     rows += data.get("spec", [])
-    return rows
+    cornerless |= {bench["name"] for bench in data.get("bench", []) if "no_corners" in bench}
+    return rows, cornerless
+
+
+def number(text):
+    """A figure as the datasheet prints it, to four significant digits."""
+    return "%.4g" % float(text)
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        text = "%s to %s" % (row["min"], row["max"])
+    elif "min" in row:
+        text = "at least %s" % row["min"]
+    else:
+        text = "at most %s" % row["max"]
+    return ("%s %s" % (text, unit)).strip()
 
 
 def report(config):
@@ -89,8 +108,9 @@ def figure_rows(config):
         if match:
             status = "pass" if match["status"].startswith("met") else "fail"
             items[match["name"]] = {"name": match["name"], "status": status, "text": match["text"]}
+    specs, cornerless = read_config(config)
     rows = []
-    for row in spec_rows(config):
+    for row in specs:
         item = items.get(row["name"])
         if item is None:
             raise DatasheetError("%s holds no item for row %s" % (path, row["name"]))
@@ -101,18 +121,21 @@ def figure_rows(config):
             match = ITEM.match(item["text"])
             if not match:
                 raise DatasheetError("can't read the item of row %s: %s" % (row["name"], item["text"]))
-            value = "%s %s" % (match["value"], match["unit"])
-            where = match["where"].strip()
+            unit = match["unit"]
+            value = "%s %s" % (number(match["value"]), unit)
+            # A row held on both sides shows the whole spread of its runs.
+            where = "no corner" if bench in cornerless else match["where"].strip()
+            if "min" in row and "max" in row and match["count"]:
+                value = "%s to %s %s" % (number(match["low"]), number(match["high"]), unit)
+                where = "%s, %s runs" % (re.sub(r" sample [0-9]+", "", where), match["count"])
             status = "met"
         else:
             value, where = "not met", "-"
             status = item["text"]
-        limit = "at least %s" % row["min"] if "min" in row else "at most %s" % row["max"]
         about = row.get("about", row["name"])
         if row.get("stretch"):
             status += ", stretch goal"
-        rows.append((about, "%s %s" % (limit, row.get("unit", "")), value.strip(), where,
-                     SOURCES[bench], status))
+        rows.append((about, limit_text(row), value.strip(), where, SOURCES[bench], status))
     return path, data["verdict"], rows
 
 
@@ -150,7 +173,8 @@ def main(argv=None):
         if core_area is None:
             raise DatasheetError("the pa_core report holds no pa_core.area_um2")
         lines.append("Every figure below comes from " + " and ".join(runs)
-                     + ", tabled at commit %s. A corner is the worst of the corners and mismatch samples that the row runs." % commit)
+                     + ", tabled at commit %s. A corner is the worst of the corners and mismatch samples that the row runs."
+                     " A row held on both sides shows the spread of all its runs." % commit)
         lines.append("")
         lines += list_table(("Figure", "Limit", "Value", "Corner", "Source", "Status"), table,
                             (34, 12, 12, 14, 16, 12))

@@ -27,9 +27,37 @@ def test_rows_with_value_corner_and_source(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     _, verdict, rows = datasheet.figure_rows("signoff/x.toml")
     assert verdict == "PASS"
-    assert rows[0] == ("Output power", "at least 8 dBm", "9.13079 dBm", "ss_hot", "extracted core", "met")
+    assert rows[0] == ("Output power", "at least 8 dBm", "9.131 dBm", "ss_hot", "extracted core", "met")
     assert rows[1][1:4] == ("at most -25 dBc", "-29.3 dBc", "ff_hot")
     assert rows[1][5] == "met, stretch goal"
+
+
+def test_row_held_on_both_sides_shows_its_spread(tmp_path, monkeypatch):
+    os.makedirs(tmp_path / "signoff")
+    (tmp_path / "signoff" / "x.toml").write_text(
+        '[[spec]]\nname = "duty"\nfigure = "driver_block.duty_pct"\nmin = 45\nmax = 55\nunit = "%"\n')
+    os.makedirs(tmp_path / "build" / "signoff" / "x")
+    text = "51.1624 % (at least 45, at most 55) at tt sample 5; 16 values from 50.078 to 51.162"
+    report = {"verdict": "PASS", "figures": {},
+              "checks": {"spec": {"items": [{"name": "duty", "status": "pass", "text": text}]}}}
+    (tmp_path / "build" / "signoff" / "x" / "report.json").write_text(json.dumps(report))
+    monkeypatch.chdir(tmp_path)
+    row = datasheet.figure_rows("signoff/x.toml")[2][0]
+    assert row[1:4] == ("45 to 55 %", "50.08 to 51.16 %", "tt, 16 runs")
+
+
+def test_bench_with_no_corners_names_none(tmp_path, monkeypatch):
+    os.makedirs(tmp_path / "signoff")
+    (tmp_path / "signoff" / "x.toml").write_text(
+        '[[bench]]\nname = "seq_flow"\ncommand = "true"\nno_corners = "the flow sets its own"\n\n'
+        '[[spec]]\nname = "route"\nfigure = "seq_flow.route_violations"\nmax = 0\n')
+    os.makedirs(tmp_path / "build" / "signoff" / "x")
+    report = {"verdict": "PASS", "figures": {}, "checks": {"spec": {"items": [
+        {"name": "route", "status": "pass", "text": "0 (at most 0) at tt"}]}}}
+    (tmp_path / "build" / "signoff" / "x" / "report.json").write_text(json.dumps(report))
+    monkeypatch.chdir(tmp_path)
+    row = datasheet.figure_rows("signoff/x.toml")[2][0]
+    assert row[1:4] == ("at most 0", "0", "no corner")
 
 
 def test_failed_row_is_not_met(tmp_path, monkeypatch):

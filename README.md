@@ -15,7 +15,7 @@ rf_in --[pass gate]--[driver_pre]--[driver_out]--gate--[switch_stage]--drain--[o
 
 ## Results
 
-doc/datasheet.rst is the datasheet: the enable sequence, the curves, the area, and every row of the specification with its limit, value, corner, source (model, schematic or extracted core) and the run that made it, tabled by `make datasheet-figures` from the reports of the last `signoff run`. The figures below come from the run `signoff run signoff/jestx.toml` of the commit that added this table. The whole-amplifier benches (pa_steady, pa_wakeup, pa_powerdown) simulate pa_core's Magic extraction (capacitance only), with driver_pre, the enable inverters and the output network from their netlists. signoff's table words these rows "met on the schematic", because part of each bench has no layout. Block benches simulate the schematics with wire loads, which were back-annotated from the extraction.
+doc/datasheet.rst is the datasheet: the enable sequence, the curves, the area, and every row of the specification with its limit, value, corner, source (model, schematic or extracted core) and the run that made it, tabled by `make datasheet-figures` from the reports of the last `signoff run`. The figures below come from `signoff run signoff/jestx.toml` and `signoff run signoff/pa_core.toml` in the CI run of commit 591c6f6, the same reports that doc/datasheet_figures.rst tables. The whole-amplifier benches (pa_steady, pa_wakeup, pa_powerdown) simulate pa_core's Magic extraction (capacitance only), with driver_pre, the enable inverters and the output network from their netlists. signoff's table words these rows "met on the schematic", because part of each bench has no layout. Block benches simulate the schematics with wire loads, which were back-annotated from the extraction.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
