@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from . import F0_HZ, PERIODS, MeasureError
+from . import F0_HZ, PERIODS, MeasureError, figure_lines
 
 
 class _Parser(argparse.ArgumentParser):
@@ -45,13 +45,11 @@ def run(prog, arguments, measure):
             path = os.path.join(folder, arguments.rawname)
 
         figures = measure(path, arguments.f0, arguments.periods)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError("%s came out as %r" % (name, value))
+        lines = figure_lines(figures)
     except MeasureError as error:
         sys.stderr.write("%s: error: %s\n" % (prog, " ".join(str(error).split())))
         return 1
 
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+    for line in lines:
+        print(line)
     return 0

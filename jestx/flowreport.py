@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from . import MeasureError
+from . import MeasureError, figure_lines
 
 DESIGN_PATH = os.path.join("sky130hd", "pa_seq", "base")
 ROUTE_LOG = os.path.join("logs", DESIGN_PATH, "5_2_route.log")
@@ -184,15 +184,13 @@ def main(argv=None):
                 raise MeasureError("; ".join(problems))
             return 0
         figures = measure(arguments.folder)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError("%s came out as %r" % (name, value))
+        lines = figure_lines(figures)
     except MeasureError as error:
         sys.stderr.write("%s: error: %s\n" % (prog, " ".join(str(error).split())))
         return 1
 
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+    for line in lines:
+        print(line)
     return 0
 
 

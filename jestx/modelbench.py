@@ -8,14 +8,13 @@ vdd -/+ SUPPLY_STEP for AM-PM. pa_steady runs on the extracted core for the comp
 
 import argparse
 import concurrent.futures
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from . import F0_HZ, PERIODS, MeasureError, steady
+from . import F0_HZ, PERIODS, MeasureError, figure_lines, steady
 from . import model
 
 SUPPLY_STEP = 0.05
@@ -212,17 +211,15 @@ def main(argv=None):
     options = arguments.parse_args(argv)
     try:
         figures = run(not options.no_transistors, max(1, options.jobs))
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError("%s came out as %r" % (name, value))
+        lines = figure_lines(figures)
     except MeasureError as error:
         sys.stderr.write("jestx.modelbench: error: %s\n" % " ".join(str(error).split()))
         return 1
 
     print("note: noise_dbc_hz is an estimate from .noise at the driver's threshold, "
           "since ngspice has no periodic noise analysis")
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+    for line in lines:
+        print(line)
     return 0
 
 
