@@ -9,22 +9,18 @@ vref ref 0 {vdd}
 vfreq rate 0 {freq}
 
 * CONTROLS
-* Header on, pass gate open, drv_in held low and the gate clamp released.
-vbias bias_en_b 0 0
-vpass in_pass 0 0
-vclamp in_clamp 0 {vdd}
-vgclamp gate_clamp 0 0
-vrf rf_in 0 0
+* Every enable high: header on, pass gate open, clamps released.
+ven en 0 {vdd}
 
 * DRIVE
-* drv_mid stands for driver_pre's output: 40 ps edges through 20 ohm.
-* Its dc value holds the gate high for the operating point.
-vdm dm_src 0 dc {vdd} pulse(0 {vdd} 0 {tedge} {tedge} {period/2-tedge} {period})
-rdm dm_src drv_mid 20
+* The RF source of the specification, 1.8 V with 40 ps edges behind 50 ohm, through the
+* whole driver. Its dc value holds the gate high for the operating point.
+vrf rf_src 0 dc 1.8 pulse(0 1.8 0 {tedge} {tedge} {period/2-tedge} {period})
+rrf rf_src rf_in 50
 
 * CORE UNDER TEST
 vdrain drain 0 dc 0.1 ac 1
-x1 rf_in drv_in drv_mid drain gate cg mid trim in_pass in_clamp gate_clamp bias_en_b vdd vdd_drv 0 pa_core
+x1 rf_in drain en en en vdd vdd_drv 0 gate cg mid trim drv_in pa_core
 
 .control
 set num_threads=1
@@ -47,14 +43,14 @@ let istack = -i(vdrain)
 wrdata core_stack.txt istack
 
 * DRAIN CAPACITANCE AT VDD, GATE LOW
-alter vdm dc = 0
+alter vrf dc = 0
 alter vdrain dc = $supply_volts
 ac lin 1 2.44e9 2.44e9
 let cd = -imag(i(vdrain)) / (2 * pi * 2.44e9) * 1e12
 echo "cdrain_pf = $&cd"
 
 * GATE DRIVE
-save v(gate) v(drv_mid) v(ref) v(rate) i(vdrv)
+save v(gate) v(rf_src) v(ref) v(rate) i(vdrv)
 tran 1p $tend_sim 0 1p
 let period = 1/v(rate)[0]
 let tstart = 8*period
@@ -70,9 +66,9 @@ let count = 1
 while count <= 10
   meas tran up when v(gate)=$&vhalf rise=$&count td=$&tstart > /dev/null
   meas tran down when v(gate)=$&vhalf fall=1 td=$&up > /dev/null
-  let before = up - period/2
-  meas tran mid_up when v(drv_mid)=$&vhalf rise=1 td=$&before > /dev/null
-  let delays = delays + up - mid_up
+  let before = up - period
+  meas tran src_up when v(rf_src)=0.9 rise=1 td=$&before > /dev/null
+  let delays = delays + up - src_up
   let before = up - period/4
   meas tran rise_time trig v(gate) val=$&vlow rise=1 td=$&before targ v(gate) val=$&vhigh rise=1 td=$&before > /dev/null
   let before = down - period/4
@@ -94,7 +90,7 @@ echo "tdelay_ps = $&tdelay_ps"
 * DRAIN CHARGE AGAINST VOLTAGE, GATE LOW
 * The drain is ramped from 0 to 7 V at 50 V/ns, near its own slew in the class-E cycle, so mid
 * charges through the cascode only as far as it does at speed. Written for the model.
-alter vdm dc = 0
+alter vrf dc = 0
 alter @vdrain[pulse] = [ 0 7 20p 140p 140p 200p 1n ]
 save v(drain) i(vdrain)
 tran 0.5p 170p 0 0.5p

@@ -14,15 +14,12 @@ rsrc src rf_in 50
 * CONTROLS
 * Pass gate on, clamps released. The bias header is off, so the cascode is off: a fully-on
 * g5v0d10v5 device gives negative thermal noise in the kit's model.
-vpass in_pass 0 {vdd}
-vclamp in_clamp 0 0
-vgclamp gate_clamp 0 0
-vbias bias_en_b 0 {vdd}
+ven en 0 {vdd}
+vbias bias_en 0 0
 vdrain drain 0 {vdd}
 
-* DRIVER INTO THE CORE
-xpre drv_in drv_mid vdd_drv 0 driver_pre
-xcore rf_in drv_in drv_mid drain gate cg mid trim in_pass in_clamp gate_clamp bias_en_b vdd vdd_drv 0 pa_core
+* CORE, ITS DRIVER TAKING THE SOURCE
+xcore rf_in drain bias_en en en vdd vdd_drv 0 gate cg mid trim drv_in pa_core
 
 * POLY RESISTOR NOISE CHECK
 * res_high_po carries the bias reference. Its noise is compared with 4kTR.
@@ -38,7 +35,7 @@ op
 let vtop = v(vdd)
 set sweep_top = $&vtop
 dc vin 0 $sweep_top 1m
-let difference = v(xpre.mid) - v(drv_in)
+let difference = v(xcore.xdrv_pre.mid) - v(drv_in)
 meas dc vsrc_th find v(src) when difference=0
 meas dc vth_v find v(drv_in) when difference=0
 set source_th = $&vsrc_th
@@ -48,9 +45,9 @@ set threshold = $&vth_v
 * Input-referred at the source, so the 50 ohm source's own noise is in it.
 alter vin dc = $source_th
 op
-let vmid_th_v = v(xpre.mid)
+let vmid_th_v = v(xcore.xdrv_pre.mid)
 echo "vmid_th_v = $&vmid_th_v"
-noise v(xpre.mid) vin lin 1 20e6 20e6
+noise v(xcore.xdrv_pre.mid) vin lin 1 20e6 20e6
 let input_nv = inoise_spectrum * 1e9
 echo "input_noise_nv = $&input_nv"
 

@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 CORE_FIGURES = ("ron_stack_ohm", "cdrain_pf", "trise_ps", "tfall_ps", "pdrv_mw", "tdelay_ps",
                 "cg_v")
-DRIVER_FIGURES = ("duty_pct", "ppre_mw", "pin_uw", "tpre_ps")
+DRIVER_FIGURES = ("duty_pct", "pin_uw")
 BIAS_FIGURES = ("ibias_ua", "cg_at_1v7_v", "cg_at_1v8_v", "cg_at_1v9_v")
 NOISE_FIGURES = ("vth_v", "input_noise_nv", "edge_slope_v_ns", "rpoly_ohm", "poly_noise_nv")
 
@@ -108,19 +108,19 @@ def model_figures(blocks, vdd, temp):
     network = model.Network.from_figures(blocks["network"])
     p_bias = blocks["bias"]["ibias_ua"] * 1e-6 * vdd
 
-    # the output's phase is taken from the RF source, through both halves of the driver
+    # the output's phase is taken from the RF source, through the whole drawn driver
     solutions = {}
     for step, core in blocks["core"].items():
         driver = blocks["driver"][step]
         stage = stage_from(core, blocks["gate_table"], driver["duty_pct"], vdd + step)
         solution = model.solve(stage, network)
-        delay = (driver["tpre_ps"] + core["tdelay_ps"]) * 1e-12
+        delay = core["tdelay_ps"] * 1e-12
         phase = solution.phase_deg - 360 * model.F0_HZ * delay
         solutions[step] = (vdd + step, solution, phase)
 
     _, solution, phase = solutions[0.0]
     driver, core = blocks["driver"][0.0], blocks["core"][0.0]
-    figures = model.figures(solution, (core["pdrv_mw"] + driver["ppre_mw"]) * 1e-3, p_bias,
+    figures = model.figures(solution, core["pdrv_mw"] * 1e-3, p_bias,
                             driver["pin_uw"] * 1e-6)
     figures["am_pm_deg_per_v"] = model.am_pm_deg_per_v(
         [(point[0], point[2]) for point in solutions.values()])

@@ -2,7 +2,7 @@
 CELLS_XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS_SCHEMATICS := $(shell grep -l 'devices/[io]*pin.sym' xschem/*.sch 2>/dev/null)
 CELLS_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(CELLS_SCHEMATICS))
-CORE_CELLS := driver_out switch_stage cascode_bias pd_clamps
+CORE_CELLS := driver_pre driver_out switch_stage cascode_bias pd_clamps
 CELLS_CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: netlists bench-driver bench-clamps
