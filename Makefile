@@ -15,9 +15,10 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # MAIN BENCHES AT TYPICAL
+# The typical corner alone, at its own supply and with no mismatch samples: those stay in make test.
 main: deps netlists layout cosim
-	$(SIGNOFF) sim $(CONFIG) pa_steady --corner tt
-	$(SIGNOFF) sim $(CONFIG) pa_wakeup --corner tt
+	$(SIGNOFF) sim $(CONFIG) pa_steady --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) pa_wakeup --corner tt --samples 0 --at vdd=1.8
 
 # TESTS AND SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
