@@ -17,6 +17,11 @@ set pass_p_w 4;     set pass_p_l 0.18
 set pull_n_w 0.42;  set pull_n_l 0.15
 set gclamp_w 16;    set gclamp_nf 4;   set gclamp_l 0.15
 set header_w 24;    set header_nf 6;   set header_l 0.18
+set first_p_w 7.8;  set first_p_nf 2;  set first_p_l 0.15
+set first_n_w 3;    set first_n_l 0.15
+set second_p_w 19;  set second_p_nf 5; set second_p_l 0.18
+set second_n_w 6;   set second_n_l 0.15
+set decap_w 100;    set decap_nf 5;    set decap_l 2.5
 
 # SPACING
 set stripe 1.0        ;# metal3 stripe over the switch and cascode rows
@@ -25,8 +30,9 @@ set hv_gap 2.0        ;# thin-oxide to thick-oxide wells
 set gap 1.5           ;# between other devices
 set bus 2.0           ;# drain bus height
 set side_gap 2.6      ;# between devices side by side, clear of their gate links
+set keepout 48.0      ;# sequencer square at the lower right corner
 
-set ports {rf_in drv_in drv_mid drain gate cg mid trim in_pass in_clamp gate_clamp bias_en_b vdd vdd_drv vss}
+set ports {rf_in drain bias_en gate_en drive_en vdd_aux vdd_drv vss gate cg mid trim drv_in}
 
 # A leftover pa_core.mag would be loaded and painted over.
 file delete -force pa_core.mag
@@ -552,19 +558,19 @@ strap cg metal3 [dict get $s_ref_hv xa] [lindex $feed_cg 1] [dict get $s_ref_hv 
 
 set header_top [expr {[bottom [list $d_feed]] - $gap}]
 lassign [row [list $g_header] {xheader} $header_top $zone_right] d_header
-set s_header [straps $d_header vdd bias_top bias_en_b vdd]
-stripes $s_header vdd bias_top [lindex [dict get $s_header high] 0] [lindex $feed_bias 3]
+set s_header [straps $d_header vdd_aux bias_top bias_en_b vdd_aux]
+stripes $s_header vdd_aux bias_top [lindex [dict get $s_header high] 0] [lindex $feed_bias 3]
 strap bias_top metal3 [min [dict get $s_header xa] [lindex $feed_bias 0]] [lindex $feed_bias 1] \
     [max [dict get $s_header xb] [lindex $feed_bias 2]] [lindex $feed_bias 3]
-ties $s_header vdd
+ties $s_header vdd_aux
 lassign [dict get $s_header low] y0 y1
-strap vdd metal4 [expr {[lindex [dict get $s_header sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_header sides] 1] + 0.6}] $y1
+strap vdd_aux metal4 [expr {[lindex [dict get $s_header sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_header sides] 1] + 0.6}] $y1
 set vdd_pin [list [expr {[lindex [dict get $s_header sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_header sides] 1] + 0.6}] $y1]
 
 # input pass gate and drv_in pull-down
 set clamp_top [expr {[bottom [list $d_header]] - $gap}]
 lassign [row [list $g_pass_p $g_pass_n $g_pull] {xpass_p xpass_n xpull} $clamp_top $zone_right] d_pass_p d_pass_n d_pull
-set s_pass_p [straps $d_pass_p drv_in rf_in in_clamp vdd]
+set s_pass_p [straps $d_pass_p drv_in rf_in in_clamp vdd_aux]
 set s_pass_n [straps $d_pass_n rf_in drv_in in_pass "" {high low}]
 set s_pull [tiny $d_pull drv_in vss in_clamp]
 foreach net {rf_in drv_in} key {high low} {
@@ -583,7 +589,7 @@ lassign [dict get $s_pull gate] x0 - x1 y2
 bar in_clamp metal2 $x0 [expr {$y2 - 0.1}] $x1 $y1
 strap in_clamp metal3 [dict get $s_pass_p xa] $y0 [lindex [dict get $s_pull gate] 2] $y1
 set in_clamp_pin [list [dict get $s_pass_p xa] $y0 [lindex [dict get $s_pull gate] 2] $y1]
-ties $s_pass_p vdd 0
+ties $s_pass_p vdd_aux 0
 
 # pass nfet and pull-down rings to the pull-down source on metal1, under the
 # gate bars and drain straps that box in their ring sides
@@ -599,8 +605,8 @@ foreach x [list $xn $xp] side $sides {
 rect via1 [expr {$xc - 0.13}] [expr {$y0 + 0.05}] [expr {$xc + 0.13}] [expr {$y0 + 0.31}]
 lassign [dict get $s_pass_p low] y0 y1
 set x [expr {[lindex [dict get $s_pass_p sides] 0] - 0.13}]
-strap vdd metal4 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [lindex $vdd_pin 3]
-strap vdd metal4 [expr {$x - 0.5}] [lindex $vdd_pin 1] [lindex $vdd_pin 2] [lindex $vdd_pin 3]
+strap vdd_aux metal4 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [lindex $vdd_pin 3]
+strap vdd_aux metal4 [expr {$x - 0.5}] [lindex $vdd_pin 1] [lindex $vdd_pin 2] [lindex $vdd_pin 3]
 
 # vss trunk on the zone's left edge
 set zone_left [tcl::mathfunc::min {*}[lmap s [list $s_ref_lv $s_header $s_pass_p] {dict get $s left}]]
@@ -687,25 +693,322 @@ lassign [dict get $sw low] y0 y1
 strap vss metal4 [lindex [dict get $sw sides] 1] $y0 [lindex $strip2 2] $y1
 strap vss metal4 [lindex $strip2 0] $y0 [lindex $strip2 2] [expr {[lindex $strip2 3] - 0.5}]
 
+# DRIVER INPUT HALF
+# driver_pre hangs under the first inverter of driver_out, each device
+# under the one it drives, in the same pattern as the rows above.
+set g_second_n [mos nfet_01v8 $second_n_w 1 $second_n_l viagl 100 viagr 100]
+set g_second_p [mos pfet_01v8 $second_p_w $second_p_nf $second_p_l viagl 100 viagr 100]
+set g_first_n [mos nfet_01v8 $first_n_w 1 $first_n_l viagl 100 viagr 100]
+set g_first_p [mos pfet_01v8 $first_p_w $first_p_nf $first_p_l viagl 100 viagr 100]
+
+# devices under given centres, their lower gate rows on one line
+proc hang {items top} {
+    set reach 0
+    foreach {g name x} $items {
+        lassign [lindex [dict get $g gbot] 0] - py0 - py1
+        set reach [max $reach [expr {[lindex [dict get $g well] 3] - ($py0 + $py1) / 2.0}]]
+    }
+    set line [expr {$top - $reach}]
+    set out {}
+    foreach {g name x} $items {
+        lassign [lindex [dict get $g gbot] 0] - py0 - py1
+        lassign [dict get $g well] wx0 - wx1 -
+        lappend out [place $g $name [expr {$x - ($wx0 + $wx1) / 2.0}] [expr {$line - ($py0 + $py1) / 2.0}]]
+    }
+    return $out
+}
+
+# one metal3 strap from the drain half of a narrow device up to y1, and
+# metal3 over its source half for the supply above
+proc riser {s net y1} {
+    lassign [dict get $s high] y0 -
+    strap $net metal3 [expr {[dict get $s xa] + 0.1}] [expr {$y0 + 0.1}] [expr {[dict get $s xb] - 0.1}] $y1
+}
+proc base {s net} {
+    lassign [dict get $s low] y0 y1
+    strap $net metal3 [expr {[dict get $s xa] + 0.1}] [expr {$y0 + 0.1}] [expr {[dict get $s xb] - 0.1}] [expr {$y1 - 0.1}]
+}
+proc overlap {a b} { list [max [lindex $a 0] [lindex $b 0]] [min [lindex $a 1] [lindex $b 1]] }
+
+set second_top [expr {[bottom [list $d_pre_n $d_pre_p]] - $gap}]
+lassign [hang [list $g_second_n xsecond_n [centre $d_pre_n] $g_second_p xsecond_p [centre $d_pre_p]] $second_top] d_second_n d_second_p
+set s_second_n [straps $d_second_n vss drv_mid pre_mid vss]
+set s_second_p [straps $d_second_p vdd_drv drv_mid pre_mid vdd_drv]
+set first_top [expr {[bottom [list $d_second_n $d_second_p]] - $gap}]
+lassign [hang [list $g_first_n xfirst_n [centre $d_second_n] $g_first_p xfirst_p [centre $d_second_p]] $first_top] d_first_n d_first_p
+set s_first_n [straps $d_first_n vss pre_mid drv_in vss]
+set s_first_p [straps $d_first_p vdd_drv pre_mid drv_in vdd_drv]
+
+# drains up into drv_mid and into the second inverter's gates
+lassign [dict get $s_pre_n gbot] - y1
+riser $s_second_n drv_mid $y1
+stripes $s_second_p vdd_drv drv_mid [lindex [dict get $s_second_p high] 0] [lindex [dict get $s_pre_p gbot] 1]
+lassign [overlap [dict get $s_second_n gbot] [dict get $s_second_p gbot]] y0 y1
+strap pre_mid metal3 [dict get $s_second_n left] $y0 [dict get $s_second_p right] $y1
+riser $s_first_n pre_mid $y1
+riser $s_first_p pre_mid $y1
+foreach s [list $s_second_n $s_first_n] {ties $s vss; base $s vss}
+foreach s [list $s_second_p $s_first_p] {ties $s vdd_drv}
+base $s_first_p vdd_drv
+
+# drv_in from the pass gate: metal4 over the pull-down's vss strap, then
+# metal3 along the first inverter's gate row
+set jog [list [expr {[lindex $drv_in_pin 2] - 1.1}] [expr {$zone_right + 1.4}] [expr {$zone_right + 2.0}]]
+lassign [overlap [dict get $s_first_n gbot] [dict get $s_first_p gbot]] y0 y1
+strap drv_in metal3 [lindex $jog 1] $y0 [dict get $s_first_p right] $y1
+strap drv_in metal4 [lindex $jog 0] [lindex $drv_in_pin 1] [lindex $jog 2] [lindex $drv_in_pin 3]
+strap drv_in metal4 [lindex $jog 1] $y0 [lindex $jog 2] [lindex $drv_in_pin 3]
+
+# ENABLE INVERTERS
+# The kit's inverters abut in one row between two tap cells, in the gap
+# between the clamp zone and the driver, with their inputs and outputs
+# taken off the local interconnect on metal2.
+addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+set inv_x [expr {$zone_right + 2.9}]
+set inv_y [expr {[lindex $vdd_pin 1] - 0.5}]
+set x $inv_x
+set pins {}
+foreach name {xtap_west xinv_drive xinv_pass xinv_bias xinv_gate xtap_east} {
+    set kind [expr {[string match xtap* $name] ? "sky130_fd_sc_hd__tapvpwrvgnd_1" : "sky130_fd_sc_hd__inv_2"}]
+    box values 0 0 0 0
+    getcell $kind child 0 0 parent [u $x] [u $inv_y]
+    identify $name
+    if {[string match xinv* $name]} {dict set pins $name [list [expr {$x + 0.23}] [expr {$x + 0.69}]]}
+    set x [expr {$x + ([string match xtap* $name] ? 0.46 : 1.38)}]
+}
+set inv_end $x
+set pin_y [expr {$inv_y + 1.19}]
+
+# li to metal2 at one pin; returns its x
+proc tap_off {x} {
+    global pin_y
+    rect viali [expr {$x - 0.085}] [expr {$pin_y - 0.085}] [expr {$x + 0.085}] [expr {$pin_y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$pin_y - 0.175}] [expr {$x + 0.145}] [expr {$pin_y + 0.175}]
+    rect via1 [expr {$x - 0.13}] [expr {$pin_y - 0.13}] [expr {$x + 0.13}] [expr {$pin_y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}]
+    return $x
+}
+proc lead {net x y} {
+    global pin_y
+    bar $net metal2 [expr {$x - 0.13}] $pin_y [expr {$x + 0.13}] $y
+}
+foreach name {xinv_drive xinv_pass xinv_bias xinv_gate} {
+    lassign [dict get $pins $name] a y
+    tap_off $a
+    tap_off $y
+}
+lassign [dict get $pins xinv_drive] drive_a drive_y
+lassign [dict get $pins xinv_pass] pass_a pass_y
+lassign [dict get $pins xinv_bias] bias_a bias_y
+lassign [dict get $pins xinv_gate] gate_a gate_y
+
+# in_clamp down to the pass gate's clamp line, and into the second inverter
+lassign $in_clamp_pin - y0 - y1
+lead in_clamp $drive_y $y0
+bar in_clamp metal2 [expr {$drive_y - 0.13}] $y0 [expr {$drive_y + 0.47}] $y1
+bar in_clamp metal2 [expr {$drive_y - 0.13}] [expr {$pin_y - 0.13}] [expr {$pass_a + 0.13}] [expr {$pin_y + 0.13}]
+strap in_clamp metal3 [lindex $in_clamp_pin 2] $y0 [expr {$drive_y + 0.47}] $y1
+
+# in_pass over the top of the header and down onto the pass nfet's gate link
+set over [expr {[dict get $s_header yhi] + 1.2}]
+lead in_pass $pass_y [expr {$over + 0.5}]
+bar in_pass metal2 [dict get $s_pass_n left] $over [expr {$pass_y + 0.13}] [expr {$over + 0.5}]
+bar in_pass metal2 [dict get $s_pass_n left] [dict get $s_pass_n yhi] [expr {[dict get $s_pass_n left] + 0.6}] [expr {$over + 0.5}]
+
+# bias_en_b on metal3 onto the header's gate link
+set y0 [expr {[dict get $s_header yhi] - 0.9}]
+lead bias_en_b $bias_y [expr {$y0 + 0.6}]
+bar bias_en_b metal2 [expr {$bias_y - 0.3}] $y0 [expr {$bias_y + 0.3}] [expr {$y0 + 0.6}]
+strap bias_en_b metal3 [expr {[dict get $s_header right] - 0.6}] $y0 [expr {$bias_y + 0.3}] [expr {$y0 + 0.6}]
+
+# gate_clamp on metal2 onto the gate clamp's gate link
+set y0 [expr {[dict get $s_header yhi] - 1.3}]
+lead gate_clamp $gate_y [expr {$y0 + 0.5}]
+bar gate_clamp metal2 [expr {$gate_y - 0.13}] $y0 [expr {[dict get $s_gclamp left] + 0.6}] [expr {$y0 + 0.5}]
+
+# rails: VPWR west to the header's vdd_aux plate, VGND east and down to the vss bar
+set vpwr [list [expr {$inv_y + 2.48}] [expr {$inv_y + 2.96}]]
+set vgnd [list [expr {$inv_y - 0.24}] [expr {$inv_y + 0.24}]]
+bar vdd_aux metal1 [expr {$inv_x - 1.0}] [lindex $vpwr 0] $inv_x [lindex $vpwr 1]
+foreach layer {metal2 metal3} {strap vdd_aux $layer [expr {$inv_x - 1.0}] [lindex $vpwr 0] [expr {$inv_x - 0.4}] [lindex $vpwr 1]}
+strap vdd_aux metal4 [expr {[lindex $vdd_pin 2] - 0.3}] [expr {[lindex $vpwr 0] - 0.8}] [expr {$inv_x - 0.4}] [lindex $vpwr 1]
+bar vss metal1 $inv_end [lindex $vgnd 0] [expr {$inv_end + 0.8}] [lindex $vgnd 1]
+foreach layer {metal2 metal3} {strap vss $layer [expr {$inv_end + 0.2}] [lindex $vgnd 0] [expr {$inv_end + 0.8}] [lindex $vgnd 1]}
+strap vss metal4 [expr {$inv_end + 0.1}] [lindex $low_bar 0] [expr {$inv_end + 1.1}] [lindex $vgnd 1]
+
+# SUPPLY DECOUPLING
+# The MOS capacitors sit under the bypass array, which holds no metal below
+# metal3. Each row's gate bars are joined into rails of its supply. Sources,
+# drains and rings are joined on metal2 inside a device and on metal1 from
+# ring to ring, out to the vss trunk.
+set g_decap [mos nfet_01v8 $decap_w $decap_nf $decap_l viagl 100 viagr 100]
+
+# gate rows on metal2 bars joined by links beside the ring; sources, drains
+# and ring on metal1 bars across the fingers
+proc decap {dev net} {
+    lassign [dict get $dev sd] ya yb
+    set sides [dict get $dev sides]
+    set xl [expr {([lindex $sides 0 0] + [lindex $sides 0 2]) / 2.0}]
+    set xr [expr {([lindex $sides end 0] + [lindex $sides end 2]) / 2.0}]
+    set left [expr {[lindex $sides 0 0] - 0.9}]
+    set right [expr {[lindex $sides end 2] + 0.9}]
+    set out [dict create left $left right $right ring [list $xl $xr]]
+    foreach key {gtop gbot} dir {1 -1} {
+        set pads [dict get $dev $key]
+        set px0 [tcl::mathfunc::min {*}[lmap p $pads {lindex $p 0}]]
+        set px1 [tcl::mathfunc::max {*}[lmap p $pads {lindex $p 2}]]
+        set yc [expr {([lindex $pads 0 1] + [lindex $pads 0 3]) / 2.0}]
+        rect metal1 [expr {$px0 - 0.06}] [expr {$yc - 0.13}] [expr {$px1 + 0.06}] [expr {$yc + 0.13}]
+        rect via1 $px0 [expr {$yc - 0.13}] $px1 [expr {$yc + 0.13}]
+        set inner [expr {$yc - $dir * 0.13}]
+        set outer [expr {$yc + $dir * 0.73}]
+        bar $net metal2 $left [min $inner $outer] $right [max $inner $outer]
+        dict set out $key [list [min $inner $outer] [max $inner $outer]]
+    }
+    set ylo [lindex [dict get $out gbot] 0]
+    set yhi [lindex [dict get $out gtop] 1]
+    bar $net metal2 $left $ylo [expr {$left + 0.6}] $yhi
+    bar $net metal2 [expr {$right - 0.6}] $ylo $right $yhi
+    set bars {}
+    foreach f {0.15 0.5 0.85} {lappend bars [expr {$ya + $f * ($yb - $ya)}]}
+    dict set out bars $bars
+    return $out
+}
+
+set decap_rows {{vdd_drv vdd_drv vdd_drv vdd_drv} {vdd_aux vdd_aux vdd_aux vdd_aux} {vdd_drv vdd_aux}}
+set count [dict create vdd_drv 0 vdd_aux 0]
+set rows {}
+set r 0
+foreach row $decap_rows {
+    set yc [expr {($by0 + $by1) / 2.0 + ($r - 1) * 24.0}]
+    set k 0
+    set devs {}
+    foreach net $row {
+        dict incr count $net
+        set name xdec_[string range $net 4 end][dict get $count $net]
+        lappend devs [decap [place $g_decap $name [expr {$bx0 + 10.4 + 18.0 * $k}] $yc] $net]
+        incr k
+    }
+    lappend rows $devs
+    incr r
+}
+
+# vss bars along each row and out to the trunk
+foreach devs $rows {
+    set x0 [expr {[lindex [dict get [lindex $devs 0] ring] 0] - 0.115}]
+    foreach y [dict get [lindex $devs 0] bars] {
+        rect metal1 $x0 [expr {$y - 0.5}] [lindex $trunk 1] [expr {$y + 0.5}]
+        bar vss metal1 [lindex $trunk 0] [expr {$y - 0.5}] [lindex $trunk 1] [expr {$y + 0.5}]
+        foreach layer {metal2 metal3} {strap vss $layer [lindex $trunk 0] [expr {$y - 0.5}] [lindex $trunk 1] [expr {$y + 0.5}]}
+    }
+}
+lassign [dict get $s_ref_lv low] - y1
+strap vss metal4 [lindex $trunk 0] [lindex $low_bar 0] [lindex $trunk 1] [expr {$y1 - 0.1}]
+
+# gate rails: rows one and two whole, the third row's pair joined down
+lassign $rows drv_row aux_row top_row
+set spine [list [expr {$bx0 + 0.25}] [expr {$bx0 + 0.85}]]
+foreach devs [list $drv_row $aux_row] net {vdd_drv vdd_aux} {
+    foreach key {gbot gtop} {
+        lassign [dict get [lindex $devs 0] $key] y0 y1
+        bar $net metal2 [dict get [lindex $devs 0] left] $y0 [dict get [lindex $devs end] right] $y1
+    }
+}
+lassign $top_row top_drv top_aux
+lassign [dict get [lindex $drv_row 0] gbot] drv_rail0 drv_rail1
+lassign [dict get $top_drv gbot] y0 y1
+bar vdd_drv metal2 [lindex $spine 0] $drv_rail0 [lindex $spine 1] $y1
+bar vdd_drv metal2 [lindex $spine 0] $drv_rail0 [dict get [lindex $drv_row 0] left] $drv_rail1
+bar vdd_drv metal2 [lindex $spine 0] $y0 [dict get $top_drv left] $y1
+set xc [expr {([dict get $top_aux left] + [dict get $top_aux right]) / 2.0}]
+bar vdd_aux metal2 [expr {$xc - 1.0}] [lindex [dict get [lindex $aux_row 0] gtop] 0] [expr {$xc + 1.0}] [lindex [dict get $top_aux gbot] 1]
+
+# rails out east under the clamp zone and the driver
+set drv_rail [list $drv_rail0 $drv_rail1]
+set aux_rail [list [expr {$drv_rail1 + 0.8}] [expr {$drv_rail1 + 1.6}]]
+set aux_drop [list [expr {$bx1 + 0.4}] [expr {$bx1 + 1.2}]]
+lassign [dict get [lindex $aux_row 0] gbot] y0 y1
+bar vdd_aux metal2 [dict get [lindex $aux_row end] right] $y0 [lindex $aux_drop 1] $y1
+bar vdd_aux metal2 [lindex $aux_drop 0] [lindex $aux_rail 0] [lindex $aux_drop 1] $y1
+
+# KEEP-OUT, SUPPLY COLUMNS AND JOIN BARS
+# pa_seq is placed in the lower right corner after this script. Its power
+# straps land on the two join bars along the square's west side.
+set keep_x0 [expr {[max [dict get $s_out_p right] [lindex $column_vss 1]] + 1.0}]
+set keep_x1 [expr {$keep_x0 + $keepout}]
+set keep_y0 [lindex $low_bar 0]
+set keep_y1 [expr {$keep_y0 + $keepout}]
+set vss_join [list [expr {$keep_x0 - 4.5}] [expr {$keep_x0 - 2.5}]]
+set aux_join [list [expr {$keep_x0 - 2.1}] [expr {$keep_x0 - 0.1}]]
+set drv_column [list [expr {[lindex $vss_join 0] - 10.5}] [expr {[lindex $vss_join 0] - 0.5}]]
+set join_top [expr {[bottom [list $d_pre_p]] - 2.0}]
+
+bar vdd_drv metal2 [lindex $spine 0] $drv_rail0 [lindex $drv_column 1] $drv_rail1
+bar vdd_aux metal2 [lindex $aux_drop 0] [lindex $aux_rail 0] [lindex $aux_join 1] [lindex $aux_rail 1]
+strap vdd_drv metal3 [lindex $drv_column 0] $drv_rail0 [lindex $drv_column 1] $drv_rail1
+strap vdd_aux metal3 [lindex $aux_join 0] [lindex $aux_rail 0] [lindex $aux_join 1] [lindex $aux_rail 1]
+set link [list [expr {$keep_y0 + 0.1}] [expr {$keep_y0 + 1.3}]]
+bar vss metal3 [expr {[lindex $column_vss 1] - 1.0}] [lindex $link 0] [lindex $vss_join 1] [lindex $link 1]
+strap vss metal4 [expr {[lindex $column_vss 1] - 1.0}] $keep_y0 [lindex $column_vss 1] [lindex $link 1]
+strap vss metal4 [lindex $vss_join 0] $keep_y0 [lindex $vss_join 1] $join_top
+strap vdd_aux metal4 [lindex $aux_join 0] $keep_y0 [lindex $aux_join 1] $join_top
+strap vdd_drv metal4 [lindex $drv_column 0] $keep_y0 [lindex $drv_column 1] [lindex [dict get $s_pre_p low] 1]
+strap vss metal4 [lindex $column_vss 0] [lindex $low_bar 0] [lindex $column_vss 1] [lindex [dict get $s_pre_n low] 1]
+
+# vdd_aux plate under its pad, and the pass gate's vdd_aux column down to it
+set aux_pad [list [expr {[lindex $trunk 1] + 0.7}] [expr {[lindex $trunk 1] + 10.7}]]
+foreach layer {metal3 metal4} {
+    strap vdd_aux $layer [lindex $aux_pad 0] [expr {[lindex $aux_rail 0] - 0.6}] [lindex $aux_pad 1] [expr {[lindex $aux_rail 1] + 0.6}]
+}
+set x [expr {[lindex [dict get $s_pass_p sides] 0] - 0.13}]
+strap vdd_aux metal4 [expr {$x - 0.5}] [expr {[lindex $aux_rail 0] - 0.6}] [expr {$x + 0.5}] [expr {[lindex [dict get $s_pass_p low] 0] + 0.1}]
+
+# enables from the keep-out's west side
+set enable_y [expr {[tcl::mathfunc::min {*}[lmap s [list $s_first_n $s_first_p] {dict get $s ylo}]] - 2.0}]
+set enables {}
+foreach net {gate_en bias_en drive_en} a [list $gate_a $bias_a $drive_a] {
+    lead $net $a $enable_y
+    bar $net metal2 [expr {$a - 0.3}] [expr {$enable_y - 0.6}] [expr {$a + 0.3}] $enable_y
+    strap $net metal3 [expr {$a - 0.3}] [expr {$enable_y - 0.6}] $keep_x0 $enable_y
+    dict set enables $net [list [expr {$keep_x0 - 1.0}] [expr {$enable_y - 0.6}] $keep_x0 $enable_y]
+    set enable_y [expr {$enable_y - 1.5}]
+}
+
+# METAL5 PADS
+select top cell
+set core_top [expr {[lindex [box values] 3] / 200.0}]
+set vss_edge [expr {$keep_y1 + 0.5}]
+lassign [dict get $sw low] y0 y1
+strap vss metal5 [expr {[lindex [dict get $sw sides] 0] - 0.6}] $y0 $keep_x1 $y1
+strap vss metal5 $keep_x0 $vss_edge $keep_x1 $y1
+set trim_x1 [lindex [dict get $d_trim2 well] 2]
+strap vss metal5 [expr {[dict get $cas right] + 0.6}] $y0 $keep_x1 [expr {[lindex [dict get $cas high] 0] - 1.0}]
+strap vss metal5 [expr {$trim_x1 + 0.6}] $y0 $keep_x1 [expr {$vss_edge + 38.0}]
+set vss_pins {}
+foreach k {0 1 2} {lappend vss_pins [list [expr {$keep_x1 - 10.0}] [expr {$vss_edge + 13.0 * $k}] $keep_x1 [expr {$vss_edge + 13.0 * $k + 11.0}]]}
+
+strap drain metal5 -4.0 [lindex $drain_bus 0] 4.0 $core_top
+set rf_x [list [expr {[lindex $rf_in_pin 0] + 0.6}] [expr {[lindex $rf_in_pin 2] - 0.6}]]
+strap rf_in metal4 [lindex $rf_x 0] [expr {[lindex $rf_in_pin 1] - 0.6}] [lindex $rf_x 1] [expr {[lindex $rf_in_pin 3] + 0.6}]
+strap rf_in metal5 [lindex $rf_x 0] [expr {[lindex $rf_in_pin 1] - 0.6}] [lindex $rf_x 1] $core_top
+
+strap vdd_drv metal5 [lindex $drv_column 0] $keep_y0 [lindex $drv_column 1] [expr {$keep_y0 + 10.0}]
+strap vdd_aux metal5 [lindex $aux_pad 0] $keep_y0 [lindex $aux_pad 1] [expr {[lindex $aux_rail 1] + 0.6}]
+
 # PORTS
-proc link_pin {s} { list [dict get $s left] [dict get $s ylo] [expr {[dict get $s left] + 0.6}] [dict get $s yhi] }
-pin rf_in metal3 {*}$rf_in_pin
-pin drv_in metal3 {*}$drv_in_pin
-pin drv_mid metal3 {*}$drv_mid_pin
-pin drain metal4 [dict get $cas xa] [lindex $drain_bus 0] [dict get $cas xb] [lindex $drain_bus 1]
+pin rf_in metal5 [lindex $rf_x 0] [expr {$core_top - 4.0}] [lindex $rf_x 1] $core_top
+pin drain metal5 -4.0 [expr {$core_top - 8.0}] 4.0 $core_top
+foreach net {bias_en gate_en drive_en} {pin $net metal3 {*}[dict get $enables $net]}
+pin vdd_aux metal5 [lindex $aux_pad 0] $keep_y0 [lindex $aux_pad 1] [expr {$keep_y0 + 4.0}]
+pin vdd_aux metal4 [lindex $aux_join 0] [expr {$join_top - 4.0}] [lindex $aux_join 1] $join_top
+pin vdd_drv metal5 [lindex $drv_column 0] $keep_y0 [lindex $drv_column 1] [expr {$keep_y0 + 4.0}]
+foreach box $vss_pins {pin vss metal5 {*}$box}
+pin vss metal4 [lindex $vss_join 0] [expr {$join_top - 4.0}] [lindex $vss_join 1] $join_top
 pin gate metal3 [dict get $s_gclamp xa] [expr {$row1_top + 0.3}] [dict get $s_out_p xb] [expr {$row1_top + $gap - 0.3}]
 pin cg metal4 $bx0 $line0 [expr {$cg_x0 + 0.6}] $line1
 pin mid metal3 $xa [expr {[lindex $mid_bus 0] + 0.1}] $xb [expr {[lindex $mid_bus 1] - 0.1}]
 pin trim metal4 {*}$bridge
-pin in_pass metal2 {*}[link_pin $s_pass_n]
-pin in_clamp metal3 {*}$in_clamp_pin
-pin gate_clamp metal2 {*}[link_pin $s_gclamp]
-pin bias_en_b metal2 {*}[link_pin $s_header]
-pin vdd metal4 {*}$vdd_pin
-lassign [dict get $s_out_p low] y0 y1
-pin vdd_drv metal4 [expr {[lindex [dict get $s_out_p sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_out_p sides] 1] + 0.6}] $y1
-lassign [dict get $sw low] y0 y1
-pin vss metal4 [expr {[lindex [dict get $sw sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $sw sides] 1] + 0.6}] $y1
+pin drv_in metal3 {*}$drv_in_pin
 
 # OUTPUT
 select top cell
