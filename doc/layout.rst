@@ -8,16 +8,137 @@ pa_core is drawn by one Magic script, ``layout/pa_core.tcl``, which places the k
 Floorplan
 ---------
 
-The core is 166.4 um by 105.9 um (17,626 um\ :sup:`2`). From left to right it holds:
+The core is 189.0 um by 105.9 um. Its box runs from x = -124.525 um to 64.485 um and from y = -57.78 um to 48.16 um in the script's coordinates, and ``pa_core.area_um2`` is 20,024 um\ :sup:`2` in ``signoff run signoff/pa_core.toml --only drc,lvs,pex``. From left to right it holds:
 
 - the four 35.2 um cascode gate bypass MIMs as one 2 by 2 array, with cg joined above the array and vss below it,
+- under the array, the ten MOS decoupling capacitors of vdd_drv and vdd_aux,
 - the bias and clamp zone: the two bias diodes side by side, the feed resistor under the thick-oxide diode, the bias header, and the input pass gate with the drv_in pull-down,
-- the power column, centred on x = 0: the driver's output rows, the switch, the cascode with the drain bus on top,
-- the bleed resistor, right of the cascode, and the shunt trim MIMs above it.
+- the four enable inverters, in one row between the clamp zone and the driver at the height of the bias header,
+- the power column, centred on x = 0: driver_pre, the driver's output rows, the switch, the cascode with the drain bus on top,
+- the bleed resistor, right of the cascode, and the shunt trim MIMs above it,
+- the vss pad plane right of the stack, above the sequencer keep-out.
 
-The switch is one row of 44 fingers. The cascode is one row of 70 fingers (57.3 um wide), placed 2 um above the switch so that the thick-oxide marker stays clear of the thin-oxide switch. The mid bus fills that gap. The output inverter of driver_out (its nfet and the 30-finger pfet) sits directly under the switch, beside the gate clamp, and the first inverter sits under the output pair.
+The switch is one row of 44 fingers. The cascode is one row of 70 fingers (57.3 um wide), placed 2 um above the switch so that the thick-oxide marker stays clear of the thin-oxide switch. The mid bus fills that gap. The output inverter of driver_out (its nfet and the 30-finger pfet) sits directly under the switch, beside the gate clamp, and the first inverter sits under the output pair. driver_pre continues the column downwards: each of its devices hangs under the one it drives, the second inverter under driver_out's first and the first inverter under the second, with metal3 stripes from every drain up to the gate row above. drv_in reaches the first inverter's gate row from the pass gate on metal4 over the pull-down's vss strap.
 
 The single cascode row costs area. With two rows of 35 fingers the core was 12,788 um\ :sup:`2`, and the wider power column moves the bias zone and the MIM array 14 um further left and the bleed and trim 14 um further right.
+
+Sequencer keep-out
+------------------
+
+pa_seq is placed in the lower right corner by the macro's script. A 48 um square from x = 16.485 um to 64.485 um and from y = -57.78 um to -9.78 um holds no geometry on any layer, wells included, and its right and bottom sides lie on the core's box. Along its west side are the parts that the sequencer reaches:
+
+- the three enables, on metal3 lines that end on the square's west side,
+- a vss bar and a vdd_aux bar on metal4, 2 um wide, from the bottom edge up to y = -21.84 um. The sequencer's VDD and VSS are joined to them by metal5 straps with via4 on the bar of their own net only, so a strap may cross the other bar. The vdd_aux bar is the nearer one.
+
+Nothing of the core is drawn on metal5 within reach of these straps.
+
+Enable inverters and decoupling
+-------------------------------
+
+The enable inverters are the kit's sky130_fd_sc_hd__inv_2, abutted in one row between two sky130_fd_sc_hd__tapvpwrvgnd_1 cells, which tie the row's n-well to vdd_aux and the substrate to vss. Their inputs and outputs are taken off the local interconnect on metal2. in_clamp runs down onto the pass gate's clamp line and on into the second inverter, in_pass over the header and down onto the pass nfet's gate link, bias_en_b onto the header's gate link on metal3, and gate_clamp onto the gate clamp's gate link. VPWR joins the header's vdd_aux plate on metal4, and VGND has its own metal4 strap down to the vss bar under the bypass array.
+
+The ten MOS capacitors (nfet_01v8, 100 um by 2.5 um in five fingers) sit in three rows under the bypass array: four on vdd_drv, four on vdd_aux, and one of each. The array holds only metal3, capm and metal4, so the capacitors use diffusion, poly, metal1 and metal2 beneath it and cost no area. Each row's gate bars form two metal2 rails of its supply. Sources, drains and rings are joined by three metal1 bars across the fingers of each row, which run out to the vss trunk beside the array. The vdd_drv and vdd_aux rails leave the array at its lower right and run east under the clamp zone and the driver, vdd_drv to a metal4 column under driver_pre and vdd_aux to its join bar, with a plate under the vdd_aux pad on the way.
+
+Pins
+----
+
+Every port is labelled in the top cell, and the port numbers follow the schematic's order. rf_in and drain leave on the north edge, which faces the off-chip coils. Boxes are in um in the script's coordinates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Edge
+     - Width
+     - Box (x0, y0, x1, y1)
+   * - rf_in
+     - metal5
+     - north
+     - 4.15 um
+     - -42.5, 44.16, -38.35, 48.16
+   * - drain
+     - metal5
+     - north
+     - 8 um
+     - -4.0, 40.16, 4.0, 48.16
+   * - bias_en
+     - metal3
+     - keep-out, west side
+     - 0.6 um
+     - 15.485, -41.085, 16.485, -40.485
+   * - gate_en
+     - metal3
+     - keep-out, west side
+     - 0.6 um
+     - 15.485, -39.585, 16.485, -38.985
+   * - drive_en
+     - metal3
+     - keep-out, west side
+     - 0.6 um
+     - 15.485, -42.585, 16.485, -41.985
+   * - vdd_aux
+     - metal5
+     - south
+     - 10 um
+     - -45.505, -57.78, -35.505, -53.78
+   * - vdd_aux
+     - metal4
+     - keep-out, west side (join bar)
+     - 2 um
+     - 14.385, -25.84, 16.385, -21.84
+   * - vdd_drv
+     - metal5
+     - south
+     - 10 um
+     - 1.485, -57.78, 11.485, -53.78
+   * - vss
+     - metal5
+     - east
+     - 11 um
+     - 54.485, -9.28, 64.485, 1.72
+   * - vss
+     - metal5
+     - east
+     - 11 um
+     - 54.485, 3.72, 64.485, 14.72
+   * - vss
+     - metal5
+     - east
+     - 11 um
+     - 54.485, 16.72, 64.485, 27.72
+   * - vss
+     - metal4
+     - keep-out, west side (join bar)
+     - 2 um
+     - 11.985, -25.84, 13.985, -21.84
+   * - gate
+     - metal3
+     - inside
+     - 
+     - -14.03, -4.75, 14.03, -3.85
+   * - cg
+     - metal4
+     - inside
+     - 
+     - -124.525, 18.62, -29.165, 19.82
+   * - mid
+     - metal3
+     - inside
+     - 
+     - -27.81, 3.45, 27.81, 5.65
+   * - trim
+     - metal4
+     - inside
+     - 
+     - 30.57, 40.84, 34.47, 47.76
+   * - drv_in
+     - metal3
+     - inside
+     - 
+     - -43.1, -19.205, -34.875, -18.555
+
+The join bars run from the south edge up to y = -21.84 um. The labels give only their top 4 um. The three vss pads are one metal5 plane, which reaches the switch's source plate along a metal5 strip over it (y = -2.34 um to -0.14 um) with via4 along its length. The drain pad is a metal5 strap from the drain bus up to the north edge. rf_in rises from its metal3 line at the pass gate on a metal4 plate and a 4.15 um metal5 strap over the clamp zone. The vdd_drv pad lies on the metal4 column that feeds driver_pre and the decoupling rail, and the vdd_aux pad on the plate where the vdd_aux rail meets the pass gate's vdd_aux column.
 
 Straps and matching
 -------------------
@@ -103,40 +224,28 @@ With the testbench on the extracted core at tt (``signoff sim signoff/pa_core.to
 Results
 -------
 
-From ``signoff run signoff/pa_core.toml`` on the extracted netlist, capacitance only, with testbench ``benches/core_block.sp``:
+From ``signoff sim signoff/pa_core.toml core_block --corner tt -j 1`` on the grown core's extracted netlist, capacitance only, with testbench ``benches/core_block.sp``, which drives the core from rf_in through the whole driver:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot
-     - ff_hot
    * - Stack on-resistance (limit 18 ohm)
      - 9.77 ohm
-     - 13.51 ohm
-     - 11.00 ohm
    * - cg from the core's own bias
      - 1.745 V
-     - 1.662 V
-     - 1.772 V
    * - Drain capacitance at vdd, gate low
-     - 0.453 pF
-     - 0.467 pF
-     - 0.442 pF
+     - 0.457 pF
    * - Gate rise time, 10 to 90%
-     - 61 ps
-     - 74 ps
-     - 56 ps
+     - 62 ps
    * - Gate fall time, 90 to 10%
-     - 62 ps
-     - 78 ps
-     - 62 ps
-   * - driver_out supply power
-     - 6.46 mW
-     - 5.72 mW
-     - 7.44 mW
+     - 63 ps
+   * - Driver supply power, driver_pre and driver_out
+     - 7.82 mW
+   * - Delay from rf_in to the switch gate
+     - 302 ps
 
-The same testbench on the schematic (``signoff sim signoff/pa_core.toml core_block --corner tt --schematic``) gives 10.6 ohm, 0.337 pF, 55 ps and 53 ps, and 5.21 mW.
+The drain capacitance is 4 fF above the 0.453 pF of the core before it grew. The metal5 drain strap is the only new metal on the drain. The stack's on-resistance did not move. ss_hot and ff_hot were not rerun on the grown core.
 
-The same run gives zero DRC errors in both the kit's KLayout deck and Magic's full rules, and an LVS match of 21 devices and 15 ports in the schematic's port order. It also catches the planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) in LVS. Antenna and density rules are not run.
+``signoff run signoff/pa_core.toml --only drc,lvs,pex`` gives zero DRC errors in both the kit's KLayout deck and Magic's full rules, an LVS match of 51 devices and 13 ports in the schematic's port order, and 1573 fF of wiring capacitance in the extraction. The planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) is caught in LVS. Antenna and density rules are not run.

@@ -54,7 +54,7 @@ On the schematic with the back-annotated wire loads the stage reads 0.6 dB and 3
 
 ## Layout
 
-pa_core is drawn by layout/pa_core.tcl (`make layout`) in 166.4 um by 105.9 um (pa_core.area_um2 = 17,626), with zero DRC errors and an LVS match in `signoff run signoff/pa_core.toml`. doc/layout.rst describes the floorplan, the comb straps of the stack, and the strap resistances, which are estimates because extraction is capacitance only. `make layout-png` writes the picture with layout/picture.py.
+pa_core is drawn by layout/pa_core.tcl (`make layout`) in 189.0 um by 105.9 um (pa_core.area_um2 = 20,024), with a 48 um square at its lower right kept clear for pa_seq, and has zero DRC errors and an LVS match in `signoff run signoff/pa_core.toml --only drc,lvs,pex`. doc/layout.rst describes the floorplan, the comb straps of the stack, and the strap resistances, which are estimates because extraction is capacitance only. `make layout-png` writes the picture with layout/picture.py.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
