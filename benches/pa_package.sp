@@ -6,7 +6,7 @@ jestx pa_package: pa_steady's measurement with the package's bonds on every supp
 .param f0=2.44e9 period={1/f0}
 
 * PACKAGE
-* Each bond is 1 nH and 0.1 ohm, one on each pin as drawn: four vss pins, one vdd_drv,
+* Each bond is 1 nH and 0.1 ohm, one on each pin as drawn: three vss pins, one vdd_drv,
 * one vdd_aux and rf_in. Mutual inductance between neighbouring bonds is not modelled.
 * The drain's bond is taken as the first part of the feed coil and resonator, which
 * both land on the drain pad, so it is not added again.
@@ -33,8 +33,6 @@ lbond_vss2 vss vss_bond2 {lbond}
 rbond_vss2 vss_bond2 0 {rbond}
 lbond_vss3 vss vss_bond3 {lbond}
 rbond_vss3 vss_bond3 0 {rbond}
-lbond_vss4 vss vss_bond4 {lbond}
-rbond_vss4 vss_bond4 0 {rbond}
 lbond_rf rf_pad rf_bond {lbond}
 rbond_rf rf_bond rf_in {rbond}
 
@@ -53,8 +51,10 @@ rload rf_out 0 50
 set num_threads=1
 save v(rf_out) v(rf_pad) i(vrf) v(vsup) i(vsense_drv) i(vsense_stage) i(vsense_aux)
 + v(vss) v(mid) v(gate) v(vdd_drv) v(vdd_aux)
-* As pa_steady: 120 periods, the last 32 measured once the cascode gate has settled.
-tran 1p 49.180328n 0 2p
+* As pa_steady, the last 32 periods measured once the cascode gate has settled. The run
+* stops 5 ps short of the source's 120th edge: a last step of a few attoseconds between that
+* breakpoint and the stop time aborts the run with the bonds in place.
+tran 1p 49.175n 0 2p
 let window_start = 36.065574e-9
 
 * GROUND BOUNCE AND THIN-OXIDE STRESS FROM THE MACRO'S OWN VSS

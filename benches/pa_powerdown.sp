@@ -2,7 +2,7 @@ jestx pa_powerdown: wake, disable by en with rst_n high, clock stopped 6 periods
 
 .include spice/output_network.spice
 .include spice/pa_core.spice
-.include spice/pa.spice
+.include spice/jestx_macro.spice
 .include build/flow/pa_seq.cdl
 
 * TIME BASE
@@ -19,13 +19,13 @@ jestx pa_powerdown: wake, disable by en with rst_n high, clock stopped 6 periods
 vedges edges 0 pwl(0 0 600n 0 625n 1 650n 1 675n 0)
 
 * SUPPLY
-* The sense sources split the supply current into the three pins of pa and the sequencer's.
+* The sense sources split the supply current into the feed coil and the macro's two supply
+* pins. vdd_aux feeds the sequencer as well as the bias header, clamps and enable inverters.
 vsupply supply_src 0 {vdd}
 rsupply supply_src vsup 0.1
 vsense_stage vsup vdd_stage 0
 vsense_drv vsup vdd_drv 0
 vsense_aux vsup vdd_aux 0
-vsense_seq vsup vdd_seq 0
 
 * RF SOURCE, RUNNING FROM T = 0 AND STOPPED AFTER 625 NS
 * A pulse source's corners are breakpoints, after each of which ngspice takes a first-order
@@ -44,11 +44,10 @@ vclk clk 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n 18)
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 ven en 0 pwl(0 0 50n 0 50.1n {vdd} 350n {vdd} 350.1n 0)
 
-* ROUTED SEQUENCER
-xseq bias_en clk drive_en en gate_en ready rst_n 0 vdd_seq pa_seq
-
-* AMPLIFIER AND LOAD
-xdut rf_in rf_out bias_en gate_en drive_en vdd_stage vdd_drv vdd_aux 0 pa
+* MACRO, OUTPUT NETWORK AND LOAD
+xmacro clk rst_n en ready rf_in drain vdd_aux vdd_drv 0 jestx_macro
+xnet drain rf_out vdd_stage 0 output_network
+cboard vdd_stage 0 10p
 rload rf_out 0 50
 
 * The run ends half a step after the last window, since a stop time on the step grid
@@ -57,33 +56,30 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(rf_in) i(vrf) v(clk) v(bias_en) v(xdut.drv_in) v(xdut.gate) i(vsense_stage) i(vsense_drv) i(vsense_aux) i(vsense_seq)
+save v(rf_in) i(vrf) v(clk) v(ready) v(xmacro.xcore.drv_in) v(xmacro.xcore.gate) i(vsense_stage) i(vsense_drv) i(vsense_aux)
 run
 
 * STATE AT THE END
-meas tran bias_en_end_v find v(bias_en) at=670n
+meas tran ready_end_v find v(ready) at=670n
 meas tran clk_end_v find v(clk) at=670n
 
 * PIN CURRENTS
-let idd_all_ua = (i(vsense_stage) + i(vsense_drv) + i(vsense_aux) + i(vsense_seq)) * 1e6
+let idd_all_ua = (i(vsense_stage) + i(vsense_drv) + i(vsense_aux)) * 1e6
 let idd_stage = i(vsense_stage) * 1e9
 let idd_drv = i(vsense_drv) * 1e9
 let idd_aux = i(vsense_aux) * 1e9
-let idd_seq = i(vsense_seq) * 1e9
 
 * LEAKAGE WITH THE RF SOURCE RUNNING, 61 PERIODS
 meas tran idd_ua avg idd_all_ua from=600n to=625n
 meas tran idd_stage_na avg idd_stage from=600n to=625n
 meas tran idd_drv_na avg idd_drv from=600n to=625n
 meas tran idd_aux_na avg idd_aux from=600n to=625n
-meas tran idd_seq_na avg idd_seq from=600n to=625n
 
 * LEAKAGE WITH THE RF SOURCE STOPPED, 61 PERIODS AFTER 25 NS OF SETTLING
 meas tran idd_stopped_ua avg idd_all_ua from=650n to=675n
 meas tran idd_stage_stopped_na avg idd_stage from=650n to=675n
 meas tran idd_drv_stopped_na avg idd_drv from=650n to=675n
 meas tran idd_aux_stopped_na avg idd_aux from=650n to=675n
-meas tran idd_seq_stopped_na avg idd_seq from=650n to=675n
 
 * RF SOURCE IN POWER-DOWN
 let p_src_uw = -v(rf_in) * i(vrf) * 1e6
@@ -92,8 +88,8 @@ meas tran psrc_pd_uw avg p_src_uw from=600n to=625n
 meas tran isrc_pd_ua avg i_src_abs_ua from=600n to=625n
 
 * CLAMPED NODES
-meas tran vdrv_in_clamped_v max v(xdut.drv_in) from=575n to=625n
-meas tran vgate_clamped_v max v(xdut.gate) from=575n to=625n
+meas tran vdrv_in_clamped_v max v(xmacro.xcore.drv_in) from=575n to=625n
+meas tran vgate_clamped_v max v(xmacro.xcore.gate) from=575n to=625n
 .endc
 
 .end

@@ -1,8 +1,8 @@
 """Write the datasheet's tables of figures and area from the reports of the last sign-off run.
 
-python3 -m jestx.datasheet OUT.rst reads build/signoff/jestx/report.json and
-build/signoff/pa_core/report.json (written by `signoff run` on each configuration),
-the rows of both configurations and the sequencer's area from the flow, and writes
+python3 -m jestx.datasheet OUT.rst reads build/signoff/NAME/report.json for jestx,
+pa_core and jestx_macro (written by `signoff run` on each configuration), the rows of
+those configurations and the sequencer's area from the flow, and writes
 one reStructuredText file that doc/datasheet.rst includes. A row that the reports do
 not hold, or whose text can't be read, stops the script.
 """
@@ -17,13 +17,15 @@ import sys
 import tomllib
 
 
-CONFIGS = ["signoff/jestx.toml", "signoff/pa_core.toml"]
+CONFIGS = ["signoff/jestx.toml", "signoff/pa_core.toml", "signoff/jestx_macro.toml"]
 
 # Where each bench's figure comes from: the circuit it simulates.
 SOURCES = {
     "pa_steady": "extracted core",
     "pa_wakeup": "extracted core, sequencer co-simulated",
-    "pa_powerdown": "extracted core, routed sequencer",
+    "pa_package": "extracted core, in its package",
+    "pa_powerdown": "extracted macro",
+    "macro_wake": "extracted macro",
     "core_block": "extracted core",
     "model": "model",
     "switch_block": "schematic",
@@ -160,18 +162,19 @@ def main(argv=None):
                  "   reports of `signoff run`; do not edit.", ""]
         runs = []
         table = []
-        core_area = None
+        areas = {}
         for config in CONFIGS:
             path, verdict, rows = figure_rows(config)
             stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
             runs.append("``signoff run %s`` (report written %s UTC, verdict %s)"
                         % (config, stamp.strftime("%Y-%m-%d %H:%M"), verdict))
             table += rows
-            if config.endswith("pa_core.toml"):
+            cell = os.path.splitext(os.path.basename(config))[0]
+            if cell != "jestx":
                 _, data = report(config)
-                core_area = data["figures"].get("pa_core.area_um2")
-        if core_area is None:
-            raise DatasheetError("the pa_core report holds no pa_core.area_um2")
+                areas[cell] = data["figures"].get("%s.area_um2" % cell)
+                if areas[cell] is None:
+                    raise DatasheetError("the %s report holds no %s.area_um2" % (cell, cell))
         lines.append("Every figure below comes from " + " and ".join(runs)
                      + ", tabled at commit %s. A corner is the worst of the corners and mismatch samples that the row runs."
                      " A row held on both sides shows the spread of all its runs." % commit)
@@ -179,9 +182,11 @@ def main(argv=None):
         lines += list_table(("Figure", "Limit", "Value", "Corner", "Source", "Status"), table,
                             (34, 12, 12, 14, 16, 12))
         area = read_assignments(args.area)
-        lines += ["", "Area of the core and of the sequencer:", ""]
+        lines += ["", "Area of the macro, the core and the sequencer:", ""]
         lines += list_table(("Block", "Area", "Source"), [
-            ("pa_core, drawn", "%.0f um\\ :sup:`2`" % core_area, "signoff run signoff/pa_core.toml"),
+            ("jestx_macro, drawn", "%.0f um\\ :sup:`2`" % areas["jestx_macro"],
+             "signoff run signoff/jestx_macro.toml"),
+            ("pa_core, drawn", "%.0f um\\ :sup:`2`" % areas["pa_core"], "signoff run signoff/pa_core.toml"),
             ("pa_seq, die", "%s um\\ :sup:`2`" % area["die_area_um2"], "make seq-flow, 6_final.odb"),
             ("pa_seq, core rows", "%s um\\ :sup:`2`" % area["core_area_um2"], "make seq-flow"),
             ("pa_seq, cells", "%s um\\ :sup:`2`, %s cells, %s without fill and taps"
