@@ -58,6 +58,20 @@ proc pin {net layer x0 y0 x1 y1} {
     port use [expr {[dict exists $uses $net] ? [dict get $uses $net] : "signal"}]
 }
 
+# the label closest to the keep-out
+proc nearest {labels} {
+    global kx0 ky0 kx1 ky1
+    set best ""
+    foreach l $labels {
+        lassign $l - - x0 y0 x1 y1
+        set dx [max 0 [max [expr {$kx0 - $x1}] [expr {$x0 - $kx1}]]]
+        set dy [max 0 [max [expr {$ky0 - $y1}] [expr {$y0 - $ky1}]]]
+        set d [expr {hypot($dx, $dy)}]
+        if {$best eq "" || $d < $distance} {set best $l; set distance $d}
+    }
+    return $best
+}
+
 proc centre {r} { lassign $r x0 y0 x1 y1; list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] }
 
 # LABELS OF A SAVED CELL
@@ -121,7 +135,7 @@ foreach l [labels pa_seq] {
 # crossing goes to the pin farthest east, so that no crossing passes another net's riser.
 set north {}
 foreach net {bias_en gate_en drive_en} track [lrange $track_x 0 2] {
-    set target [lindex [find $core_labels $net {metal2 metal3}] 0]
+    set target [nearest [find $core_labels $net {metal2 metal3}]]
     if {$target eq ""} {error "pa_core has no $net pin on metal2 or metal3"}
     lassign $target - layer px0 py0 px1 py1
     lassign [centre [lrange $target 2 5]] px py
@@ -130,44 +144,59 @@ foreach net {bias_en gate_en drive_en} track [lrange $track_x 0 2] {
     set tx [expr {$kx0 + $track}]
     wire metal3 $wire3 [lindex $source 2] $sy $tx $sy
     via2 $tx $sy
-    if {$px1 <= $kx0 + 0.01} {
+    if {$px1 <= $kx0 + 0.01 && $py0 >= $ky0 && $py1 <= $ky1 - 3.0} {
+        set px [expr {$px1 - 0.2}]
         wire metal2 $wire2 $tx $sy $tx $py
         via2 $tx $py
         wire metal3 $wire3 $tx $py $px $py
-    } elseif {$py0 >= $ky1 - 0.01} {
-        lappend north [list $px $net $tx $sy $py $layer]
+    } elseif {$py0 >= $ky1 - 0.01 && $px > $kx0 + 3.0 && $px < $kx1} {
+        set py [expr {$py0 + 0.2}]
+        lappend north [list $px $tx $sy $py]
     } else {
         error "$net pin of pa_core is neither west nor north of the keep-out"
     }
     if {$layer eq "metal2"} {via2 $px $py}
 }
 set level [expr {$ky1 - 0.8}]
-foreach n [lsort -real -index 0 $north] {
-    lassign $n px net tx sy py
+foreach crossing [lsort -real -index 0 $north] {
+    lassign $crossing px tx sy py
     wire metal2 $wire2 $tx $sy $tx $level
     via2 $tx $level
     wire metal3 $wire3 $tx $level $px $level
     wire metal3 $wire3 $px $level $px $py
     set level [expr {$level - 0.8}]
-    if {$level < $seq_y1 + 0.5} {error "no room above pa_seq for the enables"}
 }
 
 # SUPPLIES
 # The sequencer's metal5 straps run on west to the core's metal4 bars beside the
 # keep-out, VDD to vdd_aux and VSS to vss, with a via4 on every bar of their own net.
-foreach seq_net {VDD VSS} net {vdd_aux vss} {
-    lassign [lrange [lindex [find $seq_labels $seq_net metal5] 0] 2 5] sx0 sy0 sx1 sy1
-    set bars {}
+# Where the core's bar lies north of the keep-out instead, a metal5 riser goes up to it
+# from the strap's west end, which only the upper strap can do without a short.
+set straps [lsort -real -decreasing -index 3 [concat [find $seq_labels VDD metal5] [find $seq_labels VSS metal5]]]
+foreach strap $straps {
+    lassign $strap seq_net - sx0 sy0 sx1 sy1
+    set net [dict get {VDD vdd_aux VSS vss} $seq_net]
+    set west {}
+    set north {}
     foreach bar [find $core_labels $net metal4] {
         lassign $bar - - bx0 by0 bx1 by1
-        if {$bx1 <= $kx0 + 0.01 && $bx1 > $kx0 - 12 && $by0 < $sy0 && $by1 > $sy1} {lappend bars $bar}
+        if {$bx1 <= $kx0 + 0.01 && $bx1 > $kx0 - 12 && $by0 < $sy0 && $by1 > $sy1} {lappend west $bar}
+        if {$by0 >= $ky1 - 0.01 && $by0 < $ky1 + 12 && $bx0 < $sx0 && $bx1 > $sx0 + $sy1 - $sy0} {lappend north $bar}
     }
-    if {$bars eq ""} {error "no $net bar on metal4 west of the keep-out at the height of $seq_net"}
-    set west [tcl::mathfunc::min {*}[lmap b $bars {lindex $b 2}]]
-    rect metal5 $west $sy0 [expr {$sx0 + 0.5}] $sy1
-    foreach bar $bars {
-        lassign $bar - - bx0 by0 bx1 by1
-        rect via4 [expr {$bx0 + 0.2}] [expr {$sy0 + 0.2}] [expr {$bx1 - 0.2}] [expr {$sy1 - 0.2}]
+    if {$west ne ""} {
+        set x0 [tcl::mathfunc::min {*}[lmap bar $west {lindex $bar 2}]]
+        rect metal5 $x0 $sy0 [expr {$sx0 + 0.5}] $sy1
+        foreach bar $west {
+            lassign $bar - - bx0 by0 bx1 by1
+            rect via4 [expr {$bx0 + 0.2}] [expr {$sy0 + 0.2}] [expr {$bx1 - 0.2}] [expr {$sy1 - 0.2}]
+        }
+    } elseif {$north ne "" && $strap eq [lindex $straps 0]} {
+        lassign [lindex [lsort -real -index 3 $north] 0] - - bx0 by0 bx1 by1
+        set x1 [expr {$sx0 + $sy1 - $sy0}]
+        rect metal5 $sx0 $sy0 $x1 $by1
+        rect via4 [expr {$sx0 + 0.2}] [expr {$by0 + 0.2}] [expr {$x1 - 0.2}] [expr {$by1 - 0.2}]
+    } else {
+        error "no $net bar on metal4 beside the keep-out that $seq_net can reach"
     }
 }
 

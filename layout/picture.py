@@ -1,4 +1,4 @@
-"""Writes doc/pa_core_layout.png, a picture of the drawn core, from its GDS."""
+"""Writes a picture of a drawn layout from its GDS."""
 
 import os
 import sys
