@@ -31,6 +31,7 @@ meas tran t_bias when v(xmacro.bias_en)=$half rise=1 > /dev/null
 meas tran t_gate when v(xmacro.gate_en)=$half rise=1 > /dev/null
 meas tran t_drive when v(xmacro.drive_en)=$half rise=1 > /dev/null
 meas tran t_ready when v(ready)=$half rise=1 > /dev/null
+meas tran cg_ready_v find v(xmacro.cg) at=t_ready
 meas tran cg_end_v find v(xmacro.cg) at=325n
 let t_bias_ns = t_bias * 1e9
 let t_gate_ns = t_gate * 1e9

@@ -74,24 +74,45 @@ proc nearest {labels} {
 
 proc centre {r} { lassign $r x0 y0 x1 y1; list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] }
 
-# LABELS OF A SAVED CELL
+# LABELS AND METAL4 OF A SAVED CELL
 # Each label is {text layer x0 y0 x1 y1} in um. A label may carry Magic's sticky flag
-# before its coordinates.
-proc labels {cell} {
+# before its coordinates. Magic stores paint as horizontal strips, and via3 and via4
+# under their own names, so a bar is the column of metal4, via3 and via4 strips that
+# covers its label's width.
+proc read_mag {cell} {
     set file [open $cell.mag]
     set scale 0.01
-    set out {}
+    set labels {}
+    set metal4 {}
+    set layer ""
     foreach line [split [read $file] \n] {
         if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set scale [expr {0.01 * $a / $b}]}
-        if {![regexp {^(rlabel|flabel) (\S+) (.*)$} $line -> kind layer rest]} continue
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1] && $layer in {metal4 via3 via4}} {
+            lappend metal4 [lmap v [list $x0 $y0 $x1 $y1] {expr {$v * $scale}}]
+        }
+        if {![regexp {^(rlabel|flabel) (\S+) (.*)$} $line -> kind label_layer rest]} continue
         set words [split $rest]
         if {![string is integer [lindex $words 0]]} {set words [lrange $words 1 end]}
-        lassign $words x0 y0 x1 y1
-        lappend out [list [lindex $words end] $layer \
-            [expr {$x0 * $scale}] [expr {$y0 * $scale}] [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
+        lappend labels [list [lindex $words end] $label_layer {*}[lmap v [lrange $words 0 3] {expr {$v * $scale}}]]
     }
     close $file
-    return $out
+    return [list $labels $metal4]
+}
+
+proc column {label metal4} {
+    lassign $label text layer x0 y0 x1 y1
+    for {set pass 0} {$pass < [llength $metal4]} {incr pass} {
+        set grown 0
+        foreach r $metal4 {
+            lassign $r rx0 ry0 rx1 ry1
+            if {$rx0 > $x0 + 0.001 || $rx1 < $x1 - 0.001 || $ry0 > $y1 + 0.001 || $ry1 < $y0 - 0.001} continue
+            if {$ry0 < $y0 - 0.001} {set y0 $ry0; set grown 1}
+            if {$ry1 > $y1 + 0.001} {set y1 $ry1; set grown 1}
+        }
+        if {!$grown} break
+    }
+    list $text $layer $x0 $y0 $x1 $y1
 }
 
 proc find {labels net layers} {
@@ -112,7 +133,7 @@ set kx0 [expr {$cx1 - $keepout}]
 set ky0 $cy0
 set kx1 $cx1
 set ky1 [expr {$cy0 + $keepout}]
-set core_labels [labels pa_core]
+lassign [read_mag pa_core] core_labels core_metal4
 
 # SEQUENCER
 # Mirrored east-west with its lower right corner on the keep-out's, so its outputs face
@@ -123,7 +144,7 @@ identify xseq
 set seq_x0 [expr {[lindex [box values] 0] / 200.0}]
 set seq_y1 [expr {[lindex [box values] 3] / 200.0}]
 set seq_labels {}
-foreach l [labels pa_seq] {
+foreach l [lindex [read_mag pa_seq] 0] {
     lassign $l text layer x0 y0 x1 y1
     lappend seq_labels [list $text $layer [expr {$kx1 - $x1}] [expr {$ky0 + $y0}] [expr {$kx1 - $x0}] [expr {$ky0 + $y1}]]
 }
@@ -133,6 +154,8 @@ foreach l [labels pa_seq] {
 # channel. A pin on the keep-out's west side is reached on metal3 at its own height, and
 # one on the north side by metal3 across the channel above the sequencer. The lowest
 # crossing goes to the pin farthest east, so that no crossing passes another net's riser.
+# A pin within a micron of its output is reached on metal3 alone, since two via2 that
+# close would break the via spacing.
 set north {}
 foreach net {bias_en gate_en drive_en} track [lrange $track_x 0 2] {
     set target [nearest [find $core_labels $net {metal2 metal3}]]
@@ -143,14 +166,19 @@ foreach net {bias_en gate_en drive_en} track [lrange $track_x 0 2] {
     lassign [centre $source] sx sy
     set tx [expr {$kx0 + $track}]
     wire metal3 $wire3 [lindex $source 2] $sy $tx $sy
-    via2 $tx $sy
     if {$px1 <= $kx0 + 0.01 && $py0 >= $ky0 && $py1 <= $ky1 - 3.0} {
         set px [expr {$px1 - 0.2}]
-        wire metal2 $wire2 $tx $sy $tx $py
-        via2 $tx $py
+        if {abs($py - $sy) < 1.0} {
+            wire metal3 $wire3 $tx $sy $tx $py
+        } else {
+            via2 $tx $sy
+            wire metal2 $wire2 $tx $sy $tx $py
+            via2 $tx $py
+        }
         wire metal3 $wire3 $tx $py $px $py
     } elseif {$py0 >= $ky1 - 0.01 && $px > $kx0 + 3.0 && $px < $kx1} {
         set py [expr {$py0 + 0.2}]
+        via2 $tx $sy
         lappend north [list $px $tx $sy $py]
     } else {
         error "$net pin of pa_core is neither west nor north of the keep-out"
@@ -178,7 +206,8 @@ foreach strap $straps {
     set net [dict get {VDD vdd_aux VSS vss} $seq_net]
     set west {}
     set north {}
-    foreach bar [find $core_labels $net metal4] {
+    foreach label [find $core_labels $net metal4] {
+        set bar [column $label $core_metal4]
         lassign $bar - - bx0 by0 bx1 by1
         if {$bx1 <= $kx0 + 0.01 && $bx1 > $kx0 - 12 && $by0 < $sy0 && $by1 > $sy1} {lappend west $bar}
         if {$by0 >= $ky1 - 0.01 && $by0 < $ky1 + 12 && $bx0 < $sx0 && $bx1 > $sx0 + $sy1 - $sy0} {lappend north $bar}
