@@ -140,3 +140,79 @@ From ``signoff run signoff/pa_core.toml`` on the extracted netlist, capacitance 
 The same testbench on the schematic (``signoff sim signoff/pa_core.toml core_block --corner tt --schematic``) gives 10.6 ohm, 0.337 pF, 55 ps and 53 ps, and 5.21 mW.
 
 The same run gives zero DRC errors in both the kit's KLayout deck and Magic's full rules, and an LVS match of 21 devices and 15 ports in the schematic's port order. It also catches the planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) in LVS. Antenna and density rules are not run.
+
+Hard macro
+----------
+
+jestx_macro is the block that the SoC places. It holds pa_core and the routed sequencer, pa_seq from ``make seq-flow``, in the 48 um square that the core leaves clear at its lower right corner. ``layout/jestx_macro.tcl`` builds it in ``build/layout`` after the core (``make layout``) and writes ``jestx_macro.gds`` and its abstract, ``jestx_macro.lef``, in which every pin is on its own metal and all other metal is an obstruction.
+
+.. image:: jestx_macro_layout.png
+
+The floorplan is the core's own, with the sequencer added:
+
+- pa_seq is mirrored east-west, with its lower right corner on the core's. Its enable outputs and ready face the core across a 3.3 um channel, and clk, en and rst_n lie on the macro's edges.
+- bias_en, gate_en and drive_en leave the sequencer on metal3, each to its own metal2 track in the channel, and reach the core's pins on the keep-out's west side on metal3. ready runs down its own track to the south edge.
+- The sequencer's metal5 straps are carried west over the core's metal4 join bars, VDD onto vdd_aux and VSS onto vss, with a via4 on each bar of the same net.
+- Every core pin is found from the core's labels when the script runs, so a redrawn core needs no edit here as long as its pins keep their sides.
+
+The sequencer keeps the flow's placement and routing, but its standard cells are the kit's own layouts and not the flow's copies. The flow's copy of clkdlybuf4s15_1, which the flow puts on every port, fails licon.8a in Magic's full rules.
+
+The macro's box is the core's, 189.01 um by 105.94 um (jestx_macro.area_um2 = 20,024), from ``signoff run signoff/jestx_macro.toml`` on the core drawn at commit ad60508.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Edge
+   * - clk, en
+     - metal3
+     - east
+   * - rst_n, ready
+     - metal2
+     - south
+   * - rf_in, drain
+     - metal5
+     - north
+   * - vdd_aux, vdd_drv
+     - metal5
+     - south
+   * - vss (three pins)
+     - metal5
+     - east
+
+The same run gives zero DRC errors in both decks and an LVS match of 733 devices and 9 ports against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``. It catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS.
+
+The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The specification row is the cascode gate when ready rises, between 1.55 V and 1.78 V. Figures of the extracted macro from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+   * - bias_en rises
+     - 110.4 ns
+     - 110.8 ns
+     - 110.2 ns
+   * - gate_en rises
+     - 235.4 ns
+     - 235.8 ns
+     - 235.2 ns
+   * - drive_en rises
+     - 266.7 ns
+     - 267.1 ns
+     - 266.4 ns
+   * - ready rises
+     - 266.6 ns
+     - 266.9 ns
+     - 266.3 ns
+   * - cg when ready rises
+     - 1.744 V
+     - 1.654 V
+     - 1.772 V
+   * - cg at 325 ns
+     - 1.745 V
+     - 1.661 V
+     - 1.772 V

@@ -92,14 +92,14 @@ make test    # pytest, then signoff run on every configuration in signoff/
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: driver_pre, driver_out, switch_stage, cascode_bias, pd_clamps |
-| spice/ | pa_core, output_network, pa |
-| layout/ | pa_core.tcl for Magic and the script that draws its picture |
+| spice/ | pa_core, output_network, pa, jestx_macro |
+| layout/ | pa_core.tcl and jestx_macro.tcl for Magic, and the script that draws their pictures |
 | rtl/, tb/ | pa_seq, its co-simulation wrapper, its Verilator bench and Icarus reset test |
 | benches/ | ngspice decks for the whole amplifier and for each block |
 | jestx/ | measurement (transforms over whole periods, wake-up envelope, worst-case picker), the class-E model and its bench, model records, plots, the flow's report reader, the datasheet's table |
 | flow/ | the OpenROAD flow's configuration, constraints and report script for pa_seq |
 | mk/ | make rules by topic |
-| signoff/ | configurations of the amplifier and of the drawn core, locked limits, pending list |
+| signoff/ | configurations of the amplifier, the drawn core and the hard macro, locked limits, pending list |
 | crossings/ | configuration of the crossing corners, run outside CI |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | doc/ | datasheet, design review, model and its records, loss budget, layout, crossings, CPU budget, notes on design failures |
