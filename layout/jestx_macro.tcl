@@ -141,8 +141,6 @@ lassign [read_mag pa_core] core_labels core_metal4
 box values 0 0 0 0
 getcell pa_seq h child 0 0 parent [u $kx1] [u $ky0]
 identify xseq
-set seq_x0 [expr {[lindex [box values] 0] / 200.0}]
-set seq_y1 [expr {[lindex [box values] 3] / 200.0}]
 set seq_labels {}
 foreach l [lindex [read_mag pa_seq] 0] {
     lassign $l text layer x0 y0 x1 y1
@@ -205,12 +203,12 @@ foreach strap $straps {
     lassign $strap seq_net - sx0 sy0 sx1 sy1
     set net [dict get {VDD vdd_aux VSS vss} $seq_net]
     set west {}
-    set north {}
+    set above {}
     foreach label [find $core_labels $net metal4] {
         set bar [column $label $core_metal4]
         lassign $bar - - bx0 by0 bx1 by1
         if {$bx1 <= $kx0 + 0.01 && $bx1 > $kx0 - 12 && $by0 < $sy0 && $by1 > $sy1} {lappend west $bar}
-        if {$by0 >= $ky1 - 0.01 && $by0 < $ky1 + 12 && $bx0 < $sx0 && $bx1 > $sx0 + $sy1 - $sy0} {lappend north $bar}
+        if {$by0 >= $ky1 - 0.01 && $by0 < $ky1 + 12 && $bx0 < $sx0 && $bx1 > $sx0 + $sy1 - $sy0} {lappend above $bar}
     }
     if {$west ne ""} {
         set x0 [tcl::mathfunc::min {*}[lmap bar $west {lindex $bar 2}]]
@@ -219,8 +217,8 @@ foreach strap $straps {
             lassign $bar - - bx0 by0 bx1 by1
             rect via4 [expr {$bx0 + 0.2}] [expr {$sy0 + 0.2}] [expr {$bx1 - 0.2}] [expr {$sy1 - 0.2}]
         }
-    } elseif {$north ne "" && $strap eq [lindex $straps 0]} {
-        lassign [lindex [lsort -real -index 3 $north] 0] - - bx0 by0 bx1 by1
+    } elseif {$above ne "" && $strap eq [lindex $straps 0]} {
+        lassign [lindex [lsort -real -index 3 $above] 0] - - bx0 by0 bx1 by1
         set x1 [expr {$sx0 + $sy1 - $sy0}]
         rect metal5 $sx0 $sy0 $x1 $by1
         rect via4 [expr {$sx0 + 0.2}] [expr {$by0 + 0.2}] [expr {$x1 - 0.2}] [expr {$by1 - 0.2}]
