@@ -45,6 +45,8 @@ vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 ven en 0 pwl(0 0 50n 0 50.1n {vdd} 350n {vdd} 350.1n 0)
 
 * MACRO, OUTPUT NETWORK AND LOAD
+* The extracted macro is flat and its inner nets keep pa_core's labels, so the driver
+* input and the switch gate are probed as xmacro.drv_in and xmacro.gate.
 xmacro clk rst_n en ready rf_in drain vdd_aux vdd_drv 0 jestx_macro
 xnet drain rf_out vdd_stage 0 output_network
 cboard vdd_stage 0 10p
@@ -56,7 +58,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(rf_in) i(vrf) v(clk) v(ready) v(xmacro.xcore.drv_in) v(xmacro.xcore.gate) i(vsense_stage) i(vsense_drv) i(vsense_aux)
+save v(rf_in) i(vrf) v(clk) v(ready) v(xmacro.drv_in) v(xmacro.gate) i(vsense_stage) i(vsense_drv) i(vsense_aux)
 run
 
 * STATE AT THE END
@@ -88,8 +90,8 @@ meas tran psrc_pd_uw avg p_src_uw from=600n to=625n
 meas tran isrc_pd_ua avg i_src_abs_ua from=600n to=625n
 
 * CLAMPED NODES
-meas tran vdrv_in_clamped_v max v(xmacro.xcore.drv_in) from=575n to=625n
-meas tran vgate_clamped_v max v(xmacro.xcore.gate) from=575n to=625n
+meas tran vdrv_in_clamped_v max v(xmacro.drv_in) from=575n to=625n
+meas tran vgate_clamped_v max v(xmacro.gate) from=575n to=625n
 .endc
 
 .end
