@@ -31,6 +31,9 @@ set gap 1.5           ;# between other devices
 set bus 2.0           ;# drain bus height
 set side_gap 2.6      ;# between devices side by side, clear of their gate links
 set keepout 48.0      ;# sequencer square at the lower right corner
+set keeper_room 4.5   ;# pull-down to driver_pre, room for a drv_in keeper
+set pair_gap 1.8      ;# within each inverter of driver_pre
+set lead_gap 3.4      ;# between its inverters, for the enable leads
 
 set ports {rf_in drain bias_en gate_en drive_en vdd_aux vdd_drv vss gate cg mid trim drv_in}
 
@@ -694,70 +697,66 @@ strap vss metal4 [lindex [dict get $sw sides] 1] $y0 [lindex $strip2 2] $y1
 strap vss metal4 [lindex $strip2 0] $y0 [lindex $strip2 2] [expr {[lindex $strip2 3] - 0.5}]
 
 # DRIVER INPUT HALF
-# driver_pre hangs under the first inverter of driver_out, each device
-# under the one it drives, in the same pattern as the rows above.
-set g_second_n [mos nfet_01v8 $second_n_w 1 $second_n_l viagl 100 viagr 100]
-set g_second_p [mos pfet_01v8 $second_p_w $second_p_nf $second_p_l viagl 100 viagr 100]
-set g_first_n [mos nfet_01v8 $first_n_w 1 $first_n_l viagl 100 viagr 100]
-set g_first_p [mos pfet_01v8 $first_p_w $first_p_nf $first_p_l viagl 100 viagr 100]
+# driver_pre sits in the pass gate's row, between the pull-down and the
+# driver column: the first inverter, a gap for the enable leads, then the
+# second inverter. One metal3 track at the height of the pass gate's drv_in
+# side runs over every drain and is cut into drv_in, pre_mid and drv_mid,
+# the last landing on the gate row of driver_out's first inverter. The gates
+# are contacted on top only, and the sources leave downwards to a vss rail
+# on metal4 and a vdd_drv rail on metal3 under the row.
+set g_first_n [mos nfet_01v8 $first_n_w 1 $first_n_l viagl 100 viagr 100 botc 0]
+set g_first_p [mos pfet_01v8 $first_p_w $first_p_nf $first_p_l viagl 100 viagr 100 botc 0]
+set g_second_p [mos pfet_01v8 $second_p_w $second_p_nf $second_p_l viagl 100 viagr 100 botc 0]
+set g_second_n [mos nfet_01v8 $second_n_w 1 $second_n_l viagl 100 viagr 100 botc 0]
 
-# devices under given centres, their lower gate rows on one line
-proc hang {items top} {
-    set reach 0
-    foreach {g name x} $items {
-        lassign [lindex [dict get $g gbot] 0] - py0 - py1
-        set reach [max $reach [expr {[lindex [dict get $g well] 3] - ($py0 + $py1) / 2.0}]]
-    }
-    set line [expr {$top - $reach}]
-    set out {}
-    foreach {g name x} $items {
-        lassign [lindex [dict get $g gbot] 0] - py0 - py1
-        lassign [dict get $g well] wx0 - wx1 -
-        lappend out [place $g $name [expr {$x - ($wx0 + $wx1) / 2.0}] [expr {$line - ($py0 + $py1) / 2.0}]]
-    }
-    return $out
-}
-
-# one metal3 strap from the drain half of a narrow device up to y1, and
-# metal3 over its source half for the supply above
-proc riser {s net y1} {
-    lassign [dict get $s high] y0 -
-    strap $net metal3 [expr {[dict get $s xa] + 0.1}] [expr {$y0 + 0.1}] [expr {[dict get $s xb] - 0.1}] $y1
-}
-proc base {s net} {
-    lassign [dict get $s low] y0 y1
-    strap $net metal3 [expr {[dict get $s xa] + 0.1}] [expr {$y0 + 0.1}] [expr {[dict get $s xb] - 0.1}] [expr {$y1 - 0.1}]
-}
 proc overlap {a b} { list [max [lindex $a 0] [lindex $b 0]] [min [lindex $a 1] [lindex $b 1]] }
 
-set second_top [expr {[bottom [list $d_pre_n $d_pre_p]] - $gap}]
-lassign [hang [list $g_second_n xsecond_n [centre $d_pre_n] $g_second_p xsecond_p [centre $d_pre_p]] $second_top] d_second_n d_second_p
-set s_second_n [straps $d_second_n vss drv_mid pre_mid vss]
-set s_second_p [straps $d_second_p vdd_drv drv_mid pre_mid vdd_drv]
-set first_top [expr {[bottom [list $d_second_n $d_second_p]] - $gap}]
-lassign [hang [list $g_first_n xfirst_n [centre $d_second_n] $g_first_p xfirst_p [centre $d_second_p]] $first_top] d_first_n d_first_p
+# a device with its well's left edge at x and the top of its contacts at y
+proc perch {g name x y} {
+    lassign [dict get $g well] wx0
+    lassign [dict get $g sd] - sy1
+    place $g $name [expr {$x - $wx0}] [expr {$y - $sy1}]
+}
+
+set track [list [lindex $drv_in_pin 1] [lindex $drv_in_pin 3]]
+set drain_top [expr {[lindex $track 1] + 0.25}]
+set x [expr {$zone_right + $keeper_room}]
+set devices {}
+foreach g [list $g_first_n $g_first_p $g_second_p $g_second_n] name {xfirst_n xfirst_p xsecond_p xsecond_n} space [list $pair_gap $lead_gap $pair_gap 0] {
+    lappend devices [perch $g $name $x $drain_top]
+    set x [expr {$x + [width $g] + $space}]
+}
+lassign $devices d_first_n d_first_p d_second_p d_second_n
 set s_first_n [straps $d_first_n vss pre_mid drv_in vss]
 set s_first_p [straps $d_first_p vdd_drv pre_mid drv_in vdd_drv]
+set s_second_p [straps $d_second_p vdd_drv drv_mid pre_mid vdd_drv]
+set s_second_n [straps $d_second_n vss drv_mid pre_mid vss]
 
-# drains up into drv_mid and into the second inverter's gates
-lassign [dict get $s_pre_n gbot] - y1
-riser $s_second_n drv_mid $y1
-stripes $s_second_p vdd_drv drv_mid [lindex [dict get $s_second_p high] 0] [lindex [dict get $s_pre_p gbot] 1]
-lassign [overlap [dict get $s_second_n gbot] [dict get $s_second_p gbot]] y0 y1
-strap pre_mid metal3 [dict get $s_second_n left] $y0 [dict get $s_second_p right] $y1
-riser $s_first_n pre_mid $y1
-riser $s_first_p pre_mid $y1
-foreach s [list $s_second_n $s_first_n] {ties $s vss; base $s vss}
-foreach s [list $s_second_p $s_first_p] {ties $s vdd_drv}
-base $s_first_p vdd_drv
+# gates: each pair joined at the top, its left link down to the track
+foreach a [list $s_first_n $s_second_p] b [list $s_first_p $s_second_n] net {drv_in pre_mid} {
+    lassign [overlap [dict get $a gtop] [dict get $b gtop]] y0 y1
+    bar $net metal2 [expr {[dict get $a right] - 0.6}] $y0 [expr {[dict get $b left] + 0.6}] $y1
+    bar $net metal2 [dict get $a left] [expr {[lindex $track 0] - 0.05}] [expr {[dict get $a left] + 0.6}] $y0
+}
 
-# drv_in from the pass gate: metal4 over the pull-down's vss strap, then
-# metal3 along the first inverter's gate row
-set jog [list [expr {[lindex $drv_in_pin 2] - 1.1}] [expr {$zone_right + 1.4}] [expr {$zone_right + 2.0}]]
-lassign [overlap [dict get $s_first_n gbot] [dict get $s_first_p gbot]] y0 y1
-strap drv_in metal3 [lindex $jog 1] $y0 [dict get $s_first_p right] $y1
-strap drv_in metal4 [lindex $jog 0] [lindex $drv_in_pin 1] [lindex $jog 2] [lindex $drv_in_pin 3]
-strap drv_in metal4 [lindex $jog 1] $y0 [lindex $jog 2] [lindex $drv_in_pin 3]
+# the track
+lassign $track y0 y1
+strap drv_in metal3 [lindex $drv_in_pin 2] $y0 [expr {[dict get $s_first_n left] + 0.6}] $y1
+strap pre_mid metal3 [expr {[dict get $s_first_n xa] + 0.1}] $y0 [expr {[dict get $s_second_p left] + 0.6}] $y1
+strap drv_mid metal3 [expr {[dict get $s_second_p xa] + 0.1}] $y0 [expr {[dict get $s_pre_n left] + 0.1}] $y1
+
+# sources: metal3 from ring to ring over the source half, down to the rails
+set row_bottom [bottom $devices]
+set rail_vss [list [expr {$row_bottom - 1.3}] [expr {$row_bottom - 0.3}]]
+set rail_drv [list [expr {$row_bottom - 3.2}] [expr {$row_bottom - 1.7}]]
+foreach s [list $s_first_n $s_first_p $s_second_p $s_second_n] net {vss vdd_drv vdd_drv vss} {
+    lassign [dict get $s sides] x0 x1
+    lassign [dict get $s low] - y1
+    set y0 [lindex [expr {$net eq "vss" ? $rail_vss : $rail_drv}] 0]
+    strap $net metal3 [expr {$x0 - 0.1}] $y0 [expr {$x1 + 0.1}] [expr {$y1 - 0.1}]
+}
+strap vss metal4 [expr {[lindex [dict get $s_first_n sides] 0] - 0.1}] [lindex $rail_vss 0] [lindex $column_vss 1] [lindex $rail_vss 1]
+strap vdd_drv metal3 [expr {[lindex [dict get $s_first_p sides] 0] - 0.1}] [lindex $rail_drv 0] [centre $d_pre_p] [lindex $rail_drv 1]
 
 # ENABLE INVERTERS
 # The kit's inverters abut in one row between two tap cells, in the gap
@@ -834,7 +833,7 @@ foreach layer {metal2 metal3} {strap vdd_aux $layer [expr {$inv_x - 1.0}] [linde
 strap vdd_aux metal4 [expr {[lindex $vdd_pin 2] - 0.3}] [expr {[lindex $vpwr 0] - 0.8}] [expr {$inv_x - 0.4}] [lindex $vpwr 1]
 bar vss metal1 $inv_end [lindex $vgnd 0] [expr {$inv_end + 0.8}] [lindex $vgnd 1]
 foreach layer {metal2 metal3} {strap vss $layer [expr {$inv_end + 0.2}] [lindex $vgnd 0] [expr {$inv_end + 0.8}] [lindex $vgnd 1]}
-strap vss metal4 [expr {$inv_end + 0.1}] [lindex $low_bar 0] [expr {$inv_end + 1.1}] [lindex $vgnd 1]
+strap vss metal4 [expr {$inv_end + 0.1}] [lindex $rail_vss 0] [expr {$inv_end + 1.1}] [lindex $vgnd 1]
 
 # SUPPLY DECOUPLING
 # The MOS capacitors sit under the bypass array, which holds no metal below
@@ -963,15 +962,24 @@ foreach layer {metal3 metal4} {
 set x [expr {[lindex [dict get $s_pass_p sides] 0] - 0.13}]
 strap vdd_aux metal4 [expr {$x - 0.5}] [expr {[lindex $aux_rail 0] - 0.6}] [expr {$x + 0.5}] [expr {[lindex [dict get $s_pass_p low] 0] + 0.1}]
 
-# enables from the keep-out's west side
-set enable_y [expr {[tcl::mathfunc::min {*}[lmap s [list $s_first_n $s_first_p] {dict get $s ylo}]] - 2.0}]
+# enables: east over the driver_pre row, down the gap inside it, and east
+# again to the keep-out's west side
+set lead_x [expr {[dict get $s_first_p right] + 0.3}]
+set enable_y [expr {$keep_y0 + 18.8}]
 set enables {}
-foreach net {gate_en bias_en drive_en} a [list $gate_a $bias_a $drive_a] {
-    lead $net $a $enable_y
-    bar $net metal2 [expr {$a - 0.3}] [expr {$enable_y - 0.6}] [expr {$a + 0.3}] $enable_y
-    strap $net metal3 [expr {$a - 0.3}] [expr {$enable_y - 0.6}] $keep_x0 $enable_y
-    dict set enables $net [list [expr {$keep_x0 - 1.0}] [expr {$enable_y - 0.6}] $keep_x0 $enable_y]
-    set enable_y [expr {$enable_y - 1.5}]
+foreach net {drive_en bias_en gate_en} a [list $drive_a $bias_a $gate_a] k {0 1 2} {
+    set x [expr {$lead_x + 0.6 * $k}]
+    set y1 [expr {$pin_y - 2.3 - 0.9 * $k}]
+    set y0 [expr {$y1 - 0.6}]
+    set low [expr {$enable_y - 1.5 * (2 - $k)}]
+    lead $net $a $y0
+    bar $net metal2 [expr {$a - 0.45}] $y0 [expr {$a + 0.15}] $y1
+    bar $net metal2 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
+    strap $net metal3 [expr {$a - 0.45}] $y0 [expr {$x + 0.3}] $y1
+    bar $net metal2 [expr {$x - 0.13}] [expr {$low - 0.6}] [expr {$x + 0.13}] $y1
+    bar $net metal2 [expr {$x - 0.3}] [expr {$low - 0.6}] [expr {$x + 0.3}] $low
+    strap $net metal3 [expr {$x - 0.3}] [expr {$low - 0.6}] $keep_x0 $low
+    dict set enables $net [list [expr {$keep_x0 - 1.0}] [expr {$low - 0.6}] $keep_x0 $low]
 }
 
 # METAL5 PADS
