@@ -176,7 +176,7 @@ proc mos {kind w nf l args} {
 # metal2 strip per contact strip leaving the device up or down. A gate row
 # that strips cross stays on metal1 and is fed by a metal3 line through
 # patches between the strips; any other gate row gets a metal2 bar.
-proc straps {dev even odd gate bulk {modes {low high}} {reach 0.6} {link 0.6}} {
+proc straps {dev even odd gate bulk {modes {low high}} {reach 0.6} {link 0.6} {links {left right}} {tie full}} {
     set xs [dict get $dev strips]
     lassign [dict get $dev sd] ya yb
     lassign [dict get $dev well] - wy0 - wy1
@@ -216,9 +216,10 @@ proc straps {dev even odd gate bulk {modes {low high}} {reach 0.6} {link 0.6}} {
     if {$bulk ne ""} {
         foreach side $sides {
             set x [expr {([lindex $side 0] + [lindex $side 2]) / 2.0}]
-            rect metal1 [expr {$x - 0.13}] [expr {$ya + 0.1}] [expr {$x + 0.13}] [expr {$yb - 0.1}]
-            rect via1 [expr {$x - 0.13}] [expr {$ya + 0.13}] [expr {$x + 0.13}] [expr {$yb - 0.13}]
-            bar $bulk metal2 [expr {$x - 0.25}] [expr {$ya + 0.1}] [expr {$x + 0.25}] [expr {$yb - 0.1}]
+            set y1 [expr {$tie eq "low" ? $ym - 0.14 : $yb - 0.1}]
+            rect metal1 [expr {$x - 0.13}] [expr {$ya + 0.1}] [expr {$x + 0.13}] $y1
+            rect via1 [expr {$x - 0.13}] [expr {$ya + 0.13}] [expr {$x + 0.13}] [expr {$y1 - 0.03}]
+            bar $bulk metal2 [expr {$x - 0.25}] [expr {$ya + 0.1}] [expr {$x + 0.25}] $y1
         }
     }
     set left [expr {$xs0 - 0.3 - $link}]
@@ -270,15 +271,15 @@ proc straps {dev even odd gate bulk {modes {low high}} {reach 0.6} {link 0.6}} {
             rect via1 $px0 [expr {$yc - 0.13}] $px1 [expr {$yc + 0.13}]
             set inner [expr {$yc - $dir * 0.13}]
             set outer [expr {$yc + $dir * (0.13 + $reach)}]
-            bar $gate metal2 $left $inner $right $outer
+            bar $gate metal2 $left $inner [expr {"right" in $links ? $right : $px1 + 0.06}] $outer
             lappend ends $inner $outer
             set y$key [list [min $inner $outer] [max $inner $outer]]
         }
     }
     set ylo [tcl::mathfunc::min {*}$ends]
     set yhi [tcl::mathfunc::max {*}$ends]
-    bar $gate metal2 $left $ylo [expr {$left + $link}] $yhi
-    bar $gate metal2 [expr {$right - $link}] $ylo $right $yhi
+    if {"left" in $links} {bar $gate metal2 $left $ylo [expr {$left + $link}] $yhi}
+    if {"right" in $links} {bar $gate metal2 [expr {$right - $link}] $ylo $right $yhi}
     foreach line $lines {strap $gate metal3 $left [lindex $line 0] $right [lindex $line 1]}
     set out [dict create xa $xa xb $xb low [dict get $half low] high [dict get $half high] left $left right $right \
         ylo $ylo yhi $yhi sides [list $xs0 $xs1] wy0 $wy0 wy1 $wy1]
@@ -720,36 +721,37 @@ proc perch {g name x y} {
 
 set track [list [lindex $drv_in_pin 1] [lindex $drv_in_pin 3]]
 set drain_top [expr {[lindex $track 1] + 0.25}]
+set link 0.4
 set x [expr {$zone_right + $keeper_room}]
 set devices {}
-foreach g [list $g_first_n $g_first_p $g_second_p $g_second_n] name {xfirst_n xfirst_p xsecond_p xsecond_n} space [list $pair_gap $lead_gap $pair_gap 0] {
+foreach g [list $g_first_n $g_first_p $g_second_n $g_second_p] name {xfirst_n xfirst_p xsecond_n xsecond_p} space [list $pair_gap $lead_gap $pair_gap 0] {
     lappend devices [perch $g $name $x $drain_top]
     set x [expr {$x + [width $g] + $space}]
 }
-lassign $devices d_first_n d_first_p d_second_p d_second_n
-set s_first_n [straps $d_first_n vss pre_mid drv_in vss]
-set s_first_p [straps $d_first_p vdd_drv pre_mid drv_in vdd_drv]
-set s_second_p [straps $d_second_p vdd_drv drv_mid pre_mid vdd_drv]
-set s_second_n [straps $d_second_n vss drv_mid pre_mid vss]
+lassign $devices d_first_n d_first_p d_second_n d_second_p
+set s_first_n [straps $d_first_n vss pre_mid drv_in vss {low high} 0 $link {left right} low]
+set s_first_p [straps $d_first_p vdd_drv pre_mid drv_in vdd_drv {low high} 0 $link left low]
+set s_second_n [straps $d_second_n vss drv_mid pre_mid vss {low high} 0 $link {left right} low]
+set s_second_p [straps $d_second_p vdd_drv drv_mid pre_mid vdd_drv {low high} 0 $link left low]
 
 # gates: each pair joined at the top, its left link down to the track
-foreach a [list $s_first_n $s_second_p] b [list $s_first_p $s_second_n] net {drv_in pre_mid} {
+foreach a [list $s_first_n $s_second_n] b [list $s_first_p $s_second_p] net {drv_in pre_mid} {
     lassign [overlap [dict get $a gtop] [dict get $b gtop]] y0 y1
-    bar $net metal2 [expr {[dict get $a right] - 0.6}] $y0 [expr {[dict get $b left] + 0.6}] $y1
-    bar $net metal2 [dict get $a left] [expr {[lindex $track 0] - 0.05}] [expr {[dict get $a left] + 0.6}] $y0
+    bar $net metal2 [expr {[dict get $a right] - $link}] $y0 [expr {[dict get $b left] + $link}] $y1
+    bar $net metal2 [dict get $a left] [expr {[lindex $track 0] - 0.05}] [expr {[dict get $a left] + $link}] $y0
 }
 
 # the track
 lassign $track y0 y1
-strap drv_in metal3 [lindex $drv_in_pin 2] $y0 [expr {[dict get $s_first_n left] + 0.6}] $y1
-strap pre_mid metal3 [expr {[dict get $s_first_n xa] + 0.1}] $y0 [expr {[dict get $s_second_p left] + 0.6}] $y1
-strap drv_mid metal3 [expr {[dict get $s_second_p xa] + 0.1}] $y0 [expr {[dict get $s_pre_n left] + 0.1}] $y1
+strap drv_in metal3 [lindex $drv_in_pin 2] $y0 [expr {[dict get $s_first_n left] + $link}] $y1
+strap pre_mid metal3 [expr {[dict get $s_first_n xa] + 0.1}] $y0 [expr {[dict get $s_second_n left] + $link}] $y1
+strap drv_mid metal3 [expr {[dict get $s_second_n xa] + 0.1}] $y0 [expr {[dict get $s_pre_n left] + 0.1}] $y1
 
 # sources: metal3 from ring to ring over the source half, down to the rails
 set row_bottom [bottom $devices]
 set rail_vss [list [expr {$row_bottom - 1.3}] [expr {$row_bottom - 0.3}]]
 set rail_drv [list [expr {$row_bottom - 3.2}] [expr {$row_bottom - 1.7}]]
-foreach s [list $s_first_n $s_first_p $s_second_p $s_second_n] net {vss vdd_drv vdd_drv vss} {
+foreach s [list $s_first_n $s_first_p $s_second_n $s_second_p] net {vss vdd_drv vss vdd_drv} {
     lassign [dict get $s sides] x0 x1
     lassign [dict get $s low] - y1
     set y0 [lindex [expr {$net eq "vss" ? $rail_vss : $rail_drv}] 0]
