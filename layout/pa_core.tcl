@@ -721,7 +721,7 @@ proc perch {g name x y} {
 
 set track [list [lindex $drv_in_pin 1] [lindex $drv_in_pin 3]]
 set drain_top [expr {[lindex $track 1] + 0.25}]
-set link 0.4
+set link 0.26
 set x [expr {$zone_right + $keeper_room}]
 set devices {}
 foreach g [list $g_first_n $g_first_p $g_second_n $g_second_p] name {xfirst_n xfirst_p xsecond_n xsecond_p} space [list $pair_gap $lead_gap $pair_gap 0] {
@@ -738,16 +738,17 @@ set s_second_p [straps $d_second_p vdd_drv drv_mid pre_mid vdd_drv {low high} 0 
 foreach a [list $s_first_n $s_second_n] b [list $s_first_p $s_second_p] net {drv_in pre_mid} {
     lassign [overlap [dict get $a gtop] [dict get $b gtop]] y0 y1
     bar $net metal2 [expr {[dict get $a right] - $link}] $y0 [expr {[dict get $b left] + $link}] $y1
-    bar $net metal2 [dict get $a left] [expr {[lindex $track 0] - 0.05}] [expr {[dict get $a left] + $link}] $y0
+    bar $net metal2 [dict get $a left] [expr {[lindex $track 0] - 0.05}] [expr {[dict get $a left] + 0.4}] $y0
 }
 
 # the track
 lassign $track y0 y1
-strap drv_in metal3 [lindex $drv_in_pin 2] $y0 [expr {[dict get $s_first_n left] + $link}] $y1
-strap pre_mid metal3 [expr {[dict get $s_first_n xa] + 0.1}] $y0 [expr {[dict get $s_second_n left] + $link}] $y1
+strap drv_in metal3 [lindex $drv_in_pin 2] $y0 [expr {[dict get $s_first_n left] + 0.4}] $y1
+strap pre_mid metal3 [expr {[dict get $s_first_n xa] + 0.1}] $y0 [expr {[dict get $s_second_n left] + 0.4}] $y1
 strap drv_mid metal3 [expr {[dict get $s_second_n xa] + 0.1}] $y0 [expr {[dict get $s_pre_n left] + 0.1}] $y1
 
 # sources: metal3 from ring to ring over the source half, down to the rails
+# beside the right ring side, clear of the lower gate row
 set row_bottom [bottom $devices]
 set rail_vss [list [expr {$row_bottom - 1.3}] [expr {$row_bottom - 0.3}]]
 set rail_drv [list [expr {$row_bottom - 3.2}] [expr {$row_bottom - 1.7}]]
@@ -755,7 +756,8 @@ foreach s [list $s_first_n $s_first_p $s_second_n $s_second_p] net {vss vdd_drv 
     lassign [dict get $s sides] x0 x1
     lassign [dict get $s low] - y1
     set y0 [lindex [expr {$net eq "vss" ? $rail_vss : $rail_drv}] 0]
-    strap $net metal3 [expr {$x0 - 0.1}] $y0 [expr {$x1 + 0.1}] [expr {$y1 - 0.1}]
+    strap $net metal3 [expr {$x0 - 0.1}] [expr {$y1 - 0.7}] [expr {$x1 + 0.1}] [expr {$y1 - 0.1}]
+    strap $net metal3 [expr {$x1 - 0.5}] $y0 [expr {$x1 + 0.1}] [expr {$y1 - 0.1}]
 }
 strap vss metal4 [expr {[lindex [dict get $s_first_n sides] 0] - 0.1}] [lindex $rail_vss 0] [lindex $column_vss 1] [lindex $rail_vss 1]
 strap vdd_drv metal3 [expr {[lindex [dict get $s_first_p sides] 0] - 0.1}] [lindex $rail_drv 0] [centre $d_pre_p] [lindex $rail_drv 1]
@@ -827,7 +829,7 @@ set y0 [expr {[dict get $s_header yhi] - 1.3}]
 lead gate_clamp $gate_y [expr {$y0 + 0.5}]
 bar gate_clamp metal2 [expr {$gate_y - 0.13}] $y0 [expr {[dict get $s_gclamp left] + 0.6}] [expr {$y0 + 0.5}]
 
-# rails: VPWR west to the header's vdd_aux plate, VGND east and down to the vss bar
+# rails: VPWR west to the header's vdd_aux plate, VGND east and up to the gate clamp's vss plate
 set vpwr [list [expr {$inv_y + 2.48}] [expr {$inv_y + 2.96}]]
 set vgnd [list [expr {$inv_y - 0.24}] [expr {$inv_y + 0.24}]]
 bar vdd_aux metal1 [expr {$inv_x - 1.0}] [lindex $vpwr 0] $inv_x [lindex $vpwr 1]
@@ -835,7 +837,9 @@ foreach layer {metal2 metal3} {strap vdd_aux $layer [expr {$inv_x - 1.0}] [linde
 strap vdd_aux metal4 [expr {[lindex $vdd_pin 2] - 0.3}] [expr {[lindex $vpwr 0] - 0.8}] [expr {$inv_x - 0.4}] [lindex $vpwr 1]
 bar vss metal1 $inv_end [lindex $vgnd 0] [expr {$inv_end + 0.8}] [lindex $vgnd 1]
 foreach layer {metal2 metal3} {strap vss $layer [expr {$inv_end + 0.2}] [lindex $vgnd 0] [expr {$inv_end + 0.8}] [lindex $vgnd 1]}
-strap vss metal4 [expr {$inv_end + 0.1}] [lindex $rail_vss 0] [expr {$inv_end + 1.1}] [lindex $vgnd 1]
+set x1 [expr {[lindex [dict get $s_gclamp sides] 0] + 0.4}]
+strap vss metal4 [expr {$inv_end + 0.1}] [lindex $vgnd 0] $x1 [lindex $vgnd 1]
+strap vss metal4 [expr {$x1 - 1.0}] [lindex $vgnd 0] $x1 [lindex [dict get $s_out_n low] 1]
 
 # SUPPLY DECOUPLING
 # The MOS capacitors sit under the bypass array, which holds no metal below
