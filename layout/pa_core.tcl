@@ -1003,8 +1003,13 @@ foreach k {0 1 2} {lappend vss_pins [list [expr {$keep_x1 - 10.0}] [expr {$vss_e
 
 strap drain metal5 -4.0 [lindex $drain_bus 0] 4.0 $core_top
 set rf_x [list [expr {[lindex $rf_in_pin 0] + 0.6}] [expr {[lindex $rf_in_pin 2] - 0.6}]]
-strap rf_in metal4 [lindex $rf_x 0] [expr {[lindex $rf_in_pin 1] - 0.6}] [lindex $rf_x 1] [expr {[lindex $rf_in_pin 3] + 0.6}]
-strap rf_in metal5 [lindex $rf_x 0] [expr {[lindex $rf_in_pin 1] - 0.6}] [lindex $rf_x 1] $core_top
+# rf_in runs down to the pass gate on a 2 um strap, whose edge capacitance is
+# most of its load, and keeps the full pin width only at the edge.
+set rf_mid [expr {([lindex $rf_x 0] + [lindex $rf_x 1]) / 2.0}]
+set rf_top [expr {[lindex $rf_in_pin 1] + 1.85}]
+strap rf_in metal4 [expr {$rf_mid - 1.0}] [lindex $rf_in_pin 1] [expr {$rf_mid + 1.0}] $rf_top
+strap rf_in metal5 [expr {$rf_mid - 1.0}] [lindex $rf_in_pin 1] [expr {$rf_mid + 1.0}] $core_top
+strap rf_in metal5 [lindex $rf_x 0] [expr {$core_top - 4.0}] [lindex $rf_x 1] $core_top
 
 strap vdd_drv metal5 [lindex $drv_column 0] $keep_y0 [lindex $drv_column 1] [expr {$keep_y0 + 10.0}]
 strap vdd_aux metal5 [lindex $aux_pad 0] $keep_y0 [lindex $aux_pad 1] [expr {[lindex $aux_rail 1] + 0.6}]
