@@ -582,8 +582,8 @@ foreach net {rf_in drv_in} key {high low} {
     lassign [dict get $s_pass_n $key] y2 y3
     set x1 [dict get $s_pass_n xb]
     if {$net eq "drv_in"} {set x1 [lindex [dict get $s_pull drain] 2]}
-    if {$key eq "high"} {set y0 [expr {[max $y0 $y2] + 0.05}]; set y1 [min $y1 $y3]} \
-        else {set y0 [max $y0 $y2]; set y1 [expr {[min $y1 $y3] - 0.05}]}
+    if {$key eq "high"} {set y0 [expr {[max $y0 $y2] + 0.25}]; set y1 [min $y1 $y3]} \
+        else {set y0 [max $y0 $y2]; set y1 [expr {[min $y1 $y3] - 0.25}]}
     set x0 [expr {[dict get $s_pass_p xa] + 0.15}]
     strap $net metal3 $x0 $y0 $x1 $y1
     set ${net}_pin [list $x0 $y0 $x1 $y1]
@@ -724,35 +724,37 @@ set drain_top [expr {[lindex $track 1] + 0.25}]
 set link 0.26
 set x [expr {$zone_right + $keeper_room}]
 set devices {}
-foreach g [list $g_first_n $g_first_p $g_second_n $g_second_p] name {xfirst_n xfirst_p xsecond_n xsecond_p} space [list $pair_gap $lead_gap $pair_gap 0] {
+foreach g [list $g_first_p $g_first_n $g_second_p $g_second_n] name {xfirst_p xfirst_n xsecond_p xsecond_n} space [list $pair_gap $lead_gap $pair_gap 0] {
     lappend devices [perch $g $name $x $drain_top]
     set x [expr {$x + [width $g] + $space}]
 }
-lassign $devices d_first_n d_first_p d_second_n d_second_p
-set s_first_n [straps $d_first_n vss pre_mid drv_in vss {low high} 0 $link {left right} low]
+lassign $devices d_first_p d_first_n d_second_p d_second_n
 set s_first_p [straps $d_first_p vdd_drv pre_mid drv_in vdd_drv {low high} 0 $link left low]
-set s_second_n [straps $d_second_n vss drv_mid pre_mid vss {low high} 0 $link {left right} low]
+set s_first_n [straps $d_first_n vss pre_mid drv_in vss {low high} 0 $link {} low]
 set s_second_p [straps $d_second_p vdd_drv drv_mid pre_mid vdd_drv {low high} 0 $link left low]
+set s_second_n [straps $d_second_n vss drv_mid pre_mid vss {low high} 0 $link {} low]
 
-# gates: each pair joined at the top, its left link down to the track
-foreach a [list $s_first_n $s_second_n] b [list $s_first_p $s_second_p] net {drv_in pre_mid} {
-    lassign [overlap [dict get $a gtop] [dict get $b gtop]] y0 y1
-    bar $net metal2 [expr {[dict get $a right] - $link}] $y0 [expr {[dict get $b left] + $link}] $y1
-    bar $net metal2 [dict get $a left] [expr {[lindex $track 0] - 0.05}] [expr {[dict get $a left] + 0.4}] $y0
+# gates: the pfet's link takes the track, and its upper gate row runs on
+# into the nfet's
+lassign $track y0 y1
+foreach p [list $s_first_p $s_second_p] n [list $s_first_n $s_second_n] net {drv_in pre_mid} {
+    lassign [dict get $p gtop] a0 a1
+    lassign [dict get $n gtop] b0 b1
+    bar $net metal2 [dict get $p left] [min $a0 $b0] [expr {[dict get $n left] + 0.3}] [max $a1 $b1]
+    bar $net metal2 [dict get $p left] [expr {$y0 - 0.05}] [expr {[dict get $p left] + 0.4}] [expr {$y1 + 0.05}]
 }
 
 # the track
-lassign $track y0 y1
-strap drv_in metal3 [lindex $drv_in_pin 2] $y0 [expr {[dict get $s_first_n left] + 0.4}] $y1
-strap pre_mid metal3 [expr {[dict get $s_first_n xa] + 0.1}] $y0 [expr {[dict get $s_second_n left] + 0.4}] $y1
-strap drv_mid metal3 [expr {[dict get $s_second_n xa] + 0.1}] $y0 [expr {[dict get $s_pre_n left] + 0.1}] $y1
+strap drv_in metal3 [lindex $drv_in_pin 2] $y0 [expr {[dict get $s_first_p left] + 0.4}] $y1
+strap pre_mid metal3 [expr {[dict get $s_first_p xa] + 0.1}] $y0 [expr {[dict get $s_second_p left] + 0.4}] $y1
+strap drv_mid metal3 [expr {[dict get $s_second_p xa] + 0.1}] $y0 [expr {[dict get $s_pre_n left] + 0.1}] $y1
 
 # sources: metal3 from ring to ring over the source half, down to the rails
 # beside the right ring side, clear of the lower gate row
 set row_bottom [bottom $devices]
 set rail_vss [list [expr {$row_bottom - 1.3}] [expr {$row_bottom - 0.3}]]
 set rail_drv [list [expr {$row_bottom - 3.2}] [expr {$row_bottom - 1.7}]]
-foreach s [list $s_first_n $s_first_p $s_second_n $s_second_p] net {vss vdd_drv vss vdd_drv} {
+foreach s [list $s_first_p $s_first_n $s_second_p $s_second_n] net {vdd_drv vss vdd_drv vss} {
     lassign [dict get $s sides] x0 x1
     lassign [dict get $s low] - y1
     set y0 [lindex [expr {$net eq "vss" ? $rail_vss : $rail_drv}] 0]
@@ -970,12 +972,12 @@ strap vdd_aux metal4 [expr {$x - 0.5}] [expr {[lindex $aux_rail 0] - 0.6}] [expr
 
 # enables: east over the driver_pre row, down the gap inside it, and east
 # again to the keep-out's west side
-set lead_x [expr {[dict get $s_first_p right] + 0.3}]
+set lead_x [expr {[dict get $s_first_n right] - 0.1}]
 set enable_y [expr {$keep_y0 + 18.8}]
 set enables {}
 foreach net {drive_en bias_en gate_en} a [list $drive_a $bias_a $gate_a] k {0 1 2} {
     set x [expr {$lead_x + 0.6 * $k}]
-    set y1 [expr {$pin_y - 2.3 - 0.9 * $k}]
+    set y1 [expr {$pin_y - 1.8 - 0.9 * $k}]
     set y0 [expr {$y1 - 0.6}]
     set low [expr {$enable_y - 1.5 * (2 - $k)}]
     lead $net $a $y0
