@@ -12,15 +12,93 @@ The core is 189.0 um by 105.9 um. Its box runs from x = -124.525 um to 64.485 um
 
 - the four 35.2 um cascode gate bypass MIMs as one 2 by 2 array, with cg joined above the array and vss below it,
 - under the array, the ten MOS decoupling capacitors of vdd_drv and vdd_aux,
-- the bias and clamp zone: the two bias diodes side by side, the feed resistor under the thick-oxide diode, the bias header, and the input pass gate with the drv_in pull-down,
+- the bias and clamp zone: the two bias diodes side by side, the feed resistor under the thick-oxide diode and the bias header,
 - the four enable inverters, in one row between the clamp zone and the driver at the height of the bias header,
-- the power column, centred on x = 0: driver_pre, the driver's output rows, the switch, the cascode with the drain bus on top,
+- the input row under them: the pass gate, the drv_in pull-down and driver_pre, reaching from the clamp zone to the power column,
+- the power column, centred on x = 0: driver_out's rows, the switch, the cascode with the drain bus on top,
 - the bleed resistor, right of the cascode, and the shunt trim MIMs above it,
 - the vss pad plane right of the stack, above the sequencer keep-out.
 
-The switch is one row of 44 fingers. The cascode is one row of 70 fingers (57.3 um wide), placed 2 um above the switch so that the thick-oxide marker stays clear of the thin-oxide switch. The mid bus fills that gap. The output inverter of driver_out (its nfet and the 30-finger pfet) sits directly under the switch, beside the gate clamp, and the first inverter sits under the output pair. driver_pre continues the column downwards: each of its devices hangs under the one it drives, the second inverter under driver_out's first and the first inverter under the second, with metal3 stripes from every drain up to the gate row above. drv_in reaches the first inverter's gate row from the pass gate on metal4 over the pull-down's vss strap.
+The switch is one row of 44 fingers. The cascode is one row of 70 fingers (57.3 um wide), placed 2 um above the switch so that the thick-oxide marker stays clear of the thin-oxide switch. The mid bus fills that gap. The output inverter of driver_out (its nfet and the 30-finger pfet) sits directly under the switch, beside the gate clamp, and the first inverter sits under the output pair. Its gate row, a metal3 line across both devices, is where drv_mid arrives from the input row.
 
 The single cascode row costs area. With two rows of 35 fingers the core was 12,788 um\ :sup:`2`, and the wider power column moves the bias zone and the MIM array 14 um further left and the bleed and trim 14 um further right.
+
+Input path
+----------
+
+drv_in sits behind the pass gate's 600 ohm and driver_pre's inner node behind its small first inverter, so their capacitance sets the switch gate's duty cycle. Capacitance on rf_in (50 ohm) or on drv_mid (driven by driver_pre's output stage) costs only power. The input row therefore keeps the first two nets short, and the distance from the rf_in pin on the north edge to the driver is carried by rf_in.
+
+The input row lies at the height of the pass gate, from x = -44.7 um to -9.9 um. From left to right it holds the pass pfet and nfet, the drv_in pull-down, driver_pre's first inverter (pfet, then nfet), a 3.4 um gap for the enable leads, and its second inverter (pfet, then nfet). One metal3 track, 0.45 um high at y = -19.205 um to -18.755 um, runs over every drain and is cut into three nets:
+
+- drv_in, from the pass gate's drains and the pull-down's drain to the link of the first pfet,
+- the inner node, from the first inverter's drains to the link of the second pfet,
+- drv_mid, from the second inverter's drains east onto the gate row of driver_out's first inverter.
+
+The nfets of driver_pre are contacted on their upper gate row only. The generator alternates the pfets' gate contacts between the two rows at these lengths, so each pfet has one link on its west side, where the track lands, and its upper row runs on into the nfet's. Sources and guard rings are joined by metal3 over the source half, which goes down beside the east ring side to a vss rail on metal4 (y = -26.485 um to -25.485 um, joined to the vss column under driver_out) and a vdd_drv rail on metal3 (y = -28.385 um to -26.885 um, joined to the vdd_drv column). The ring sides are tied over the source half only, so no supply metal lies beside the gate links at the track.
+
+rf_in leaves the north edge on its 4.15 um pin, runs down to the pass gate on a 2 um metal5 strap, and lands on the pass gate's rf_in line through a metal4 plate. Most of a long strap's capacitance is at its edges and does not scale with its width, so the narrow strap took only 3 fF off rf_in.
+
+The pull-down and the first pfet are 4.5 um apart. The gap leaves room for a larger NMOS-only pass gate and a small keeper pfet from drv_in to vdd_drv, gated by the inner node, with the track, the inner node's first drain and the vdd_drv rail all beside it.
+
+The table gives the wiring capacitance of the four nets in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), summed over every coupling, apart from the devices. The first column is the core before driver_pre moved into it, with driver_pre's schematic wire loads added, and the second is the grown core with driver_pre in the power column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before the growth
+     - driver_pre in the column
+     - Input row
+   * - drv_in
+     - 5.5 fF, and 3 fF of wire load
+     - 22.0 fF
+     - 8.8 fF
+   * - driver_pre's inner node
+     - 1.5 fF of wire load
+     - 21.3 fF
+     - 9.4 fF
+   * - drv_mid
+     - 19.0 fF, and 4.5 fF of wire load
+     - 32.3 fF
+     - 29.5 fF
+   * - rf_in
+     - 4.4 fF
+     - 16.3 fF
+     - 13.1 fF
+
+Most of what is left on drv_in and the inner node lies inside the generated devices and on the pass gate, which was there before. Of drv_mid, about 19 fF is driver_out's own gate row. rf_in is mostly its 62 um metal5 strap.
+
+From ``signoff sim signoff/jestx.toml pa_steady --corner tt,ss_hot,ff_hot --samples 0`` on the extracted core. The duty cycle is the fraction of the last 32 periods that the switch gate spends above half its peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+   * - Output power
+     - 10.77 dBm
+     - 9.05 dBm
+     - 10.92 dBm
+   * - PAE
+     - 35.03%
+     - 29.18%
+     - 31.43%
+   * - Input power
+     - -8.42 dBm
+     - -8.17 dBm
+     - -8.42 dBm
+   * - Driver supply power
+     - 7.83 mW
+     - 6.74 mW
+     - 9.13 mW
+   * - Switch gate duty cycle
+     - 49.7%
+     - 52.9%
+     - 49.2%
+
+With driver_pre in the column the same bench gave a duty cycle of 47.9% at tt and 53.6% at ss_hot, 10.52 dBm and 33.75% PAE at tt, and -6.5 dBm of input power. Before the growth it gave 50.6% and 53.8%, 10.86 dBm, 35.43% and -9.3 dBm. The duty cycle at tt is still 0.9 points below that, and the input power 0.9 dB above it. drv_in and the inner node still carry about 4 fF more than the schematic's wire loads, and rf_in carries its metal5 strap.
 
 Sequencer keep-out
 ------------------
@@ -35,9 +113,11 @@ Nothing of the core is drawn on metal5 within reach of these straps.
 Enable inverters and decoupling
 -------------------------------
 
-The enable inverters are the kit's sky130_fd_sc_hd__inv_2, abutted in one row between two sky130_fd_sc_hd__tapvpwrvgnd_1 cells, which tie the row's n-well to vdd_aux and the substrate to vss. Their inputs and outputs are taken off the local interconnect on metal2. in_clamp runs down onto the pass gate's clamp line and on into the second inverter, in_pass over the header and down onto the pass nfet's gate link, bias_en_b onto the header's gate link on metal3, and gate_clamp onto the gate clamp's gate link. VPWR joins the header's vdd_aux plate on metal4, and VGND has its own metal4 strap down to the vss bar under the bypass array.
+The enable inverters are the kit's sky130_fd_sc_hd__inv_2, abutted in one row between two sky130_fd_sc_hd__tapvpwrvgnd_1 cells, which tie the row's n-well to vdd_aux and the substrate to vss. Their inputs and outputs are taken off the local interconnect on metal2. in_clamp runs down onto the pass gate's clamp line and on into the second inverter, in_pass over the header and down onto the pass nfet's gate link, bias_en_b onto the header's gate link on metal3, and gate_clamp onto the gate clamp's gate link. VPWR joins the header's vdd_aux plate on metal4, and VGND runs east on metal4 and up onto the vss plate over the gate clamp's sources.
 
-The ten MOS capacitors (nfet_01v8, 100 um by 2.5 um in five fingers) sit in three rows under the bypass array: four on vdd_drv, four on vdd_aux, and one of each. The array holds only metal3, capm and metal4, so the capacitors use diffusion, poly, metal1 and metal2 beneath it and cost no area. Each row's gate bars form two metal2 rails of its supply. Sources, drains and rings are joined by three metal1 bars across the fingers of each row, which run out to the vss trunk beside the array. The vdd_drv and vdd_aux rails leave the array at its lower right and run east under the clamp zone and the driver, vdd_drv to a metal4 column under driver_pre and vdd_aux to its join bar, with a plate under the vdd_aux pad on the way.
+The enables run from the keep-out on metal3 under the driver, rise on metal2 through the gap between driver_pre's two inverters, and reach the inputs on metal3 lines above the input row. Within the row they cross only the inner node's track, and no lead runs beside a gate link of driver_pre.
+
+The ten MOS capacitors (nfet_01v8, 100 um by 2.5 um in five fingers) sit in three rows under the bypass array: four on vdd_drv, four on vdd_aux, and one of each. The array holds only metal3, capm and metal4, so the capacitors use diffusion, poly, metal1 and metal2 beneath it and cost no area. Each row's gate bars form two metal2 rails of its supply. Sources, drains and rings are joined by three metal1 bars across the fingers of each row, which run out to the vss trunk beside the array. The vdd_drv and vdd_aux rails leave the array at its lower right and run east under the clamp zone and the driver, vdd_drv to a metal4 column under driver_out's first inverter and vdd_aux to its join bar, with a plate under the vdd_aux pad on the way.
 
 Pins
 ----
@@ -66,17 +146,17 @@ Every port is labelled in the top cell, and the port numbers follow the schemati
      - metal3
      - keep-out, west side
      - 0.6 um
-     - 15.485, -41.085, 16.485, -40.485
+     - 15.485, -41.08, 16.485, -40.48
    * - gate_en
      - metal3
      - keep-out, west side
      - 0.6 um
-     - 15.485, -39.585, 16.485, -38.985
+     - 15.485, -39.58, 16.485, -38.98
    * - drive_en
      - metal3
      - keep-out, west side
      - 0.6 um
-     - 15.485, -42.585, 16.485, -41.985
+     - 15.485, -42.58, 16.485, -41.98
    * - vdd_aux
      - metal5
      - south
@@ -136,9 +216,9 @@ Every port is labelled in the top cell, and the port numbers follow the schemati
      - metal3
      - inside
      - 
-     - -43.1, -19.205, -34.875, -18.555
+     - -43.1, -19.205, -34.875, -18.755
 
-The join bars run from the south edge up to y = -21.84 um. The labels give only their top 4 um. The three vss pads are one metal5 plane, which reaches the switch's source plate along a metal5 strip over it (y = -2.34 um to -0.14 um) with via4 along its length. The drain pad is a metal5 strap from the drain bus up to the north edge. rf_in rises from its metal3 line at the pass gate on a metal4 plate and a 4.15 um metal5 strap over the clamp zone. The vdd_drv pad lies on the metal4 column that feeds driver_pre and the decoupling rail, and the vdd_aux pad on the plate where the vdd_aux rail meets the pass gate's vdd_aux column.
+The join bars run from the south edge up to y = -21.84 um. The labels give only their top 4 um. The three vss pads are one metal5 plane, which reaches the switch's source plate along a metal5 strip over it (y = -2.34 um to -0.14 um) with via4 along its length. The drain pad is a metal5 strap from the drain bus up to the north edge. rf_in rises from its metal3 line at the pass gate on a metal4 plate and a 2 um metal5 strap over the clamp zone, which widens to 4.15 um in the pin. The vdd_drv pad lies on the metal4 column that feeds driver_pre and the decoupling rail, and the vdd_aux pad on the plate where the vdd_aux rail meets the pass gate's vdd_aux column.
 
 Straps and matching
 -------------------
@@ -238,17 +318,17 @@ From ``signoff sim signoff/pa_core.toml core_block --corner tt -j 1`` on the gro
    * - Drain capacitance at vdd, gate low
      - 0.457 pF
    * - Gate rise time, 10 to 90%
-     - 62 ps
+     - 63 ps
    * - Gate fall time, 90 to 10%
      - 63 ps
    * - Driver supply power, driver_pre and driver_out
-     - 7.82 mW
+     - 7.79 mW
    * - Delay from rf_in to the switch gate
-     - 302 ps
+     - 264 ps
 
-The drain capacitance is 4 fF above the 0.453 pF of the core before it grew. The metal5 drain strap is the only new metal on the drain. The stack's on-resistance did not move. ss_hot and ff_hot were not rerun on the grown core.
+With driver_pre in the power column the driver drew 7.82 mW and the delay was 302 ps. The drain capacitance is 4 fF above the 0.453 pF of the core before it grew. The metal5 drain strap is the only new metal on the drain. The stack's on-resistance did not move. ss_hot and ff_hot were not rerun on the grown core.
 
-``signoff run signoff/pa_core.toml --only drc,lvs,pex`` gives zero DRC errors in both the kit's KLayout deck and Magic's full rules, an LVS match of 51 devices and 13 ports in the schematic's port order, and 1573 fF of wiring capacitance in the extraction. The planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) is caught in LVS. Antenna and density rules are not run.
+``signoff run signoff/pa_core.toml --only drc,lvs,pex`` gives zero DRC errors in both the kit's KLayout deck and Magic's full rules, an LVS match of 51 devices and 13 ports in the schematic's port order, and 1554 fF of wiring capacitance in the extraction. The planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) is caught in LVS. Antenna and density rules are not run.
 
 Hard macro
 ----------

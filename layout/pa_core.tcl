@@ -175,7 +175,9 @@ proc mos {kind w nf l args} {
 # mode says: a metal2 bar over the low or high half of the fingers, or one
 # metal2 strip per contact strip leaving the device up or down. A gate row
 # that strips cross stays on metal1 and is fed by a metal3 line through
-# patches between the strips; any other gate row gets a metal2 bar.
+# patches between the strips; any other gate row gets a metal2 bar. Only the
+# gate links named in links are drawn, and tie low keeps the ring ties on the
+# low half.
 proc straps {dev even odd gate bulk {modes {low high}} {reach 0.6} {link 0.6} {links {left right}} {tie full}} {
     set xs [dict get $dev strips]
     lassign [dict get $dev sd] ya yb
@@ -700,17 +702,15 @@ strap vss metal4 [lindex $strip2 0] $y0 [lindex $strip2 2] [expr {[lindex $strip
 # DRIVER INPUT HALF
 # driver_pre sits in the pass gate's row, between the pull-down and the
 # driver column: the first inverter, a gap for the enable leads, then the
-# second inverter. One metal3 track at the height of the pass gate's drv_in
-# side runs over every drain and is cut into drv_in, pre_mid and drv_mid,
-# the last landing on the gate row of driver_out's first inverter. The gates
-# are contacted on top only, and the sources leave downwards to a vss rail
-# on metal4 and a vdd_drv rail on metal3 under the row.
+# second inverter, each pfet first. One metal3 track at the height of the
+# pass gate's drv_in side runs over every drain and is cut into drv_in,
+# pre_mid and drv_mid, the last landing on the gate row of driver_out's first
+# inverter. The sources leave downwards to a vss rail on metal4 and a vdd_drv
+# rail on metal3 under the row.
 set g_first_n [mos nfet_01v8 $first_n_w 1 $first_n_l viagl 100 viagr 100 botc 0]
 set g_first_p [mos pfet_01v8 $first_p_w $first_p_nf $first_p_l viagl 100 viagr 100 botc 0]
 set g_second_p [mos pfet_01v8 $second_p_w $second_p_nf $second_p_l viagl 100 viagr 100 botc 0]
 set g_second_n [mos nfet_01v8 $second_n_w 1 $second_n_l viagl 100 viagr 100 botc 0]
-
-proc overlap {a b} { list [max [lindex $a 0] [lindex $b 0]] [min [lindex $a 1] [lindex $b 1]] }
 
 # a device with its well's left edge at x and the top of its contacts at y
 proc perch {g name x y} {
@@ -721,7 +721,7 @@ proc perch {g name x y} {
 
 set track [list [lindex $drv_in_pin 1] [lindex $drv_in_pin 3]]
 set drain_top [expr {[lindex $track 1] + 0.25}]
-set link 0.26
+set gate_link 0.26
 set x [expr {$zone_right + $keeper_room}]
 set devices {}
 foreach g [list $g_first_p $g_first_n $g_second_p $g_second_n] name {xfirst_p xfirst_n xsecond_p xsecond_n} space [list $pair_gap $lead_gap $pair_gap 0] {
@@ -729,13 +729,13 @@ foreach g [list $g_first_p $g_first_n $g_second_p $g_second_n] name {xfirst_p xf
     set x [expr {$x + [width $g] + $space}]
 }
 lassign $devices d_first_p d_first_n d_second_p d_second_n
-set s_first_p [straps $d_first_p vdd_drv pre_mid drv_in vdd_drv {low high} 0 $link left low]
-set s_first_n [straps $d_first_n vss pre_mid drv_in vss {low high} 0 $link {} low]
-set s_second_p [straps $d_second_p vdd_drv drv_mid pre_mid vdd_drv {low high} 0 $link left low]
-set s_second_n [straps $d_second_n vss drv_mid pre_mid vss {low high} 0 $link {} low]
+set s_first_p [straps $d_first_p vdd_drv pre_mid drv_in vdd_drv {low high} 0 $gate_link left low]
+set s_first_n [straps $d_first_n vss pre_mid drv_in vss {low high} 0 $gate_link {} low]
+set s_second_p [straps $d_second_p vdd_drv drv_mid pre_mid vdd_drv {low high} 0 $gate_link left low]
+set s_second_n [straps $d_second_n vss drv_mid pre_mid vss {low high} 0 $gate_link {} low]
 
-# gates: the pfet's link takes the track, and its upper gate row runs on
-# into the nfet's
+# gates: the pfet's one link takes the track, and its upper gate row runs on
+# into the nfet's, which is contacted on top only
 lassign $track y0 y1
 foreach p [list $s_first_p $s_second_p] n [list $s_first_n $s_second_n] net {drv_in pre_mid} {
     lassign [dict get $p gtop] a0 a1
@@ -973,7 +973,7 @@ strap vdd_aux metal4 [expr {$x - 0.5}] [expr {[lindex $aux_rail 0] - 0.6}] [expr
 # enables: east over the driver_pre row, down the gap inside it, and east
 # again to the keep-out's west side
 set lead_x [expr {[dict get $s_first_n right] - 0.1}]
-set enable_y [expr {$keep_y0 + 18.8}]
+set enable_y [expr {$keep_y0 + 18.8}]   ;# top of the highest enable pin
 set enables {}
 foreach net {drive_en bias_en gate_en} a [list $drive_a $bias_a $gate_a] k {0 1 2} {
     set x [expr {$lead_x + 0.6 * $k}]
@@ -1005,8 +1005,7 @@ foreach k {0 1 2} {lappend vss_pins [list [expr {$keep_x1 - 10.0}] [expr {$vss_e
 
 strap drain metal5 -4.0 [lindex $drain_bus 0] 4.0 $core_top
 set rf_x [list [expr {[lindex $rf_in_pin 0] + 0.6}] [expr {[lindex $rf_in_pin 2] - 0.6}]]
-# rf_in runs down to the pass gate on a 2 um strap, whose edge capacitance is
-# most of its load, and keeps the full pin width only at the edge.
+# rf_in down to the pass gate on a 2 um strap, widened to the pin at the edge
 set rf_mid [expr {([lindex $rf_x 0] + [lindex $rf_x 1]) / 2.0}]
 set rf_top [expr {[lindex $rf_in_pin 1] + 1.85}]
 strap rf_in metal4 [expr {$rf_mid - 1.0}] [lindex $rf_in_pin 1] [expr {$rf_mid + 1.0}] $rf_top
