@@ -9,7 +9,7 @@ C {devices/opin.sym} -300 -210 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -300 -170 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -300 -130 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=M2
-W=7.8
+W=7.2
 L=0.15
 nf=2
 mult=1
@@ -50,7 +50,8 @@ C {devices/lab_pin.sym} 60 0 0 1 {name=l8 lab=vdd}
 N 60 190 60 220 {}
 C {devices/lab_pin.sym} 60 220 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 60 160 0 1 {name=l10 lab=vss}
-T {P/N sets the duty cycle at the gate} -290 -50 0 0 0.25 0.25 {}
+T {P/N sets the duty cycle at the gate. 7.2 um
+with the pass PMOS in its well on rf_in} -290 -60 0 0 0.25 0.25 {}
 T {light load on the pass gate} -290 190 0 0 0.25 0.25 {}
 C {devices/capa.sym} 200 110 0 0 {name=CW1 lvs_ignore=open
 m=1

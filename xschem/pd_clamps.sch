@@ -14,6 +14,53 @@ C {devices/ipin.sym} -300 -60 0 0 {name=p7 lab=gate_clamp}
 C {devices/ipin.sym} -300 -20 0 0 {name=p8 lab=bias_en_b}
 C {devices/iopin.sym} -300 20 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -300 60 0 0 {name=p10 lab=vss}
+T {PASS GATE CONTROL} 0 -600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -460 0 0 {name=M6
+W=4
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 0 -460 40 -460 {}
+C {devices/lab_pin.sym} 0 -460 0 0 {name=l37 lab=in_pass}
+N 80 -490 80 -520 {}
+C {devices/lab_pin.sym} 80 -520 0 1 {name=l38 lab=pass_gate}
+N 80 -430 80 -400 {}
+C {devices/lab_pin.sym} 80 -400 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 80 -460 0 1 {name=l40 lab=vss}
+T {holds pass_gate at 0 against the RF on M2:
+at 1 um the duty fell 1.4 points. L=0.18 for leakage} 0 -380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -460 0 0 {name=M7
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 300 -460 340 -460 {}
+C {devices/lab_pin.sym} 300 -460 0 0 {name=l41 lab=in_pass}
+N 380 -490 380 -520 {}
+C {devices/lab_pin.sym} 380 -520 0 1 {name=l42 lab=rf_in}
+N 380 -430 380 -400 {}
+C {devices/lab_pin.sym} 380 -400 0 1 {name=l43 lab=pass_gate}
+C {devices/lab_pin.sym} 380 -460 0 1 {name=l44 lab=rf_in}
+T {minimum size, in the n-well of M2: ties
+pass_gate to rf_in unless active} 300 -380 0 0 0.25 0.25 {}
 T {PASS GATE} 0 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -80 0 0 {name=M1
 W=2
@@ -53,17 +100,18 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 300 -80 340 -80 {}
-C {devices/lab_pin.sym} 300 -80 0 0 {name=l15 lab=in_clamp}
+C {devices/lab_pin.sym} 300 -80 0 0 {name=l15 lab=pass_gate}
 N 380 -50 380 -20 {}
 C {devices/lab_pin.sym} 380 -20 0 1 {name=l16 lab=rf_in}
 N 380 -110 380 -140 {}
 C {devices/lab_pin.sym} 380 -140 0 1 {name=l17 lab=drv_in}
-C {devices/lab_pin.sym} 380 -80 0 1 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 380 -80 0 1 {name=l18 lab=rf_in}
 T {2x N. Off in power-down,
-so L=0.18} 300 0 0 0 0.25 0.25 {}
+so L=0.18. Its own n-well on rf_in,
+so no junction reaches a supply} 300 0 0 0 0.25 0.25 {}
 T {INPUT PULL-DOWN} 660 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -80 0 0 {name=M3
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -83,8 +131,8 @@ C {devices/lab_pin.sym} 740 -140 0 1 {name=l20 lab=drv_in}
 N 740 -50 740 -20 {}
 C {devices/lab_pin.sym} 740 -20 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 740 -80 0 1 {name=l22 lab=vss}
-T {minimum size, holds drv_in
-under 5 mV} 660 0 0 0 0.25 0.25 {}
+T {holds drv_in under 40 mV against
+rf_in coupled through the n-well of M2} 660 0 0 0 0.25 0.25 {}
 T {GATE CLAMP} 0 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 220 0 0 {name=M4
 W=16
