@@ -70,5 +70,5 @@ No pin draws more than the ramp's own charging current plus a few tens of microa
 
 Two figures are misses against what the circuit should do:
 
-- The switch gate still rises during the ramp, to about 0.6 V at ff_hot (vdd 0.6 V) and 1.07 V at ss_cold (vdd 1.04 V). A wider pull-down on drv_in (2 and 4 um) left both peaks unchanged, so they do not come through the input path. At ss_cold the sequencer, held in reset, lifts drive_en and gate_en to 0.56 V at 595 ns (vdd 1.0 V), which leaves gate_clamp at 0.66 V, and the old pass gate shows the same peak (1.03 V). The cascode gate is at 0 V, because the bias header is off, so the stage draws no current and the thin-oxide drain (mid) stays under 0.06 V.
+- The switch gate still rises during the ramp, to about 0.6 V at ff_hot (vdd 0.6 V) and 1.07 V at ss_cold (vdd 1.04 V). A wider pull-down on drv_in (2 and 4 um) left both peaks unchanged, so they do not come through the input path. At ss_cold the sequencer, held in reset, lifts drive_en and gate_en to 0.56 V at 595 ns (vdd 1.0 V, seen in a probe run of the same deck), which leaves gate_clamp at 0.66 V, and the old pass gate shows the same peak (1.03 V). The cascode gate is at 0 V, because the bias header is off, so the stage draws no current and the thin-oxide drain (mid) stays under 0.06 V.
 - drv_in reaches 1.0 V at ff_hot in the first RF period, with every supply still at 0 V. The n-well of M2 couples the rf_in edges into drv_in, which nothing holds before vdd_aux rises.
