@@ -31,11 +31,13 @@ set num_threads=1
 op
 
 * FIRST INVERTER'S THRESHOLD
-* The source is swept and the threshold is where the first stage's output meets its input.
+* driver_pre's inner node is named apart in the schematic and the extraction, so the
+* threshold is taken where its output, drv_mid, crosses half the supply. The second
+* stage's gain puts that within millivolts of the first stage's own threshold.
 let vtop = v(vdd)
 set sweep_top = $&vtop
 dc vin 0 $sweep_top 1m
-let difference = v(xcore.xdrv_pre.mid) - v(drv_in)
+let difference = v(xcore.drv_mid) - v(vdd_drv) / 2
 meas dc vsrc_th find v(src) when difference=0
 meas dc vth_v find v(drv_in) when difference=0
 set source_th = $&vsrc_th
@@ -45,9 +47,9 @@ set threshold = $&vth_v
 * Input-referred at the source, so the 50 ohm source's own noise is in it.
 alter vin dc = $source_th
 op
-let vmid_th_v = v(xcore.xdrv_pre.mid)
+let vmid_th_v = v(xcore.drv_mid)
 echo "vmid_th_v = $&vmid_th_v"
-noise v(xcore.xdrv_pre.mid) vin lin 1 20e6 20e6
+noise v(xcore.drv_mid) vin lin 1 20e6 20e6
 let input_nv = inoise_spectrum * 1e9
 echo "input_noise_nv = $&input_nv"
 
