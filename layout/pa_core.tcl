@@ -14,10 +14,12 @@ set out_p_w 132;    set out_p_nf 30;   set out_p_l 0.18
 set out_n_w 27;     set out_n_nf 6;    set out_n_l 0.15
 set pass_n_w 2;     set pass_n_l 0.15
 set pass_p_w 4;     set pass_p_l 0.18
-set pull_n_w 0.42;  set pull_n_l 0.15
+set pull_n_w 1;     set pull_n_l 0.15
+set control_n_w 4;  set control_n_l 0.18
+set control_p_w 0.42; set control_p_l 0.15
 set gclamp_w 16;    set gclamp_nf 4;   set gclamp_l 0.15
 set header_w 24;    set header_nf 6;   set header_l 0.18
-set first_p_w 7.8;  set first_p_nf 2;  set first_p_l 0.15
+set first_p_w 7.2;  set first_p_nf 2;  set first_p_l 0.15
 set first_n_w 3;    set first_n_l 0.15
 set second_p_w 19;  set second_p_nf 5; set second_p_l 0.18
 set second_n_w 6;   set second_n_l 0.15
@@ -31,7 +33,7 @@ set gap 1.5           ;# between other devices
 set bus 2.0           ;# drain bus height
 set side_gap 2.6      ;# between devices side by side, clear of their gate links
 set keepout 48.0      ;# sequencer square at the lower right corner
-set keeper_room 4.5   ;# pull-down to driver_pre, room for a drv_in keeper
+set pre_gap 4.5       ;# pull-down to driver_pre
 set pair_gap 1.8      ;# within each inverter of driver_pre
 set lead_gap 3.4      ;# between its inverters, for the enable leads
 
@@ -517,6 +519,8 @@ set g_header [mos pfet_01v8 $header_w $header_nf $header_l viagl 100 viagr 100]
 set g_pass_p [mos pfet_01v8 $pass_p_w 1 $pass_p_l viagl 100 viagr 100]
 set g_pass_n [mos nfet_01v8 $pass_n_w 1 $pass_n_l viagr 100]
 set g_pull [mos nfet_01v8 $pull_n_w 1 $pull_n_l viagr 100]
+set g_control_n [mos nfet_01v8 $control_n_w 1 $control_n_l viagl 100 viagr 100]
+set g_control_p [mos pfet_01v8 $control_p_w 1 $control_p_l viagl 100 viagr 100 topc 0]
 
 # The zone left of the column is filled from the top down, each row
 # right-aligned against the column.
@@ -574,9 +578,11 @@ strap vdd_aux metal4 [expr {[lindex [dict get $s_header sides] 0] - 0.6}] $y0 [e
 set vdd_pin [list [expr {[lindex [dict get $s_header sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_header sides] 1] + 0.6}] $y1]
 
 # input pass gate and drv_in pull-down
+# The pass pfet's n-well and ring are on rf_in, so its gate row is pass_gate
+# with a link on the left only, clear of the rf_in and drv_in lines.
 set clamp_top [expr {[bottom [list $d_header]] - $gap}]
 lassign [row [list $g_pass_p $g_pass_n $g_pull] {xpass_p xpass_n xpull} $clamp_top $zone_right] d_pass_p d_pass_n d_pull
-set s_pass_p [straps $d_pass_p drv_in rf_in in_clamp vdd_aux]
+set s_pass_p [straps $d_pass_p drv_in rf_in pass_gate rf_in {low high} 0.6 0.6 left]
 set s_pass_n [straps $d_pass_n rf_in drv_in in_pass "" {high low}]
 set s_pull [tiny $d_pull drv_in vss in_clamp]
 foreach net {rf_in drv_in} key {high low} {
@@ -590,12 +596,13 @@ foreach net {rf_in drv_in} key {high low} {
     strap $net metal3 $x0 $y0 $x1 $y1
     set ${net}_pin [list $x0 $y0 $x1 $y1]
 }
+
+# in_clamp line over the pull-down's gate, on to the enable inverters
 lassign [dict get $s_pass_p gtop] y0 y1
 lassign [dict get $s_pull gate] x0 - x1 y2
 bar in_clamp metal2 $x0 [expr {$y2 - 0.1}] $x1 $y1
-strap in_clamp metal3 [dict get $s_pass_p xa] $y0 [lindex [dict get $s_pull gate] 2] $y1
-set in_clamp_pin [list [dict get $s_pass_p xa] $y0 [lindex [dict get $s_pull gate] 2] $y1]
-ties $s_pass_p vdd_aux 0
+strap in_clamp metal3 $x0 $y0 $x1 $y1
+set in_clamp_pin [list $x0 $y0 $x1 $y1]
 
 # pass nfet and pull-down rings to the pull-down source on metal1, under the
 # gate bars and drain straps that box in their ring sides
@@ -609,10 +616,56 @@ foreach x [list $xn $xp] side $sides {
     rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {[lindex $side 1] + 0.1}]
 }
 rect via1 [expr {$xc - 0.13}] [expr {$y0 + 0.05}] [expr {$xc + 0.13}] [expr {$y0 + 0.31}]
-lassign [dict get $s_pass_p low] y0 y1
-set x [expr {[lindex [dict get $s_pass_p sides] 0] - 0.13}]
-strap vdd_aux metal4 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [lindex $vdd_pin 3]
-strap vdd_aux metal4 [expr {$x - 0.5}] [lindex $vdd_pin 1] [lindex $vdd_pin 2] [lindex $vdd_pin 3]
+
+# PASS GATE CONTROL
+# The control pfet sits under the pass pfet, right ring sides in line, and
+# their n-wells are painted into one. The control nfet sits under the pass
+# nfet with its gate link under the pass nfet's, so in_pass runs straight down.
+lassign [dict get $d_pass_p well] px0 py0 px1 py1
+lassign [dict get $g_control_p well] - cy0 - cy1
+set ring_p [lindex [dict get $d_pass_p sides] end]
+lassign [lindex [dict get $g_control_p sides] end] rx0 - rx1
+set x [expr {([lindex $ring_p 0] + [lindex $ring_p 2] - $rx0 - $rx1) / 2.0}]
+set y [expr {$py0 - 0.4 - $cy1}]
+set d_control_p [place $g_control_p xcontrol_p $x $y]
+lassign [dict get $d_control_p well] cx0 cy0 cx1 cy1
+rect nwell [min $px0 $cx0] $cy0 [max $px1 $cx1] $py0
+
+lassign [dict get $g_control_n well] - ny0 - ny1
+lassign [dict get $d_pass_n well] - wy0
+set x [expr {[lindex [dict get $d_pass_n sides] 0 0] - [lindex [dict get $g_control_n sides] 0 0]}]
+set d_control_n [place $g_control_n xcontrol_n $x [expr {$wy0 - 0.85 - $ny1}]]
+set s_control_n [straps $d_control_n pass_gate vss in_pass vss {high low} 0.6 0.6 left]
+
+# control pfet: drain up onto the pass pfet's lower gate bar, source and
+# ring to the pass pfet's ring on metal1, gate on metal2 to in_pass
+lassign [dict get $d_control_p strips] xd xs
+lassign [dict get $d_control_p sd] sy0 sy1
+set yc [expr {($sy0 + $sy1) / 2.0}]
+rect metal1 [expr {$xd - 0.13}] [expr {$yc - 0.16}] [expr {$xd + 0.13}] [expr {$yc + 0.16}]
+rect via1 [expr {$xd - 0.13}] [expr {$yc - 0.13}] [expr {$xd + 0.13}] [expr {$yc + 0.13}]
+set stub [list [expr {$xd - 0.2}] [expr {$yc - 0.23}] [expr {$xd + 0.2}] [expr {[lindex [dict get $s_pass_p gbot] 0] + 0.3}]]
+bar pass_gate metal2 {*}$stub
+lassign [lindex [dict get $d_control_p sides] end] rx0 - rx1 ry1
+set xr [expr {($rx0 + $rx1) / 2.0}]
+rect metal1 [expr {$xs - 0.115}] [expr {$yc - 0.15}] [expr {$xr + 0.115}] [expr {$yc + 0.15}]
+lassign $ring_p - ty0
+rect metal1 [expr {$xr - 0.115}] [expr {$ry1 - 0.1}] [expr {$xr + 0.115}] [expr {$ty0 + 0.1}]
+lassign [lindex [dict get $d_control_p gbot] 0] gx0 gy0 gx1 gy1
+set gx [expr {($gx0 + $gx1) / 2.0}]
+set gy [expr {($gy0 + $gy1) / 2.0}]
+rect metal1 [expr {$gx - 0.19}] [expr {$gy - 0.13}] [expr {$gx + 0.19}] [expr {$gy + 0.13}]
+rect via1 [expr {$gx - 0.13}] [expr {$gy - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.13}]
+set link [dict get $s_control_n left]
+bar in_pass metal2 [expr {$gx - 0.19}] [expr {$gy - 0.13}] [expr {$link + 0.6}] [expr {$gy + 0.13}]
+
+# in_pass down from the pass nfet's link, pass_gate across on metal3, and the
+# control nfet's source east to the pull-down's vss column
+bar in_pass metal2 $link [expr {[dict get $s_control_n yhi] - 0.1}] [expr {$link + 0.6}] [expr {[dict get $s_pass_n ylo] + 0.1}]
+strap pass_gate metal3 [lindex $stub 0] [expr {$yc - 0.3}] [dict get $s_control_n xb] [expr {$yc + 0.2}]
+lassign [dict get $s_control_n low] y0 y1
+lassign [dict get $s_pull source] - - x1
+strap vss metal3 [dict get $s_control_n xa] [expr {$y0 + 0.25}] $x1 [expr {$y1 - 0.25}]
 
 # vss trunk on the zone's left edge
 set zone_left [tcl::mathfunc::min {*}[lmap s [list $s_ref_lv $s_header $s_pass_p] {dict get $s left}]]
@@ -722,7 +775,7 @@ proc perch {g name x y} {
 set track [list [lindex $drv_in_pin 1] [lindex $drv_in_pin 3]]
 set drain_top [expr {[lindex $track 1] + 0.25}]
 set gate_link 0.26
-set x [expr {$zone_right + $keeper_room}]
+set x [expr {$zone_right + $pre_gap}]
 set devices {}
 foreach g [list $g_first_p $g_first_n $g_second_p $g_second_n] name {xfirst_p xfirst_n xsecond_p xsecond_n} space [list $pair_gap $lead_gap $pair_gap 0] {
     lappend devices [perch $g $name $x $drain_top]
@@ -962,13 +1015,15 @@ strap vdd_aux metal4 [lindex $aux_join 0] $keep_y0 [lindex $aux_join 1] $join_to
 strap vdd_drv metal4 [lindex $drv_column 0] $keep_y0 [lindex $drv_column 1] [lindex [dict get $s_pre_p low] 1]
 strap vss metal4 [lindex $column_vss 0] [lindex $low_bar 0] [lindex $column_vss 1] [lindex [dict get $s_pre_n low] 1]
 
-# vdd_aux plate under its pad, and the pass gate's vdd_aux column down to it
+# vdd_aux plate under its pad, and a column from it up to the header, left of the pass gate
 set aux_pad [list [expr {[lindex $trunk 1] + 0.7}] [expr {[lindex $trunk 1] + 10.7}]]
 foreach layer {metal3 metal4} {
     strap vdd_aux $layer [lindex $aux_pad 0] [expr {[lindex $aux_rail 0] - 0.6}] [lindex $aux_pad 1] [expr {[lindex $aux_rail 1] + 0.6}]
 }
-set x [expr {[lindex [dict get $s_pass_p sides] 0] - 0.13}]
-strap vdd_aux metal4 [expr {$x - 0.5}] [expr {[lindex $aux_rail 0] - 0.6}] [expr {$x + 0.5}] [expr {[lindex [dict get $s_pass_p low] 0] + 0.1}]
+set x0 [expr {[lindex $trunk 1] + 0.35}]
+set x1 [expr {$zone_left - 0.25}]
+strap vdd_aux metal4 $x0 [expr {[lindex $aux_rail 0] - 0.6}] $x1 [lindex $vdd_pin 3]
+strap vdd_aux metal4 $x0 [lindex $vdd_pin 1] [lindex $vdd_pin 2] [lindex $vdd_pin 3]
 
 # enables: east over the driver_pre row, down the gap inside it, and east
 # again to the keep-out's west side
