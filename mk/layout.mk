@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_DIR)/pa_core.gds $(LAYOUT_DIR)/jestx_macro.gds
+layout: $(LAYOUT_DIR)/pa_core.gds $(LAYOUT_DIR)/jestx_macro.gds build/lvs/jestx_macro.spice
 
 # PA_CORE LAYOUT
 # The folder is emptied first, because Magic would load a leftover pa_core.mag.
