@@ -33,7 +33,7 @@ set gap 1.5           ;# between other devices
 set bus 2.0           ;# drain bus height
 set side_gap 2.6      ;# between devices side by side, clear of their gate links
 set keepout 48.0      ;# sequencer square at the lower right corner
-set pre_gap 4.5       ;# pull-down to driver_pre
+set pre_gap 2.0       ;# pull-down to driver_pre
 set pair_gap 1.8      ;# within each inverter of driver_pre
 set lead_gap 3.4      ;# between its inverters, for the enable leads
 
@@ -582,9 +582,18 @@ set vdd_pin [list [expr {[lindex [dict get $s_header sides] 0] - 0.6}] $y0 [expr
 # with a link on the left only, clear of the rf_in and drv_in lines.
 set clamp_top [expr {[bottom [list $d_header]] - $gap}]
 lassign [row [list $g_pass_p $g_pass_n $g_pull] {xpass_p xpass_n xpull} $clamp_top $zone_right] d_pass_p d_pass_n d_pull
-set s_pass_p [straps $d_pass_p drv_in rf_in pass_gate rf_in {low high} 0.6 0.6 left]
+set s_pass_p [straps $d_pass_p drv_in rf_in pass_gate "" {low high} 0.6 0.6 left]
 set s_pass_n [straps $d_pass_n rf_in drv_in in_pass "" {high low}]
 set s_pull [tiny $d_pull drv_in vss in_clamp]
+
+# The ring is tied on its right side over the rf_in half only, which keeps
+# rf_in metal off drv_in's bar and the gate link.
+lassign [lindex [dict get $d_pass_p sides] end] x0 - x1
+set x [expr {($x0 + $x1) / 2.0}]
+lassign [dict get $s_pass_p high] y0 y1
+rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.03}] [expr {$x + 0.13}] [expr {$y1 - 0.03}]
+bar rf_in metal2 [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] $y1
 foreach net {rf_in drv_in} key {high low} {
     lassign [dict get $s_pass_p $key] y0 y1
     lassign [dict get $s_pass_n $key] y2 y3
