@@ -626,10 +626,11 @@ foreach x [list $xn $xp] side $sides {
 }
 rect via1 [expr {$xc - 0.13}] [expr {$y0 + 0.05}] [expr {$xc + 0.13}] [expr {$y0 + 0.31}]
 
-# PASS GATE CONTROL
+# pass gate control pair
 # The control pfet sits under the pass pfet, right ring sides in line, and
-# their n-wells are painted into one. The control nfet sits under the pass
-# nfet with its gate link under the pass nfet's, so in_pass runs straight down.
+# their n-wells are painted into one on rf_in. The control nfet sits under
+# the pass nfet with its gate link under the pass nfet's, so in_pass runs
+# straight down.
 lassign [dict get $d_pass_p well] px0 py0 px1 py1
 lassign [dict get $g_control_p well] - cy0 - cy1
 set ring_p [lindex [dict get $d_pass_p sides] end]
