@@ -14,7 +14,7 @@ The core is 189.0 um by 105.9 um. Its box runs from x = -124.525 um to 64.485 um
 - under the array, the ten MOS decoupling capacitors of vdd_drv and vdd_aux,
 - the bias and clamp zone: the two bias diodes side by side, the feed resistor under the thick-oxide diode and the bias header,
 - the four enable inverters, in one row between the clamp zone and the driver at the height of the bias header,
-- the input row under them: the pass gate, the drv_in pull-down and driver_pre, reaching from the clamp zone to the power column,
+- the input row under them: the pass gate, the drv_in pull-down and driver_pre, reaching from the clamp zone to the power column, with the pass gate's control pair under the pass gate,
 - the power column, centred on x = 0: driver_out's rows, the switch, the cascode with the drain bus on top,
 - the bleed resistor, right of the cascode, and the shunt trim MIMs above it,
 - the vss pad plane right of the stack, above the sequencer keep-out.
@@ -28,7 +28,7 @@ Input path
 
 drv_in sits behind the pass gate's 600 ohm and driver_pre's inner node behind its small first inverter, so their capacitance sets the switch gate's duty cycle. Capacitance on rf_in (50 ohm) or on drv_mid (driven by driver_pre's output stage) costs only power. The input row therefore keeps the first two nets short, and the distance from the rf_in pin on the north edge to the driver is carried by rf_in.
 
-The input row lies at the height of the pass gate, from x = -44.7 um to -9.9 um. From left to right it holds the pass pfet and nfet, the drv_in pull-down, driver_pre's first inverter (pfet, then nfet), a 3.4 um gap for the enable leads, and its second inverter (pfet, then nfet). One metal3 track, 0.45 um high at y = -19.205 um to -18.755 um, runs over every drain and is cut into three nets:
+The input row lies at the height of the pass gate, from x = -44.7 um to -12.4 um. From left to right it holds the pass pfet and nfet, the drv_in pull-down, a 2 um gap, driver_pre's first inverter (pfet, then nfet), a 3.4 um gap for the enable leads, and its second inverter (pfet, then nfet). One metal3 track, 0.45 um high at y = -19.205 um to -18.755 um, runs over every drain and is cut into three nets:
 
 - drv_in, from the pass gate's drains and the pull-down's drain to the link of the first pfet,
 - the inner node, from the first inverter's drains to the link of the second pfet,
@@ -38,9 +38,24 @@ The nfets of driver_pre are contacted on their upper gate row only. The generato
 
 rf_in leaves the north edge on its 4.15 um pin, runs down to the pass gate on a 2 um metal5 strap, and lands on the pass gate's rf_in line through a metal4 plate. Most of a long strap's capacitance is at its edges and does not scale with its width, so the narrow strap took only 3 fF off rf_in.
 
-The pull-down and the first pfet are 4.5 um apart. The gap leaves room for a larger NMOS-only pass gate and a small keeper pfet from drv_in to vdd_drv, gated by the inner node, with the track, the inner node's first drain and the vdd_drv rail all beside it.
+Pass gate
+~~~~~~~~~
 
-The table gives the wiring capacitance of the four nets in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), summed over every coupling, apart from the devices. The first column is the core before driver_pre moved into it, with driver_pre's schematic wire loads added, and the second is the grown core with driver_pre in the power column.
+The pass pfet has an n-well of its own on rf_in, so no junction of rf_in reaches a supply. Its gate, pass_gate, is driven by the control pair, an inverter of in_pass whose pull-up is rf_in:
+
+- the control pfet sits under the pass pfet with its right ring side in line, and the two n-wells are painted into one, 2.14 um by 8.85 um (x = -43.925 um to -41.785 um, y = -24.12 um to -15.27 um),
+- the control nfet sits under the pass nfet, its gate link in line with the pass nfet's, so in_pass comes down the one link into both and runs west on metal2 to the control pfet's gate.
+
+Both rings are on rf_in. The pass pfet's ring is tied on its right side over the rf_in half of the device only, where the rf_in line crosses it, and the control pfet's ring and source join it on metal1. No rf_in metal lies beside drv_in's drain bar. The nearest other n-well is the bias header's on vdd_aux, 1.5 um above, against the 1.27 um of the kit's well spacing.
+
+pass_gate is local. The pass pfet's two gate rows are joined by one link on its west side, away from the rf_in and drv_in lines. The control pfet's drain rises onto the lower gate row on metal2, and a metal3 line runs from it east to the control nfet's drain. The control nfet's source and ring go east on metal3 to the pull-down's vss column.
+
+in_clamp now drives only the pull-down, so its metal3 line starts at the pull-down's gate instead of running over the whole pass gate. The vdd_aux column that feeds the bias header and the enable inverters from the vdd_aux pad rises west of the pass gate, between it and the vss trunk, and turns east on metal4 at the header's height. The pull-down and the first pfet are 2 um apart. The 4.5 um first kept there for a drv_in keeper was not needed, and closing it took 0.2 fF off drv_in and added as much to drv_mid.
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+The table gives the wiring capacitance of the input nets in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), summed over every coupling, apart from the devices. The first column is the core before driver_pre moved into it, with driver_pre's schematic wire loads added, the second is the grown core with driver_pre in the power column, the third is the input row with the previous pass gate (its pfet gated by in_clamp in an n-well on vdd_aux), and the last is the current layout.
 
 .. list-table::
    :header-rows: 1
@@ -49,26 +64,39 @@ The table gives the wiring capacitance of the four nets in the extracted netlist
      - Before the growth
      - driver_pre in the column
      - Input row
+     - Pass gate on rf_in
    * - drv_in
      - 5.5 fF, and 3 fF of wire load
      - 22.0 fF
      - 8.8 fF
+     - 8.2 fF
    * - driver_pre's inner node
      - 1.5 fF of wire load
      - 21.3 fF
      - 9.4 fF
+     - 9.3 fF
    * - drv_mid
      - 19.0 fF, and 4.5 fF of wire load
      - 32.3 fF
      - 29.5 fF
+     - 29.7 fF
    * - rf_in
      - 4.4 fF
      - 16.3 fF
      - 13.1 fF
+     - 17.3 fF
+   * - pass_gate
+     -
+     -
+     -
+     - 5.4 fF
 
-Most of what is left on drv_in and the inner node lies inside the generated devices and on the pass gate, which was there before. Of drv_mid, about 19 fF is driver_out's own gate row. rf_in is mostly its 62 um metal5 strap.
+Of drv_in, 2.5 fF now couples to rf_in, the net that drives it through the pass gate, and the part to every other net fell from 7.0 fF to 5.6 fF, because the pass pfet's ring left vdd_aux and in_clamp left the pass gate. rf_in gained the n-well (Magic counts 0.12 fF/um\ :sup:`2` of well to substrate, 2.3 fF here), the control pfet and 1.4 fF to pass_gate, and lost 1.2 fF to vdd_aux and 0.9 fF to in_clamp. Of drv_mid, about 19 fF is driver_out's own gate row. pass_gate couples 2.9 fF to vss, 1.4 fF to rf_in and 0.6 fF to in_pass.
 
-From ``signoff sim signoff/jestx.toml pa_steady --corner tt,ss_hot,ff_hot --samples 0`` on the extracted core. The duty cycle is the fraction of the last 32 periods that the switch gate spends above half its peak.
+Results of the input path
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/jestx.toml pa_steady --corner tt,ss_hot,ff_hot --samples 0`` on the extracted core, with the pass gate on rf_in. The duty cycle is the fraction of the last 32 periods that the switch gate spends above half its peak.
 
 .. list-table::
    :header-rows: 1
@@ -78,27 +106,31 @@ From ``signoff sim signoff/jestx.toml pa_steady --corner tt,ss_hot,ff_hot --samp
      - ss_hot
      - ff_hot
    * - Output power
-     - 10.77 dBm
-     - 9.05 dBm
-     - 10.92 dBm
+     - 10.89 dBm
+     - 9.06 dBm
+     - 11.06 dBm
    * - PAE
-     - 35.03%
-     - 29.18%
-     - 31.43%
+     - 35.56%
+     - 29.34%
+     - 32.06%
    * - Input power
-     - -8.42 dBm
-     - -8.17 dBm
-     - -8.42 dBm
+     - -9.51 dBm
+     - -9.31 dBm
+     - -9.48 dBm
    * - Driver supply power
      - 7.83 mW
-     - 6.74 mW
-     - 9.13 mW
+     - 6.73 mW
+     - 9.14 mW
    * - Switch gate duty cycle
-     - 49.7%
-     - 52.9%
-     - 49.2%
+     - 51.0%
+     - 53.0%
+     - 50.3%
 
-With driver_pre in the column the same bench gave a duty cycle of 47.9% at tt and 53.6% at ss_hot, 10.52 dBm and 33.75% PAE at tt, and -6.5 dBm of input power. Before the growth it gave 50.6% and 53.8%, 10.86 dBm, 35.43% and -9.3 dBm. The duty cycle at tt is still 0.9 points below that, and the input power 0.9 dB above it. drv_in and the inner node still carry about 4 fF more than the schematic's wire loads, and rf_in carries its metal5 strap.
+With the previous pass gate and a 7.8 um first pfet in driver_pre, the same bench gave 10.77 dBm, 35.03% PAE and a duty cycle of 49.7% at tt, 9.05 dBm, 29.18% and 52.9% at ss_hot, and 10.92 dBm, 31.43% and 49.2% at ff_hot, with about 1 dB more input power. The longer on-time raised the turn-on loss at tt from 1.80% to 1.98%, against its limit of 2%.
+
+We reran the bench's tt deck with the extracted netlist edited. Each fF from drv_in to ground takes 0.13 points off the duty cycle, 0.05 points off the PAE and 0.027 points off the turn-on loss, so 1 fF less on drv_in would gain PAE but put the turn-on loss over its limit. Taking the 4.3 fF that rf_in gained off it again changed no figure.
+
+Before the growth the bench gave a duty cycle of 50.6% at tt and 53.8% at ss_hot, 10.86 dBm, 35.43% and -9.3 dBm of input power at tt. With driver_pre in the power column it gave 47.9%, 53.6%, 10.52 dBm, 33.75% and -6.5 dBm.
 
 Sequencer keep-out
 ------------------
@@ -113,7 +145,7 @@ Nothing of the core is drawn on metal5 within reach of these straps.
 Enable inverters and decoupling
 -------------------------------
 
-The enable inverters are the kit's sky130_fd_sc_hd__inv_2, abutted in one row between two sky130_fd_sc_hd__tapvpwrvgnd_1 cells, which tie the row's n-well to vdd_aux and the substrate to vss. Their inputs and outputs are taken off the local interconnect on metal2. in_clamp runs down onto the pass gate's clamp line and on into the second inverter, in_pass over the header and down onto the pass nfet's gate link, bias_en_b onto the header's gate link on metal3, and gate_clamp onto the gate clamp's gate link. VPWR joins the header's vdd_aux plate on metal4, and VGND runs east on metal4 and up onto the vss plate over the gate clamp's sources.
+The enable inverters are the kit's sky130_fd_sc_hd__inv_2, abutted in one row between two sky130_fd_sc_hd__tapvpwrvgnd_1 cells, which tie the row's n-well to vdd_aux and the substrate to vss. Their inputs and outputs are taken off the local interconnect on metal2. in_clamp runs down onto the pull-down's gate line and on into the second inverter, in_pass over the header and down the pass nfet's gate link to the control pair, bias_en_b onto the header's gate link on metal3, and gate_clamp onto the gate clamp's gate link. VPWR joins the header's vdd_aux plate on metal4, and VGND runs east on metal4 and up onto the vss plate over the gate clamp's sources.
 
 The enables run from the keep-out on metal3 under the driver, rise on metal2 through the gap between driver_pre's two inverters, and reach the inputs on metal3 lines above the input row. Within the row they cross only the inner node's track, and no lead runs beside a gate link of driver_pre.
 
@@ -218,7 +250,7 @@ Every port is labelled in the top cell, and the port numbers follow the schemati
      - 
      - -43.1, -19.205, -34.875, -18.755
 
-The join bars run from the south edge up to y = -21.84 um. The labels give only their top 4 um. The three vss pads are one metal5 plane, which reaches the switch's source plate along a metal5 strip over it (y = -2.34 um to -0.14 um) with via4 along its length. The drain pad is a metal5 strap from the drain bus up to the north edge. rf_in rises from its metal3 line at the pass gate on a metal4 plate and a 2 um metal5 strap over the clamp zone, which widens to 4.15 um in the pin. The vdd_drv pad lies on the metal4 column that feeds driver_pre and the decoupling rail, and the vdd_aux pad on the plate where the vdd_aux rail meets the pass gate's vdd_aux column.
+The join bars run from the south edge up to y = -21.84 um. The labels give only their top 4 um. The three vss pads are one metal5 plane, which reaches the switch's source plate along a metal5 strip over it (y = -2.34 um to -0.14 um) with via4 along its length. The drain pad is a metal5 strap from the drain bus up to the north edge. rf_in rises from its metal3 line at the pass gate on a metal4 plate and a 2 um metal5 strap over the clamp zone, which widens to 4.15 um in the pin. The vdd_drv pad lies on the metal4 column that feeds driver_pre and the decoupling rail, and the vdd_aux pad on the plate where the vdd_aux rail meets the column up to the bias header.
 
 Straps and matching
 -------------------
@@ -236,7 +268,7 @@ The cascode is contacted on its mid side only, so no cg metal lies between the d
 
 The switch gate pads alternate between the top and bottom of the fingers. The bottom pads are joined on metal1 and a metal2 bar, on which the driver's output stripes land across most of its length. The top pads are joined on a metal1 bar that the mid strips cross, and it is fed at both ends, beyond the outer source strips, from metal2 links to the bottom bar.
 
-Every guard ring is tied to its body net through metal. The cascode ring sides go down to the switch's vss plate on metal4 columns, and the thick-oxide bias diode joins the left column. The pass nfet and the pull-down have their ring sides joined under the pull-down's source on metal1, because their gate bars and the rf_in and drv_in straps cover the ring sides on metal2 and metal3.
+Every guard ring is tied to its body net through metal. The cascode ring sides go down to the switch's vss plate on metal4 columns, and the thick-oxide bias diode joins the left column. The pass nfet and the pull-down have their ring sides joined under the pull-down's source on metal1, because their gate bars and the rf_in and drv_in straps cover the ring sides on metal2 and metal3. The pass pfet and the control pfet have their rings on rf_in, as described under Input path.
 
 Strap resistance
 ----------------
@@ -304,7 +336,7 @@ With the testbench on the extracted core at tt (``signoff sim signoff/pa_core.to
 Results
 -------
 
-From ``signoff sim signoff/pa_core.toml core_block --corner tt -j 1`` on the grown core's extracted netlist, capacitance only, with testbench ``benches/core_block.sp``, which drives the core from rf_in through the whole driver:
+From ``signoff sim signoff/pa_core.toml core_block --corner tt -j 1`` on the extracted netlist of the core with the pass gate on rf_in, capacitance only, with testbench ``benches/core_block.sp``, which drives the core from rf_in through the whole driver:
 
 .. list-table::
    :header-rows: 1
@@ -324,11 +356,11 @@ From ``signoff sim signoff/pa_core.toml core_block --corner tt -j 1`` on the gro
    * - Driver supply power, driver_pre and driver_out
      - 7.79 mW
    * - Delay from rf_in to the switch gate
-     - 264 ps
+     - 255 ps
 
-With driver_pre in the power column the driver drew 7.82 mW and the delay was 302 ps. The drain capacitance is 4 fF above the 0.453 pF of the core before it grew. The metal5 drain strap is the only new metal on the drain. The stack's on-resistance did not move. ss_hot and ff_hot were not rerun on the grown core.
+With the previous pass gate the delay was 264 ps and every other figure was the same to the digits shown. With driver_pre in the power column the driver drew 7.82 mW and the delay was 302 ps. The drain capacitance is 4 fF above the 0.453 pF of the core before it grew. The metal5 drain strap is the only new metal on the drain. The stack's on-resistance did not move. ss_hot and ff_hot were not rerun on the grown core.
 
-``signoff run signoff/pa_core.toml --only drc,lvs,pex`` gives zero DRC errors in both the kit's KLayout deck and Magic's full rules, an LVS match of 51 devices and 13 ports in the schematic's port order, and 1554 fF of wiring capacitance in the extraction. The planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) is caught in LVS. Antenna and density rules are not run.
+``signoff run signoff/pa_core.toml --only drc,lvs,pex`` gives zero DRC errors in both the kit's KLayout deck and Magic's full rules, an LVS match of 53 devices and 13 ports in the schematic's port order, and 1558 fF of wiring capacitance in the extraction. The planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) is caught in LVS. Antenna and density rules are not run.
 
 Hard macro
 ----------
@@ -370,7 +402,7 @@ The macro's box is the core's, 189.01 um by 105.94 um (jestx_macro.area_um2 = 20
      - metal5
      - east
 
-The same run gives zero DRC errors in both decks and an LVS match of 733 devices and 9 ports against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``. It catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS.
+The same run gives zero DRC errors in both decks and an LVS match of 735 devices and 9 ports against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``. It catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS.
 
 The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The specification row is the cascode gate when ready rises, between 1.55 V and 1.78 V. Figures of the extracted macro from the same run:
 
