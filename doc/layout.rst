@@ -130,6 +130,8 @@ With the previous pass gate and a 7.8 um first pfet in driver_pre, the same benc
 
 We reran the bench's tt deck with the extracted netlist edited. Each fF from drv_in to ground takes 0.13 points off the duty cycle, 0.05 points off the PAE and 0.027 points off the turn-on loss, so 1 fF less on drv_in would gain PAE but put the turn-on loss over its limit. Taking the 4.3 fF that rf_in gained off it again changed no figure.
 
+In power-down, ``signoff sim signoff/jestx.toml pa_powerdown --corner ff_hot --samples 0`` on the extracted macro gives 0.43 uA of supply current and 15.3 uW from the running RF source, with drv_in held at 0.13 V.
+
 Before the growth the bench gave a duty cycle of 50.6% at tt and 53.8% at ss_hot, 10.86 dBm, 35.43% and -9.3 dBm of input power at tt. With driver_pre in the power column it gave 47.9%, 53.6%, 10.52 dBm, 33.75% and -6.5 dBm.
 
 Sequencer keep-out
