@@ -55,7 +55,7 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - S2
      - A 14 ohm input clamp shorts the running 50 ohm source in power-down and takes about 25 mW from it.
      - defeats power-down at SoC level
-     - The input clamp is a CMOS pass gate in series, open when drive_en is low, with a small pull-down on the driver side. pa_powerdown prints the source's power and mean current in power-down, and the project row pd_source_power holds the power under 20 uW.
+     - The input clamp is a pass gate in series, open when drive_en is low, with a small pull-down on the driver side. Its PMOS sits in an n-well on rf_in, and its gate follows rf_in whenever the gate is open, so the source is also blocked while the supplies ramp (doc/powerup.rst). pa_powerdown prints the source's power and mean current in power-down, and the project row pd_source_power holds the power under 20 uW.
      - pa_powerdown at ff_hot
    * - S3
      - pout, pae, h2 and h3 are judged on the extracted core in the specification, yet no extracted run was tied to them, and a drawn block would drop its wire loads.
@@ -90,7 +90,7 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - D6
      - pa_powerdown's pin currents move with the time step.
      - an unstable figure for pd_current
-     - pa_powerdown runs at a fixed step of a 25th of the RF period and averages over 61 whole periods (25 ns) with the RF source running (600 to 625 ns) and again after it stops (650 to 675 ns). It prints each pin's current (stage, driver, bias and clamps, sequencer) in both windows. At ff_hot on the extracted core with the routed sequencer, the total is 0.419 uA running and 0.306 uA stopped, against 0.432 and 0.319 uA at a step four times finer; no pin returns current, and the driver's pin still moves by 12 nA with the step (doc/failures/powerdown_transistor_sequencer.md).
+     - pa_powerdown runs at a fixed step of a 25th of the RF period and averages over 61 whole periods (25 ns) with the RF source running (600 to 625 ns) and again after it stops (650 to 675 ns). It prints each pin's current in both windows (stage, driver, and vdd_aux, which also feeds the sequencer inside the macro). At ff_hot on the extracted core with the routed sequencer, the total is 0.419 uA running and 0.306 uA stopped, against 0.432 and 0.319 uA at a step four times finer; no pin returns current, and the driver's pin still moves by 12 nA with the step (doc/failures/powerdown_transistor_sequencer.md).
      - pa_powerdown at ff_hot, pd_current
    * - E1
      - Probes of v(xdut.xcore.xstage.mid) are lost once pa_core is flat.
@@ -115,5 +115,30 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - E5
      - Yosys's write_spice gets the kit cells' port order wrong.
      - pa_powerdown would measure a miswired sequencer
-     - ``make seq-flow`` writes the routed sequencer with OpenROAD's write_cdl and the kit's CDL (the flow's own target for 6_final.cdl), and ``jestx.flowreport ports`` checks that every kit cell it instantiates has the port order of the kit's spice netlist before pa_powerdown includes it. pa_powerdown powers it from the macro's supply through its own sense source, clock stopped in OFF.
+     - ``make seq-flow`` writes the routed sequencer with OpenROAD's write_cdl and the kit's CDL (the flow's own target for 6_final.cdl), and ``jestx.flowreport ports`` checks that every kit cell it instantiates has the port order of the kit's spice netlist before pa_powerdown includes it. pa_powerdown now simulates jestx_macro's extraction, in which the routed sequencer is drawn beside the core and fed from vdd_aux, clock stopped in OFF.
      - ``make seq-flow``, pa_powerdown at ff_hot, pd_current
+   * - F1
+     - The planted pass-gate fault patched pa.spice's xcore line, which no longer carries the controls once the enable inverters are inside pa_core, and pa_powerdown's routed sequencer was a netlist beside the core.
+     - SIGNOFF FAIL after the move; one circuit fault short
+     - The second circuit fault is now a slip in the output network, which pa_steady simulates from its netlist: the trap's capacitor copied from the resonator's line (tests/faults/trap_capacitor_copied.patch), caught by the pae row. jestx_macro is listed with its layout in signoff/jestx.toml, and pa_powerdown instantiates it with the output network, so its sequencer is the extracted layout. pd_current on the extracted macro is FIG_PD uA at ff_hot.
+     - the faults check of jestx.toml; pa_powerdown at ff_hot
+   * - F2
+     - A switch ground apart from vss shares the p-substrate with every tap and extracts as one net; a shared ground leaves the package's inductance in the switch's return.
+     - both drawn cells fail LVS, or the package margin is unfounded
+     - One vss net. The switch's source bus is brought out on metal5 as three 10 um pins on the east edge, and pa_package puts one 1 nH, 0.1 ohm bond on each pin as drawn (one on vdd_drv, vdd_aux and rf_in too). With those bonds the worst corner gives FIG_PKG_POUT dBm and FIG_PKG_PAE% PAE, so no separate vss_sw was needed.
+     - LVS of pa_core.toml and jestx_macro.toml; pa_package at every corner, package_pout and package_pae
+   * - F3
+     - The low power level sized at tt falls about 3 dB at ss_hot.
+     - blocks a low-level row at ss_hot
+     - Belongs to the second power level, not built yet.
+     - not built yet
+   * - F4
+     - Splitting only driver_out's last inverter saves half the driver's power and fights its new clamp.
+     - blocks the low-level PAE row
+     - Belongs to the second power level, not built yet.
+     - not built yet
+   * - F5
+     - The macro's additions (ramp and package benches, the grown core's devices, the flat sequencer) push CI past 30 minutes.
+     - misses the 30-minute aim
+     - The ramp bench is ``make powerup``, outside CI, with its results in doc/powerup.rst. The macro's own row comes from macro_wake, which runs no RF. The decoupling is ten devices of 100 um, so the grown core extracts to 51 devices. The low level's benches belong to the second power level and are not built yet. CI took FIG_CI s (doc/cpu_budget.rst).
+     - the CI wall time in doc/cpu_budget.rst

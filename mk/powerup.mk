@@ -6,9 +6,8 @@ POWERUP_CORNERS := ss_cold,ff_hot
 
 # SUPPLY RAMP, OUTSIDE CI
 # The ramp bench is listed in its own configuration beside it, since CI runs every configuration in signoff/.
-# pa_core is simulated from its schematic while its layout is redrawn.
 powerup: netlists seq-flow
 	rm -rf $(POWERUP_RUNS)
-	$(SIGNOFF) sim $(POWERUP_CONFIG) pa_powerup --corner $(POWERUP_CORNERS) --schematic -j 2 \
+	$(SIGNOFF) sim $(POWERUP_CONFIG) pa_powerup --corner $(POWERUP_CORNERS) -j 2 \
 	  --out $(POWERUP_RUNS)
 	$(PYTHON) -m jestx.powerup $(POWERUP_RUNS) doc/powerup_figures.rst
