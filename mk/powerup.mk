@@ -6,7 +6,7 @@ POWERUP_CORNERS := ss_cold,ff_hot
 
 # SUPPLY RAMP, OUTSIDE CI
 # The ramp bench is listed in its own configuration beside it, since CI runs every configuration in signoff/.
-powerup: netlists seq-flow
+powerup: netlists layout seq-flow
 	rm -rf $(POWERUP_RUNS)
 	$(SIGNOFF) sim $(POWERUP_CONFIG) pa_powerup --corner $(POWERUP_CORNERS) -j 2 \
 	  --out $(POWERUP_RUNS)
