@@ -8,52 +8,116 @@ Block diagram
 
 ::
 
-               drive_en   gate_en    bias_en           pa_seq (32 MHz)
-                  |          |          |
-   rf_in --[pass gate]--[driver_pre]--[driver_out]--gate--[switch_stage]--drain--[output_network]--rf_out
-      50 ohm   |                                     |          |  cg            feed coil to vdd,
-               +--[pd_clamps]------------------------+          +--[cascode_bias]   series resonator,
-                  pass gate, drv_in pull-down,                     res_high_po,     L-match with trap
-                  gate clamp, bias header                          diode reference, 10 pF MIM
-               |<------------------- pa_core ------------------------->|
+                        clk  rst_n  en    ready
+                         |     |     |      |
+               +---------+-----+-----+------+----------------------------------------------+
+               |  pa_seq (32 MHz)  --> bias_en, gate_en, drive_en                          |
+               |                          |     enable inverters, sky130_fd_sc_hd__inv_2   |
+   rf_in ------+--[pass gate]--[driver_pre]--[driver_out]--gate--[switch_stage]--+---------+-- drain --[output_network]-- rf_out
+      50 ohm   |     |                            |          |  cg               |         |   feed coil to vdd,
+               |  [pd_clamps]---------------------+          +--[cascode_bias]   |         |   series resonator,
+               |  pass gate on an n-well of rf_in,              res_high_po,       |         |   L-match with trap
+               |  drv_in pull-down, gate clamp, bias header     diode reference   |         |   (off the macro)
+               |  10 pF MOS on vdd_drv, 10 pF MOS on vdd_aux                      |         |
+               |<------------------------------ pa_core ------------------------->|         |
+               +--------------------------------- jestx_macro ------------------------------+
 
-Ports
------
+Pins
+----
+
+jestx_macro is the hard macro, 189.0 um by 105.9 um. Its abstract, ``build/layout/jestx_macro.lef``, is written by Magic from the drawn macro (``make layout``): every pin on its own metal, all other metal an obstruction.
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Pin
      - Direction
+     - Metal, edge
      - Function
    * - rf_in
      - input
+     - metal5, north
      - 1.8 V square wave at 2.44 GHz from a 50 ohm source, 40 ps edges
-   * - rf_out
+   * - drain
      - output
-     - into 50 ohm
-   * - bias_en, gate_en, drive_en
+     - metal5, north
+     - switch drain, to the off-chip feed coil and series resonator
+   * - clk
      - input
-     - enables from pa_seq, active high
-   * - vdd
-     - supply
-     - switch stage, through the feed coil
+     - metal3, east
+     - sequencer clock, 32 MHz
+   * - en
+     - input
+     - metal3, east
+     - packet enable, active high
+   * - rst_n
+     - input
+     - metal2, south
+     - sequencer reset, active low, asynchronous
+   * - ready
+     - output
+     - metal2, south
+     - high once the drive is released
    * - vdd_drv
      - supply
+     - metal5, south
      - driver chain
    * - vdd_aux
      - supply
-     - bias, clamps and enable inverters
+     - metal5, south
+     - sequencer, bias, clamps and enable inverters
    * - vss
      - ground
-     -
+     - metal5, east, three pins
+     - one ground net, the switch's source bus brought out for three bonds
 
-pa_seq has the ports clk (32 MHz), rst_n (active low, asynchronous), en, bias_en, gate_en, drive_en and ready, and is supplied from vdd_aux.
+The switch stage's supply, vdd, is not a macro pin: it reaches the drain through the off-chip feed coil.
 
 Supplies
 --------
 
-Every supply is 1.7 to 1.9 V, over -40 to 85 C. Each of vdd and vdd_drv carries 10 pF of MIM decoupling inside pa. At tt on the extracted core (pa_steady) the switch stage takes 26.3 mW, the driver 7.7 mW, and the bias, clamps and inverters 0.05 mW.
+Every supply is 1.7 to 1.9 V, over -40 to 85 C. vdd_drv and vdd_aux each carry 10 pF of MOS decoupling inside the macro (five nfet_01v8 of 100 um by 2.5 um), drawn under the cascode gate's bypass MIM. The feed coil's supply needs 10 pF on the board side of the coil. At tt on the extracted core (pa_steady) the switch stage takes 26.3 mW, the driver 7.8 mW, and the bias, clamps and enable inverters 0.05 mW.
+
+Package
+-------
+
+pa_steady and pa_wakeup drive the macro's pins from ideal supplies and ground. The package rows (package_pout and package_pae) assume one bond of 1 nH and 0.1 ohm on each of vdd_drv, vdd_aux and rf_in, and one on each of the three vss pins, with no mutual inductance between bonds. The drain's bond is taken as part of the feed coil and resonator, which both land on the drain pad. The package bench (pa_package, extracted core) runs pa_steady's measurement with exactly these bonds, the supply decoupled and the RF source and load returned on the board's ground. In the CI run of commit 09715da it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output power
+     - PAE
+     - Ground bounce, peak to peak
+     - Thin-oxide drain-source peak, from the macro's vss
+   * - tt
+     - 10.65 dBm
+     - 35.6%
+     - 0.26 V
+     - 0.99 V
+   * - ss_cold
+     - 10.29 dBm
+     - 36.9%
+     - 0.24 V
+     - 0.80 V
+   * - ss_hot
+     - 9.10 dBm
+     - 29.8%
+     - 0.20 V
+     - 0.83 V
+   * - ff_hot
+     - 11.06 dBm
+     - 33.3%
+     - 0.32 V
+     - 1.16 V
+
+The three vss bonds cost no output power at ss_hot (9.06 dBm with ideal pins), so the switch needs no ground of its own.
+
+Power-up
+--------
+
+While the supplies ramp, the enable inverters cannot yet hold the clamps. The input pass gate's PMOS therefore sits in an n-well of its own on rf_in, with its gate driven from rf_in whenever the pass gate is open, so the running RF source is blocked at every supply level and no junction of rf_in reaches a supply. The supply-ramp bench (``make powerup``, outside CI, doc/powerup.rst) ramps every supply from 0 to vdd in 1 us with the RF source running and the sequencer in reset. On the extracted core at ss_cold and ff_hot no pin draws more than 37 uA averaged over 25 ns, about twice the ramp's own charging of the decoupling, and no pin returns current to its supply. The switch gate still rises to 1.09 V at ss_cold and 0.62 V at ff_hot while the sequencer's enables, held in reset at a low supply, stand part-way up; the bias header is off, so the stage draws no current and the thin-oxide drain stays under 0.16 V.
 
 Enable sequence
 ---------------
@@ -102,6 +166,6 @@ Figures and area
 
 .. include:: datasheet_figures.rst
 
-The core's layout (layout/pa_core.tcl, 166.4 um by 105.9 um; doc/layout.rst):
+The macro's layout (layout/jestx_macro.tcl: pa_core and the routed pa_seq, 189.0 um by 105.9 um; doc/layout.rst):
 
-.. image:: pa_core_layout.png
+.. image:: jestx_macro_layout.png

@@ -120,12 +120,12 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - F1
      - The planted pass-gate fault patched pa.spice's xcore line, which no longer carries the controls once the enable inverters are inside pa_core, and pa_powerdown's routed sequencer was a netlist beside the core.
      - SIGNOFF FAIL after the move; one circuit fault short
-     - The second circuit fault is now a slip in the output network, which pa_steady simulates from its netlist: the trap's capacitor copied from the resonator's line (tests/faults/trap_capacitor_copied.patch), caught by the pae row. jestx_macro is listed with its layout in signoff/jestx.toml, and pa_powerdown instantiates it with the output network, so its sequencer is the extracted layout. pd_current on the extracted macro is FIG_PD uA at ff_hot.
+     - The second circuit fault is now a slip in the output network, which pa_steady simulates from its netlist: the trap's capacitor copied from the resonator's line (tests/faults/trap_capacitor_copied.patch), caught by the pae row. jestx_macro is listed with its layout in signoff/jestx.toml, and pa_powerdown instantiates it with the output network, so its sequencer is the extracted layout. pd_current on the extracted macro is 0.432 uA at ff_hot.
      - the faults check of jestx.toml; pa_powerdown at ff_hot
    * - F2
      - A switch ground apart from vss shares the p-substrate with every tap and extracts as one net; a shared ground leaves the package's inductance in the switch's return.
      - both drawn cells fail LVS, or the package margin is unfounded
-     - One vss net. The switch's source bus is brought out on metal5 as three 10 um pins on the east edge, and pa_package puts one 1 nH, 0.1 ohm bond on each pin as drawn (one on vdd_drv, vdd_aux and rf_in too). With those bonds the worst corner gives FIG_PKG_POUT dBm and FIG_PKG_PAE% PAE, so no separate vss_sw was needed.
+     - One vss net. The switch's source bus is brought out on metal5 as three 10 um pins on the east edge, and pa_package puts one 1 nH, 0.1 ohm bond on each pin as drawn (one on vdd_drv, vdd_aux and rf_in too). With those bonds the worst corner gives 9.10 dBm and 29.8% PAE (ss_hot, against 9.06 dBm and 29.3% with ideal pins), so no separate vss_sw was needed.
      - LVS of pa_core.toml and jestx_macro.toml; pa_package at every corner, package_pout and package_pae
    * - F3
      - The low power level sized at tt falls about 3 dB at ss_hot.
@@ -140,5 +140,5 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - F5
      - The macro's additions (ramp and package benches, the grown core's devices, the flat sequencer) push CI past 30 minutes.
      - misses the 30-minute aim
-     - The ramp bench is ``make powerup``, outside CI, with its results in doc/powerup.rst. The macro's own row comes from macro_wake, which runs no RF. The decoupling is ten devices of 100 um, so the grown core extracts to 51 devices. The low level's benches belong to the second power level and are not built yet. CI took FIG_CI s (doc/cpu_budget.rst).
+     - The ramp bench is ``make powerup``, outside CI, with its results in doc/powerup.rst. The macro's own row comes from macro_wake, which runs no RF. The decoupling is ten devices of 100 um, so the grown core extracts to 53 devices. The low level's benches belong to the second power level and are not built yet. The CI run of commit 09715da took 1257 s on 8 cores (doc/cpu_budget.rst).
      - the CI wall time in doc/cpu_budget.rst

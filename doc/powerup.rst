@@ -59,7 +59,7 @@ The bench runs outside CI, at ss_cold and ff_hot::
 
     make powerup
 
-It needs the routed sequencer (``make seq-flow``, about 80 s) and takes about 8 minutes on 2 cores. benches/pa_powerup.toml includes signoff/jestx.toml and adds the bench, and is kept out of signoff/, because CI runs every configuration there. pa_core is simulated from its schematic while its layout is redrawn. The target writes the table below into doc/powerup_figures.rst.
+It needs the routed sequencer (``make seq-flow``, about 80 s) and the layout, and takes about 15 minutes on 2 cores. benches/pa_powerup.toml includes signoff/jestx.toml and adds the bench, and is kept out of signoff/, because CI runs every configuration there. pa_core is simulated from its extraction (capacitance only), and the sequencer from its routed CDL. The target writes the table below into doc/powerup_figures.rst.
 
 Results
 -------
@@ -70,5 +70,5 @@ No pin draws more than the ramp's own charging current plus a few tens of microa
 
 Two figures are misses against what the circuit should do:
 
-- The switch gate still rises during the ramp, to about 0.6 V at ff_hot (vdd 0.6 V) and 1.07 V at ss_cold (vdd 1.04 V). A wider pull-down on drv_in (2 and 4 um) left both peaks unchanged, so they do not come through the input path. At ss_cold the sequencer, held in reset, lifts drive_en and gate_en to 0.56 V at 595 ns (vdd 1.0 V, seen in a probe run of the same deck), which leaves gate_clamp at 0.66 V, and the old pass gate shows the same peak (1.03 V). The cascode gate is at 0 V, because the bias header is off, so the stage draws no current and the thin-oxide drain (mid) stays under 0.06 V.
-- drv_in reaches 1.0 V at ff_hot in the first RF period, with every supply still at 0 V. The n-well of M2 couples the rf_in edges into drv_in, which nothing holds before vdd_aux rises.
+- The switch gate still rises during the ramp, to 0.62 V at ff_hot and 1.09 V at ss_cold on the extraction (1.07 V on the schematic, at vdd 1.04 V). A wider pull-down on drv_in (2 and 4 um) left both peaks unchanged, so they do not come through the input path. At ss_cold the sequencer, held in reset, lifts drive_en and gate_en to 0.56 V at 595 ns (vdd 1.0 V, seen in a probe run of the same deck), which leaves gate_clamp at 0.66 V, and the old pass gate shows the same peak (1.03 V). The cascode gate is at 0 V, because the bias header is off, so the stage draws no current and the thin-oxide drain (mid) stays under 0.16 V.
+- drv_in reaches 1.09 V at ff_hot in the first RF period, with every supply still at 0 V. The n-well of M2 couples the rf_in edges into drv_in, which nothing holds before vdd_aux rises.
