@@ -406,7 +406,7 @@ The macro's box is the core's, 189.01 um by 105.94 um (jestx_macro.area_um2 = 20
 
 The same run gives zero DRC errors in both decks and an LVS match of 735 devices and 9 ports against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``. It catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS.
 
-The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The specification row is the cascode gate when ready rises, between 1.55 V and 1.78 V. Figures of the extracted macro from the same run:
+The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The project row is the cascode gate when ready rises, between 1.55 V and 1.78 V. Figures of the extracted macro from the same run:
 
 .. list-table::
    :header-rows: 1

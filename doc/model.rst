@@ -27,10 +27,10 @@ No figure of an earlier run is typed into the model. ``jestx/modelbench.py`` run
    * - Parameter
      - Bench
      - Circuit
-   * - Ron at 0.1 V, I_on(v) from 0 to vdd, q(v) from a 0 to 7 V ramp at 50 V/ns, gate edges, drv_mid to gate delay, driver_out's power
+   * - Ron at 0.1 V, I_on(v) from 0 to vdd, q(v) from a 0 to 7 V ramp at 50 V/ns, gate edges, delay from the RF source to the gate, the whole driver's power
      - core_block, at vdd and 50 mV either side
      - pa_core extracted
-   * - Duty cycle, driver_pre's power and delay, input power
+   * - Duty cycle, input power
      - driver_block, at vdd and 50 mV either side
      - schematics with wire loads
    * - Conductance against gate voltage (shape only)
@@ -44,7 +44,7 @@ No figure of an earlier run is typed into the model. ``jestx/modelbench.py`` run
      - cascode_bias and pd_clamps schematics
    * - Input noise and edge slope at the threshold
      - driver_noise
-     - driver_pre and pa_core extracted
+     - pa_core extracted, driver_pre inside it
 
 The ramp measures q(v) at speed because mid, under the cascode, charges only while the cascode conducts. Its small-signal capacitance at a DC bias is 1.78 pF at 0.25 V, where mid follows the drain, against 0.45 pF at vdd. The stack's current saturates near 45 mA at tt, close to the 40 mA peak of the class-E cycle, so Ron alone overstates the output by 0.6 dB.
 
