@@ -8,9 +8,10 @@ doc/powerup.rst includes. A corner whose log lacks a figure stops the script.
 import argparse
 import datetime
 import os
-import re
 import subprocess
 import sys
+
+from . import model
 
 
 CORNERS = ["ss_cold", "ff_hot"]
@@ -30,25 +31,19 @@ FIGURES = [
     ("vmid_peak_v", "V", "Thin-oxide drain (mid), peak"),
 ]
 
-# "name = 1.234" as echo prints it, or "name = 1.234e+00 at= ..." as meas does.
-LINE = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>[-+0-9.eE]+)")
-
 
 class PowerupError(Exception):
     pass
 
 
 def read_figures(path):
-    values = {}
+    """Every figure of the table from one corner's log, as the model reads its benches."""
     with open(path) as handle:
-        for line in handle:
-            match = LINE.match(line.strip())
-            if match:
-                values[match["name"]] = float(match["value"])
-    missing = [name for name, _, _ in FIGURES if name not in values]
-    if missing:
-        raise PowerupError("%s holds no %s" % (path, ", ".join(missing)))
-    return values
+        text = handle.read()
+    try:
+        return model.read_figures(text, [name for name, _, _ in FIGURES], path)
+    except model.ModelError as error:
+        raise PowerupError(str(error))
 
 
 def main(argv=None):
