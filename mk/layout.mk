@@ -30,4 +30,4 @@ layout-png: $(LAYOUT_DIR)/pa_core.gds $(LAYOUT_DIR)/jestx_macro.gds
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/jestx_macro.gds doc/jestx_macro_layout.png
 
 # signoff/pa_core.toml judges the drawn core, signoff/jestx_macro.toml the macro
-signoff: layout build/lvs/jestx_macro.spice
+signoff: layout
