@@ -27,23 +27,23 @@ von on_src 0 0
 ron on_src bias_on 1k
 
 * INPUT CLAMP WITH THE DRIVER AS ITS LOAD
-x1 rf_in drv_in gate bias_top1 in_pass in_clamp gate_clamp bias_off vdd_clp 0 pd_clamps
+x1 rf_in drv_in gate gate_small bias_top1 in_pass in_clamp gate_clamp gate_clamp bias_off vdd_clp 0 pd_clamps
 x2 drv_in pre_out vdd_drv 0 driver_pre
-x3 pre_out gate vdd_drv 0 driver_out
-xstage1 gate vdd_clp vdd_clp 0 mid1 trim1 switch_stage
+x3 pre_out 0 gate gate_small vdd_drv 0 driver_out
+xstage1 gate gate_small vdd_clp vdd_clp 0 mid1 trim1 switch_stage
 rbranch1 bias_top1 0 18k
 
 * GATE CLAMP ALONE, SWITCH DRAIN SWINGING
 * The driver is left out so that the clamp alone holds the gate against the drain-gate charge.
-x4 idle_in idle_drv gate2 bias_top2 in_pass in_clamp gate_clamp bias_on vdd_clp 0 pd_clamps
+x4 idle_in idle_drv gate2 gate2_small bias_top2 in_pass in_clamp gate_clamp gate_clamp bias_on vdd_clp 0 pd_clamps
 ridle idle_in 0 1k
 * The switch's own drain (mid) is driven through its port.
-xstage2 gate2 vdd_clp vdd_clp 0 mid2 trim2 switch_stage
+xstage2 gate2 gate2_small vdd_clp vdd_clp 0 mid2 trim2 switch_stage
 vsw2 mid2 0 sin(0.4 0.4 {freq})
 ibranch bias_top2 0 100u
 
 * HEADER OFF INTO A GROUNDED BRANCH
-x5 idle_in idle_drv3 idle_gate3 bias_top3 in_pass in_clamp gate_clamp bias_off vdd_clp 0 pd_clamps
+x5 idle_in idle_drv3 idle_gate3 idle_gate3_small bias_top3 in_pass in_clamp gate_clamp gate_clamp bias_off vdd_clp 0 pd_clamps
 vbranch bias_top3 0 0
 
 .tran 1p {25/freq} 0 2p

@@ -9,8 +9,12 @@ vref ref 0 {vdd}
 vfreq rate 0 {freq}
 
 * CONTROLS
-* Every enable high: header on, pass gate open, clamps released.
+* Every enable high: header on, pass gate open, clamps released. level 1 turns the main
+* segment on too (the high level), level 0 leaves only the small one.
+.param level=1
 ven en 0 {vdd}
+vseg seg_en 0 {vdd*level}
+vlevel level_flag 0 {level}
 
 * DRIVE
 * The RF source of the specification, 1.8 V with 40 ps edges behind 50 ohm, through the
@@ -20,7 +24,7 @@ rrf rf_src rf_in 50
 
 * CORE UNDER TEST
 vdrain drain 0 dc 0.1 ac 1
-x1 rf_in drain en en en vdd vdd_drv 0 gate cg mid trim drv_in pa_core
+x1 rf_in drain en en en seg_en vdd vdd_drv 0 gate gate_small cg mid trim drv_in pa_core
 
 .control
 set num_threads=1
@@ -50,8 +54,13 @@ let cd = -imag(i(vdrain)) / (2 * pi * 2.44e9) * 1e12
 echo "cdrain_pf = $&cd"
 
 * GATE DRIVE
-save v(gate) v(rf_src) v(ref) v(rate) i(vdrv)
+* At the low level the main segment's gate is clamped, so the small one's is timed.
+save v(gate) v(gate_small) v(level_flag) v(rf_src) v(ref) v(rate) i(vdrv)
 tran 1p $tend_sim 0 1p
+let switch_gate = v(gate)
+if v(level_flag)[0] < 0.5
+  let switch_gate = v(gate_small)
+end
 let period = 1/v(rate)[0]
 let tstart = 8*period
 let tstop = 18*period
@@ -64,15 +73,15 @@ let falls = 0
 let delays = 0
 let count = 1
 while count <= 10
-  meas tran up when v(gate)=$&vhalf rise=$&count td=$&tstart > /dev/null
-  meas tran down when v(gate)=$&vhalf fall=1 td=$&up > /dev/null
+  meas tran up when switch_gate=$&vhalf rise=$&count td=$&tstart > /dev/null
+  meas tran down when switch_gate=$&vhalf fall=1 td=$&up > /dev/null
   let before = up - period
   meas tran src_up when v(rf_src)=0.9 rise=1 td=$&before > /dev/null
   let delays = delays + up - src_up
   let before = up - period/4
-  meas tran rise_time trig v(gate) val=$&vlow rise=1 td=$&before targ v(gate) val=$&vhigh rise=1 td=$&before > /dev/null
+  meas tran rise_time trig switch_gate val=$&vlow rise=1 td=$&before targ switch_gate val=$&vhigh rise=1 td=$&before > /dev/null
   let before = down - period/4
-  meas tran fall_time trig v(gate) val=$&vhigh fall=1 td=$&before targ v(gate) val=$&vlow fall=1 td=$&before > /dev/null
+  meas tran fall_time trig switch_gate val=$&vhigh fall=1 td=$&before targ switch_gate val=$&vlow fall=1 td=$&before > /dev/null
   let rises = rises + rise_time
   let falls = falls + fall_time
   let count = count + 1

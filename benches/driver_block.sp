@@ -26,14 +26,15 @@ rclamp clamp_src in_clamp 1k
 vgclamp gclamp_src 0 {vdd*powerdown}
 rgclamp gclamp_src gate_clamp 1k
 vbias bias_src 0 {vdd*powerdown}
+vseg seg_en 0 {vdd*(1-powerdown)}
 rbias bias_src bias_en_b 1k
 
 * DEVICE UNDER TEST
-x1 rf_in drv_in gate bias_top in_pass in_clamp gate_clamp bias_en_b vdd_clp 0 pd_clamps
+x1 rf_in drv_in gate gate_small bias_top in_pass in_clamp gate_clamp gate_clamp bias_en_b vdd_clp 0 pd_clamps
 * driver_pre has a sense source of its own, so its share of the driver's power is printed
 vsense_pre vdd_drv vdd_pre 0
 x2 drv_in pre_out vdd_pre 0 driver_pre
-x3 pre_out gate vdd_drv 0 driver_out
+x3 pre_out seg_en gate gate_small vdd_drv 0 driver_out
 
 * SWITCH STAGE AS THE LOAD
 * The stage runs into its own output network and 50 ohm, so the gate sees the
@@ -41,7 +42,7 @@ x3 pre_out gate vdd_drv 0 driver_out
 vpa supply_pa 0 {vdd}
 rpa supply_pa vdd_pa 0.1
 xbias_load bias_top cg 0 cascode_bias
-xstage gate cg drain 0 mid trim switch_stage
+xstage gate gate_small cg drain 0 mid trim switch_stage
 xnet drain rf_out vdd_pa 0 output_network
 rload rf_out 0 50
 

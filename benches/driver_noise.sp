@@ -19,7 +19,7 @@ vbias bias_en 0 0
 vdrain drain 0 {vdd}
 
 * CORE, ITS DRIVER TAKING THE SOURCE
-xcore rf_in drain bias_en en en vdd vdd_drv 0 gate cg mid trim drv_in pa_core
+xcore rf_in drain bias_en en en en vdd vdd_drv 0 gate gate_small cg mid trim drv_in pa_core
 
 * POLY RESISTOR NOISE CHECK
 * res_high_po carries the bias reference. Its noise is compared with 4kTR.

@@ -41,7 +41,7 @@ vrf rf_src 0 pulse(0 1.8 0 40p 40p {period/2-40p} {period})
 rrf rf_src rf_pad 50
 
 * MACRO, ENABLES HIGH
-xcore rf_in drain vdd_aux vdd_aux vdd_aux vdd_aux vdd_drv vss gate cg mid trim drv_in pa_core
+xcore rf_in drain vdd_aux vdd_aux vdd_aux vdd_aux vdd_aux vdd_drv vss gate gate_small cg mid trim drv_in pa_core
 
 * OUTPUT NETWORK AND LOAD ON THE BOARD
 xnet drain rf_out vdd_stage 0 output_network

@@ -6,6 +6,10 @@ jestx pa_steady: enables high from the operating point, 88 periods to settle, 32
 
 .param f0=2.44e9 period={1/f0}
 
+* POWER LEVEL
+* level 1 is the high level, both switch segments; level 0 leaves the main segment off.
+.param level=1
+
 * SUPPLY
 * One 0.1 ohm source; the sense sources split its current into the three supply pins.
 vsupply supply_src 0 {vdd}
@@ -19,12 +23,14 @@ vrf rf_src 0 pulse(0 1.8 0 40p 40p {period/2-40p} {period})
 rrf rf_src rf_in 50
 
 * AMPLIFIER AND LOAD
-xdut rf_in rf_out vdd_aux vdd_aux vdd_aux vdd_stage vdd_drv vdd_aux 0 pa
+eseg seg_en 0 vdd_aux 0 {level}
+vlevel level_flag 0 {level}
+xdut rf_in rf_out vdd_aux vdd_aux vdd_aux seg_en vdd_stage vdd_drv vdd_aux 0 pa
 rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(xdut.gate) v(rf_out) v(rf_in) i(vrf) v(vsup) i(vsense_drv) i(vsense_stage) i(vsense_aux)
+save v(xdut.gate) v(xdut.gate_small) v(level_flag) v(rf_out) v(rf_in) i(vrf) v(vsup) i(vsense_drv) i(vsense_stage) i(vsense_aux)
 + v(xdut.mid) v(xdut.drain) v(xdut.trim) v(xdut.xnet.res_c) v(xdut.xnet.match) v(xdut.xnet.trap_c)
 + i(l.xdut.xnet.lfeed) i(l.xdut.xnet.lres)
 + @r.xdut.xnet.rfeed[p] @r.xdut.xnet.rres[p] @r.xdut.xnet.rser[p] @r.xdut.xnet.rtrap[p]
@@ -46,7 +52,12 @@ meas tran vsup_avg avg v(vsup) from=$&window_start > /dev/null
 * DRAIN AT SWITCH TURN-ON
 * Taken at the last rise of the switch gate through 0.5 V, near the switch threshold.
 * The slope ratio is the drain's slope there over its steepest fall: 0 is zero slope.
-meas tran t_turn_on when v(xdut.gate)=0.5 rise=last > /dev/null
+* At the low level the main segment's gate is clamped, so the small one's is taken.
+let switch_gate = v(xdut.gate)
+if v(level_flag)[0] < 0.5
+  let switch_gate = v(xdut.gate_small)
+end
+meas tran t_turn_on when switch_gate=0.5 rise=last > /dev/null
 meas tran vdrain_turn_on_v find v(xdut.drain) at=t_turn_on
 meas tran vmid_turn_on_v find v(xdut.mid) at=t_turn_on
 let dvdrain = deriv(v(xdut.drain))

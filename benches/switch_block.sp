@@ -6,12 +6,12 @@ vsupply vsup 0 {vdd}
 xbias vsup cg 0 cascode_bias
 vgate gate 0 {vdd}
 vdrain drain 0 0.1
-xstage gate cg drain 0 mid trim switch_stage
+xstage gate gate cg drain 0 mid trim switch_stage
 
 * OFF STACK FOR THE DRAIN CAPACITANCE
 voff gate_off 0 0
 vdrain_off drain_off 0 dc {vdd} ac 1
-xstage_off gate_off cg drain_off 0 mid_off trim_off switch_stage
+xstage_off gate_off gate_off cg drain_off 0 mid_off trim_off switch_stage
 
 .control
 set num_threads=1

@@ -5,13 +5,16 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -300 -250 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -300 -210 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -300 -170 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} -300 -130 0 0 {name=p4 lab=vss}
+C {devices/ipin.sym} -300 -220 0 0 {name=p2 lab=seg_en}
+C {devices/opin.sym} -300 -190 0 0 {name=p3 lab=out}
+C {devices/opin.sym} -300 -160 0 0 {name=p4 lab=out_small}
+C {devices/iopin.sym} -300 -130 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vss}
+T {MAIN BRANCH} 0 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=M2
-W=54
+W=42
 L=0.15
-nf=12
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -22,8 +25,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 60 -30 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l102 lab=in}
+C {devices/lab_pin.sym} 60 30 0 1 {name=l103 lab=mid}
+C {devices/lab_pin.sym} 60 0 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=M5
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 -30 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l106 lab=seg_en}
+C {devices/lab_pin.sym} 260 30 0 1 {name=l107 lab=mid}
+C {devices/lab_pin.sym} 260 0 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 160 0 0 {name=M1
-W=18
+W=20
 L=0.15
 nf=4
 mult=1
@@ -36,46 +61,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 60 30 60 80 {}
-N 60 80 60 130 {}
-N 60 80 200 80 {}
-N 20 0 20 80 {}
-N 20 80 20 160 {}
-N -40 80 20 80 {}
-C {devices/lab_pin.sym} -40 80 0 0 {name=l5 lab=in}
-C {devices/lab_pin.sym} 200 80 0 1 {name=l6 lab=mid}
-N 60 -30 60 -60 {}
-C {devices/lab_pin.sym} 60 -60 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 60 0 0 1 {name=l8 lab=vdd}
-N 60 190 60 220 {}
-C {devices/lab_pin.sym} 60 220 0 1 {name=l9 lab=vss}
-C {devices/lab_pin.sym} 60 160 0 1 {name=l10 lab=vss}
-T {3x N, rise and fall of the
-stage-4 input matched} -290 -50 0 0 0.25 0.25 {}
-T {3x stage 2} -290 190 0 0 0.25 0.25 {}
-C {devices/capa.sym} 200 110 0 0 {name=CW1 lvs_ignore=open
-m=1
-value=6f}
-C {devices/lab_pin.sym} 200 140 0 1 {name=l11 lab=vss}
-T {40 um along the stage-4 gates at 0.15 fF/um} 260 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=M4
-W=132
-L=0.18
-nf=30
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=M3
-W=27
+C {devices/lab_pin.sym} 60 130 0 1 {name=l109 lab=mid}
+C {devices/lab_pin.sym} 20 160 0 0 {name=l110 lab=in}
+C {devices/lab_pin.sym} 60 190 0 1 {name=l111 lab=nand_tail}
+C {devices/lab_pin.sym} 60 160 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 40 320 0 0 {name=M6
+W=40
 L=0.15
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,25 +79,150 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 680 30 680 80 {}
-N 680 80 680 130 {}
-N 680 80 820 80 {}
-N 640 0 640 80 {}
-N 640 80 640 160 {}
-N 580 80 640 80 {}
-C {devices/lab_pin.sym} 580 80 0 0 {name=l12 lab=mid}
-C {devices/lab_pin.sym} 820 80 0 1 {name=l13 lab=out}
-N 680 -30 680 -60 {}
-C {devices/lab_pin.sym} 680 -60 0 1 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 680 0 0 1 {name=l15 lab=vdd}
-N 680 190 680 220 {}
-C {devices/lab_pin.sym} 680 220 0 1 {name=l16 lab=vss}
-C {devices/lab_pin.sym} 680 160 0 1 {name=l17 lab=vss}
-T {gate rise under 60 ps. Off in power-down,
-L=0.18: at 0.15 it leaks 5 uA at ff_hot} 330 -50 0 0 0.25 0.25 {}
-T {gate fall under 60 ps into 0.4 pF} 330 190 0 0 0.25 0.25 {}
-C {devices/capa.sym} 820 110 0 0 {name=CW2 lvs_ignore=open
+C {devices/lab_pin.sym} 60 290 0 1 {name=l113 lab=nand_tail}
+C {devices/lab_pin.sym} 20 320 0 0 {name=l114 lab=seg_en}
+C {devices/lab_pin.sym} 60 350 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 60 320 0 1 {name=l116 lab=vss}
+T {NAND2 on seg_en, the first inverter of the main branch. The branch is 34/45
+of the whole driver, as its segment is of the switch; the series nfets are 1.45x} -290 -50 0 0 0.25 0.25 {}
+T {seg_en pair twice the in nfet: static gate, so its width
+costs no drive power} -290 400 0 0 0.25 0.25 {}
+T {holds mid high with seg_en low,
+so out stays low under its clamp} 260 -50 0 0 0.25 0.25 {}
+C {devices/capa.sym} 400 110 0 0 {name=CW1 lvs_ignore=open
 m=1
-value=15f}
-C {devices/lab_pin.sym} 820 140 0 1 {name=l18 lab=vss}
-T {60 um of wide trunk to the switch at 0.25 fF/um} 880 100 0 0 0.25 0.25 {}
+value=6f}
+C {devices/lab_pin.sym} 400 80 0 1 {name=l117 lab=mid}
+C {devices/lab_pin.sym} 400 140 0 1 {name=l118 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=M4
+W=102
+L=0.18
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -30 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 640 0 0 0 {name=l120 lab=mid}
+C {devices/lab_pin.sym} 680 30 0 1 {name=l121 lab=out}
+C {devices/lab_pin.sym} 680 0 0 1 {name=l122 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=M3
+W=21
+L=0.15
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 130 0 1 {name=l123 lab=out}
+C {devices/lab_pin.sym} 640 160 0 0 {name=l124 lab=mid}
+C {devices/lab_pin.sym} 680 190 0 1 {name=l125 lab=vss}
+C {devices/lab_pin.sym} 680 160 0 1 {name=l126 lab=vss}
+T {gate rise under 60 ps. Off in power-down,
+L=0.18: at 0.15 it leaks 5 uA at ff_hot} 760 -50 0 0 0.25 0.25 {}
+T {gate fall under 60 ps into 0.3 pF} 760 190 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1000 110 0 0 {name=CW2 lvs_ignore=open
+m=1
+value=12f}
+C {devices/lab_pin.sym} 1000 80 0 1 {name=l127 lab=out}
+C {devices/lab_pin.sym} 1000 140 0 1 {name=l128 lab=vss}
+T {60 um of wide trunk to the switch at 0.25 fF/um} 1060 100 0 0 0.25 0.25 {}
+T {SMALL BRANCH} 0 560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 700 0 0 {name=M8
+W=12
+L=0.15
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 670 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l130 lab=in}
+C {devices/lab_pin.sym} 60 730 0 1 {name=l131 lab=mid_small}
+C {devices/lab_pin.sym} 60 700 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 40 860 0 0 {name=M7
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 830 0 1 {name=l133 lab=mid_small}
+C {devices/lab_pin.sym} 20 860 0 0 {name=l134 lab=in}
+C {devices/lab_pin.sym} 60 890 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 60 860 0 1 {name=l136 lab=vss}
+T {a third of the main branch,
+for the 55 um small segment} -290 650 0 0 0.25 0.25 {}
+T {nfets of one 4 um and one 6 um finger:
+1.5 to 3.5 um fingers abort ngspice} -290 900 0 0 0.25 0.25 {}
+C {devices/capa.sym} 400 810 0 0 {name=CW3 lvs_ignore=open
+m=1
+value=2f}
+C {devices/lab_pin.sym} 400 780 0 1 {name=l137 lab=mid_small}
+C {devices/lab_pin.sym} 400 840 0 1 {name=l138 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 660 700 0 0 {name=M10
+W=30
+L=0.18
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 670 0 1 {name=l139 lab=vdd}
+C {devices/lab_pin.sym} 640 700 0 0 {name=l140 lab=mid_small}
+C {devices/lab_pin.sym} 680 730 0 1 {name=l141 lab=out_small}
+C {devices/lab_pin.sym} 680 700 0 1 {name=l142 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 660 860 0 0 {name=M9
+W=6
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 830 0 1 {name=l143 lab=out_small}
+C {devices/lab_pin.sym} 640 860 0 0 {name=l144 lab=mid_small}
+C {devices/lab_pin.sym} 680 890 0 1 {name=l145 lab=vss}
+C {devices/lab_pin.sym} 680 860 0 1 {name=l146 lab=vss}
+C {devices/capa.sym} 1000 810 0 0 {name=CW4 lvs_ignore=open
+m=1
+value=4f}
+C {devices/lab_pin.sym} 1000 780 0 1 {name=l147 lab=out_small}
+C {devices/lab_pin.sym} 1000 840 0 1 {name=l148 lab=vss}

@@ -7,10 +7,12 @@ E {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=rf_in}
 C {devices/opin.sym} -300 -260 0 0 {name=p2 lab=drv_in}
 C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=gate}
+C {devices/iopin.sym} -300 -200 0 0 {name=p12 lab=gate_small}
 C {devices/opin.sym} -300 -180 0 0 {name=p4 lab=bias_top}
 C {devices/ipin.sym} -300 -140 0 0 {name=p5 lab=in_pass}
 C {devices/ipin.sym} -300 -100 0 0 {name=p6 lab=in_clamp}
 C {devices/ipin.sym} -300 -60 0 0 {name=p7 lab=gate_clamp}
+C {devices/ipin.sym} -300 -40 0 0 {name=p11 lab=main_clamp}
 C {devices/ipin.sym} -300 -20 0 0 {name=p8 lab=bias_en_b}
 C {devices/iopin.sym} -300 20 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -300 60 0 0 {name=p10 lab=vss}
@@ -133,7 +135,7 @@ C {devices/lab_pin.sym} 740 -20 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 740 -80 0 1 {name=l22 lab=vss}
 T {holds drv_in under 40 mV against
 rf_in coupled through the n-well of M2} 660 0 0 0 0.25 0.25 {}
-T {GATE CLAMP} 0 100 0 0 0.4 0.4 {}
+T {GATE CLAMPS} 0 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 220 0 0 {name=M4
 W=16
 L=0.15
@@ -149,13 +151,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 0 220 40 220 {}
-C {devices/lab_pin.sym} 0 220 0 0 {name=l23 lab=gate_clamp}
+C {devices/lab_pin.sym} 0 220 0 0 {name=l23 lab=main_clamp}
 N 80 190 80 160 {}
 C {devices/lab_pin.sym} 80 160 0 1 {name=l24 lab=gate}
 N 80 250 80 280 {}
 C {devices/lab_pin.sym} 80 280 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 80 220 0 1 {name=l26 lab=vss}
-T {holds the gate under 30 mV
+T {main segment: holds the gate under 30 mV
 with the drain swinging} 0 300 0 0 0.25 0.25 {}
 T {BIAS HEADER} 360 100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=M5
@@ -200,3 +202,23 @@ value=3f}
 C {devices/lab_pin.sym} 720 390 0 1 {name=l35 lab=bias_top}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l36 lab=vss}
 T {20 um to the bias branch at 0.15 fF/um} 800 410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 480 0 0 {name=M8
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 450 0 1 {name=l201 lab=gate_small}
+C {devices/lab_pin.sym} 40 480 0 0 {name=l202 lab=gate_clamp}
+C {devices/lab_pin.sym} 80 510 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 80 480 0 1 {name=l204 lab=vss}
+T {small segment: a quarter of the main clamp,
+as its gate is a quarter of the main gate} 0 560 0 0 0.25 0.25 {}
