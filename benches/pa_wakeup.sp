@@ -16,14 +16,15 @@ vrf rf_src 0 pulse(0 1.8 0 40p 40p {period/2-40p} {period})
 rrf rf_src rf_in 50
 
 * SEQUENCER CLOCK, RESET AND ENABLE
-* en rises at 50 ns and falls at 520 ns, both between clock edges.
+* en rises at 50 ns and falls at 520 ns, both between clock edges. The level is high.
 vclk clk 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 ven en 0 pwl(0 0 50n 0 50.1n {vdd} 520n {vdd} 520.1n 0)
-xseq clk rst_n en bias_en gate_en drive_en ready 0 pa_seq_analog
+vlevel level 0 {vdd}
+xseq clk rst_n en level bias_en gate_en drive_en seg_en ready 0 pa_seq_analog
 
 * AMPLIFIER AND LOAD
-xdut rf_in rf_out bias_en gate_en drive_en vsup vsup vsup 0 pa
+xdut rf_in rf_out bias_en gate_en drive_en seg_en vsup vsup vsup 0 pa
 rload rf_out 0 50
 
 .control

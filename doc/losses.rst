@@ -39,4 +39,4 @@ The table splits the supply power of the whole amplifier at tt and at ss_hot. Ev
 
 The driver and the stack's conduction are the largest losses after the output. The feed coil carries the stage's whole DC current (15 mA at tt) through its series resistance of 7.9 ohm, which is about half its loss. At ss_hot the switch turns on with the drain at 1.9 V, so the discharge at turn-on grows fourfold.
 
-The schematic with the wire loads back-annotated from the extraction gives 8.55 dBm and 26.4% PAE at ss_hot (``signoff sim signoff/jestx.toml pa_steady --corner ss_hot --schematic``), 0.6 dB and 3 points under the extracted core. The drawn stack measures 9.8 ohm at tt (core_block on the extraction) against 10.6 ohm on the schematic (switch_block), while the stack capacitance that pa_steady reads is 0.43 pF extracted and 0.46 pF on the schematic. The cause of the lower resistance was not isolated.
+The schematic with the wire loads back-annotated from the extraction gives 8.55 dBm and 26.4% PAE at ss_hot (``signoff sim signoff/jestx.toml pa_steady --corner ss_hot --schematic``), 0.6 dB and 3 points under the extracted core. The drawn stack measures 9.8 ohm at tt (core_block on the extraction) against 10.6 ohm on the schematic (switch_block), while the stack capacitance that pa_steady reads is 0.43 pF extracted and 0.46 pF on the schematic. The difference is the source and drain series resistance. The kit's xschem symbols write nrd and nrs as 0.29/W squares, and the model turns them into resistance at its own sheet value (89.1 nf/W + 443.5 ohm per square for nfet_01v8), while Magic's extraction writes no nrd or nrs at all. The finger_parameters deck (``make bench-fingers``) simulates one switch finger and one cascode finger in both forms: at tt the 5 um switch finger is 184.5 ohm as the schematic writes it and 157.4 ohm as extracted, the 10 um cascode finger 425.9 and 412.6 ohm, and the same schematic line without nrd and nrs gives the extracted figures exactly, so the areas and perimeters play no part. Over 45 and 70 fingers that is 10.19 against 9.39 ohm, the 0.8 ohm seen between the two stacks (13.10 against 12.30 ohm at ss_hot). We keep the symbols' default, so the schematic reads the stack 8% high and the sizing searches on it are conservative, and sign-off stays on the extraction.

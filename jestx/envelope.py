@@ -39,6 +39,26 @@ def enable_edges(t, en):
     return rise, falls[0]
 
 
+def packets(t, en):
+    """Rising and falling edges of en, paired, at half its maximum.
+
+    Every rise must be followed by a fall before the next rise, so a record
+    that ends with en high is refused.
+    """
+    top = en.max()
+    if top <= 0:
+        raise MeasureError("en never rises above 0 V")
+    rises = crossings(t, en, top / 2, rising=True)
+    falls = crossings(t, en, top / 2, rising=False)
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise MeasureError("en has no falling edge after it rises at %.6g ns" % (rise * 1e9))
+        pairs.append((rise, later[0]))
+    return pairs
+
+
 def period_grid(t, anchor, period):
     """Window edges one period apart, covering the record, one of them at anchor."""
     slack = 1e-9

@@ -12,17 +12,18 @@ SETTLE_DB = 1.0
 SHUTDOWN_DB = 30.0
 
 
-def measure_vectors(vectors, f0, periods):
-    t = vectors["time"]
-    rise, fall = enable_edges(t, vectors["ven"])
+def packet_figures(t, vout, rise, fall, f0, periods):
+    """Final power, wake-up and shut-down of one packet, from en's edges.
 
+    The record given must end before the next packet starts.
+    """
     # envelope, one window per period, with a window boundary at the falling edge
     period = 1 / f0
     edges, count_before = period_grid(t, fall, period)
     if count_before < periods:
         raise MeasureError("only %d whole periods lie before en falls at %.6g ns, %d needed"
                            % (count_before, fall * 1e9, periods))
-    power = period_power(t, vectors["vout"], edges, f0)
+    power = period_power(t, vout, edges, f0)
 
     # final power
     final = power[count_before - periods:count_before].mean()
@@ -43,15 +44,21 @@ def measure_vectors(vectors, f0, periods):
                         final * 10 ** (-SHUTDOWN_DB / 10))
     if quiet is None:
         raise MeasureError("envelope does not fall %g dB below its final power before "
-                           "the record ends at %.6g ns" % (SHUTDOWN_DB, t[-1] * 1e9))
+                           "%.6g ns" % (SHUTDOWN_DB, t[-1] * 1e9))
 
-    figures = {
+    return {
         "pout_dbm": watts_to_dbm(final),
         "wakeup_ns": (settled - rise) * 1e9,
         "shutdown_ns": (quiet - fall) * 1e9,
-        "t_en_rise_ns": rise * 1e9,
-        "t_en_fall_ns": fall * 1e9,
     }
+
+
+def measure_vectors(vectors, f0, periods):
+    t = vectors["time"]
+    rise, fall = enable_edges(t, vectors["ven"])
+    figures = packet_figures(t, vectors["vout"], rise, fall, f0, periods)
+    figures["t_en_rise_ns"] = rise * 1e9
+    figures["t_en_fall_ns"] = fall * 1e9
     return figures
 
 

@@ -1,4 +1,4 @@
-.PHONY: blocks bench-switch bench-network bench-bias
+.PHONY: blocks bench-switch bench-network bench-bias bench-fingers
 
 # BLOCK BENCHES
 # Each runs one deck at the corners that bear on it, through signoff's simulator.
@@ -13,3 +13,7 @@ bench-network:
 
 bench-bias: netlists
 	$(SIGNOFF) sim $(CONFIG) bias_block --corner tt,ss_cold,ss_hot,ff_hot
+
+# the schematic's nrd and nrs against the extraction, which writes none
+bench-fingers:
+	$(SIGNOFF) sim $(CONFIG) finger_parameters --corner tt,ss_hot
