@@ -5,6 +5,11 @@ jestx driver block through the pass gate into the switch gate
 .param freq=2.44e9 period={1/freq} tedge=40p
 .param powerdown=0
 
+* POWER LEVEL
+* level 0 leaves the main branch and segment off, and the small segment's gate is timed.
+.param level=1
+vlevel level_flag 0 {level}
+
 * SUPPLIES
 vdrv supply_drv 0 {vdd}
 rdrv supply_drv vdd_drv 0.1
@@ -26,7 +31,7 @@ rclamp clamp_src in_clamp 1k
 vgclamp gclamp_src 0 {vdd*powerdown}
 rgclamp gclamp_src gate_clamp 1k
 vbias bias_src 0 {vdd*powerdown}
-vseg seg_en 0 {vdd*(1-powerdown)}
+vseg seg_en 0 {vdd*(1-powerdown)*level}
 rbias bias_src bias_en_b 1k
 
 * DEVICE UNDER TEST
@@ -50,10 +55,14 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(gate) v(src) v(rf_in) v(pre_out) v(ref) v(rate) i(vdrv) i(vsense_pre)
+save v(gate) v(gate_small) v(level_flag) v(src) v(rf_in) v(pre_out) v(ref) v(rate) i(vdrv) i(vsense_pre)
 
 * ACTIVE
 run
+let switch_gate = v(gate)
+if v(level_flag)[0] < 0.5
+  let switch_gate = v(gate_small)
+end
 let period = 1/v(rate)[0]
 let tstart = 8*period
 let tstop = 24*period
@@ -69,8 +78,8 @@ let levels = 0
 let delays = 0
 let count = 1
 while count <= 16
-  meas tran up when v(gate)=$&vhalf rise=$&count td=$&tstart > /dev/null
-  meas tran down when v(gate)=$&vhalf fall=1 td=$&up > /dev/null
+  meas tran up when switch_gate=$&vhalf rise=$&count td=$&tstart > /dev/null
+  meas tran down when switch_gate=$&vhalf fall=1 td=$&up > /dev/null
   let before = up - period/2
   meas tran pre_up when v(pre_out)=$&vhalf rise=1 td=$&before > /dev/null
   let before = pre_up - period/2
@@ -78,11 +87,11 @@ while count <= 16
   let delays = delays + pre_up - src_up
   let high = high + down - up
   let before = up - period/4
-  meas tran rise_time trig v(gate) val=$&vlow rise=1 td=$&before targ v(gate) val=$&vhigh rise=1 td=$&before > /dev/null
-  meas tran settled_low find v(gate) at=$&before > /dev/null
+  meas tran rise_time trig switch_gate val=$&vlow rise=1 td=$&before targ switch_gate val=$&vhigh rise=1 td=$&before > /dev/null
+  meas tran settled_low find switch_gate at=$&before > /dev/null
   let before = down - period/4
-  meas tran fall_time trig v(gate) val=$&vhigh fall=1 td=$&before targ v(gate) val=$&vlow fall=1 td=$&before > /dev/null
-  meas tran settled_high find v(gate) at=$&before > /dev/null
+  meas tran fall_time trig switch_gate val=$&vhigh fall=1 td=$&before targ switch_gate val=$&vlow fall=1 td=$&before > /dev/null
+  meas tran settled_high find switch_gate at=$&before > /dev/null
   let rises = rises + rise_time
   let falls = falls + fall_time
   let levels = levels + settled_high - settled_low

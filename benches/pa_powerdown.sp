@@ -38,16 +38,17 @@ vrf rf_src rf_drive 0
 rrf rf_src rf_in 50
 
 * SEQUENCER CLOCK, RESET AND ENABLE
-* en rises at 50 ns and falls at 350 ns. The clock gives 18 pulses, the last rising
+* en rises at 50 ns and falls at 350 ns, at the high level. The clock gives 18 pulses, the last rising
 * at 546.875 ns, six periods after en falls, and then stays low.
 vclk clk 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n 18)
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 ven en 0 pwl(0 0 50n 0 50.1n {vdd} 350n {vdd} 350.1n 0)
+vlevel level 0 {vdd}
 
 * MACRO, OUTPUT NETWORK AND LOAD
 * The extracted macro is flat and its inner nets keep pa_core's labels, so the driver
 * input and the switch gate are probed as xmacro.drv_in and xmacro.gate.
-xmacro clk rst_n en ready rf_in drain vdd_aux vdd_drv 0 jestx_macro
+xmacro clk rst_n en level ready rf_in drain vdd_aux vdd_drv 0 jestx_macro
 xnet drain rf_out vdd_stage 0 output_network
 cboard vdd_stage 0 10p
 rload rf_out 0 50

@@ -6,7 +6,12 @@ vsupply vsup 0 {vdd}
 xbias vsup cg 0 cascode_bias
 vgate gate 0 {vdd}
 vdrain drain 0 0.1
-xstage gate gate cg drain 0 mid trim switch_stage
+xstage gate_main gate cg drain 0 mid trim switch_stage
+
+* POWER LEVEL
+* level 0 holds the main segment's gate at 0, so the small segment is measured alone.
+.param level=1
+egate gate_main 0 gate 0 {level}
 
 * OFF STACK FOR THE DRAIN CAPACITANCE
 voff gate_off 0 0

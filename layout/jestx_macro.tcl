@@ -1,11 +1,11 @@
 # FLOORPLAN
 set keepout 48.0      ;# pa_seq's square at pa_core's lower right corner
-set track_x {0.5 1.2 1.9 2.6}   ;# west channel tracks, from the keep-out's west side
+set track_x {0.5 1.2 1.9 2.6 3.3}   ;# west channel tracks, from the keep-out's west side
 set wire2 0.2
 set wire3 0.3
 set seq_gds ../flow/results/sky130hd/pa_seq/base/6_final.gds
-set ports {clk rst_n en ready rf_in drain vdd_aux vdd_drv vss}
-set classes {clk input rst_n input en input ready output rf_in input drain inout vdd_aux inout vdd_drv inout vss inout}
+set ports {clk rst_n en level ready rf_in drain vdd_aux vdd_drv vss}
+set classes {clk input rst_n input en input level input ready output rf_in input drain inout vdd_aux inout vdd_drv inout vss inout}
 set uses {vdd_aux power vdd_drv power vss ground}
 
 # The routed sequencer is copied from the flow's GDS, but its kit cells are taken from
@@ -155,7 +155,7 @@ foreach l [lindex [read_mag pa_seq] 0] {
 # A pin within a micron of its output is reached on metal3 alone, since two via2 that
 # close would break the via spacing.
 set north {}
-foreach net {bias_en gate_en drive_en} track [lrange $track_x 0 2] {
+foreach net {bias_en gate_en drive_en seg_en} track [lrange $track_x 0 3] {
     set target [nearest [find $core_labels $net {metal2 metal3}]]
     if {$target eq ""} {error "pa_core has no $net pin on metal2 or metal3"}
     lassign $target - layer px0 py0 px1 py1
@@ -228,16 +228,16 @@ foreach strap $straps {
 }
 
 # SEQUENCER PINS
-# ready leaves on its own track down to the south edge, clk and en lie on the east edge
-# and rst_n on the south edge already.
+# ready leaves on its own track down to the south edge. clk, en, level and rst_n lie on
+# the east and south edges already.
 set source [lrange [lindex [find $seq_labels ready metal3] 0] 2 5]
 lassign [centre $source] sx sy
-set tx [expr {$kx0 + [lindex $track_x 3]}]
+set tx [expr {$kx0 + [lindex $track_x 4]}]
 wire metal3 $wire3 [lindex $source 2] $sy $tx $sy
 via2 $tx $sy
 wire metal2 $wire2 $tx $sy $tx [expr {$ky0 + 0.5}]
 pin ready metal2 [expr {$tx - $wire2 / 2}] $ky0 [expr {$tx + $wire2 / 2}] [expr {$ky0 + 0.6}]
-foreach net {clk en rst_n} {
+foreach net {clk en level rst_n} {
     lassign [lindex [find $seq_labels $net {metal2 metal3}] 0] - layer x0 y0 x1 y1
     pin $net $layer $x0 $y0 $x1 $y1
 }
