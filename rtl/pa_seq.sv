@@ -3,9 +3,11 @@ module pa_seq (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic level,     // 1 for the high power level
     output logic bias_en,
     output logic gate_en,
     output logic drive_en,
+    output logic seg_en,    // main segment
     output logic ready
 );
 
@@ -22,6 +24,9 @@ module pa_seq (
 
     logic       en_meta;
     logic       en_sync;
+    logic       level_meta;
+    logic       level_sync;
+    logic       level_held;
     state_t     state;
     state_t     state_next;
     logic [1:0] bias_count;
@@ -29,14 +34,22 @@ module pa_seq (
     logic       gate_next;
     logic       drive_next;
 
-    // EN SYNCHRONISER
+    // INPUT SYNCHRONISERS
+    // level has a synchroniser equal to en's, so a level that settles a clock
+    // period or more before en rises is in level_sync when en_sync rises. One
+    // that changes in the same period as en can resolve a period late in a
+    // metastable first flop, and then waits for the next packet.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            en_meta <= 1'b0;
-            en_sync <= 1'b0;
+            en_meta    <= 1'b0;
+            en_sync    <= 1'b0;
+            level_meta <= 1'b0;
+            level_sync <= 1'b0;
         end else begin
-            en_meta <= en;
-            en_sync <= en_meta;
+            en_meta    <= en;
+            en_sync    <= en_meta;
+            level_meta <= level;
+            level_sync <= level_meta;
         end
     end
 
@@ -94,6 +107,7 @@ module pa_seq (
             bias_en    <= 1'b0;
             gate_en    <= 1'b0;
             drive_en   <= 1'b0;
+            seg_en     <= 1'b0;
             ready      <= 1'b0;
         end else begin
             state      <= state_next;
@@ -101,8 +115,19 @@ module pa_seq (
             bias_en    <= bias_next;
             gate_en    <= gate_next;
             drive_en   <= drive_next;
+            seg_en     <= gate_next && level_held;
             ready      <= drive_next;
         end
+    end
+
+    // LEVEL OF THE PACKET
+    // The level is taken only as the sequencer leaves OFF and is held until it
+    // is back in OFF, so a level change never reaches the segments mid-packet.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            level_held <= 1'b0;
+        else if (state == OFF && state_next == BIAS)
+            level_held <= level_sync;
     end
 
 endmodule
