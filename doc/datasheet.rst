@@ -146,6 +146,38 @@ en is synchronised by two flip-flops. en rising releases the bias on the next cl
 
 .. image:: pa_wakeup_envelope.png
 
+The sequencer's ports are listed below (rtl/pa_seq.sv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - clock, 32 MHz
+   * - rst_n
+     - input
+     - reset, active low, asynchronous
+   * - en
+     - input
+     - packet enable, active high
+   * - level
+     - input
+     - power level of the next packet, 1 high and 0 low
+   * - bias_en, gate_en, drive_en
+     - output
+     - cascode bias, switch gate and drive enables
+   * - seg_en
+     - output
+     - main segment enable, high with gate_en at the high level
+   * - ready
+     - output
+     - high once the drive is released
+
+level is synchronised by two flip-flops like en. It is sampled when the sequencer leaves OFF and held until it is back in OFF, so a change takes effect at the next packet and never during one. A level that settles at least one clock period before en rises is always taken. At the high level seg_en rises with gate_en and falls with it, which keeps the main segment's drive and gate clamp in the gate-then-drive order above, and at the low level it stays low. rst_n clears seg_en and the held level.
+
 Curves
 ------
 

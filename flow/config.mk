@@ -21,10 +21,14 @@ export SLOW_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.55
+# The die is fixed rather than sized from a utilization, because the macro places it in a
+# 48 um keep-out and runs the enables to the core on tracks in the 3.26 um left beside it.
+# Outputs face the core, and clk, en, level and rst_n lie on the macro's own edges once
+# the die is mirrored there.
+export DIE_AREA = 0 0 44.74 44.74
+export CORE_AREA = 2.3 2.72 42.32 40.8
+export PLACE_DENSITY = 0.65
+export IO_CONSTRAINTS = $(FLOW_PROJECT)/flow/pins.tcl
 
 # TIMING REPAIR
 # Port budgets follow the clock tree, so the SDC is read again once the tree is built

@@ -18,7 +18,7 @@ set_load 0.01 [all_outputs]
 # so the flow reads this file again after clock tree synthesis.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set inputs [get_ports {en rst_n}]
+set inputs [get_ports {en level rst_n}]
 set_input_delay {*}$outside -max 6.25 $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max 6.25 [all_outputs]

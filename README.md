@@ -80,6 +80,8 @@ jestx_macro is drawn by layout/jestx_macro.tcl, which places pa_core (layout/pa_
 
 The switch stage's supply, vdd, reaches the drain through the off-chip feed coil, with its 10 pF of decoupling on the board side. pa_seq (rtl/pa_seq.sv) releases the bias on the first clock edge after en is synchronised, the switch gate four periods later and the drive one period after that. en falling removes them in the reverse order, and OFF is reached within five clock edges. The SoC must keep the clock running six periods after en falls.
 
+A second input of pa_seq, level, selects the power level of a packet (1 high, 0 low). It is synchronised like en and sampled when the sequencer leaves OFF, so a change takes effect at the next packet. The output seg_en enables the main segment. At the high level it rises and falls with gate_en, and at the low level it stays low.
+
 ## Package and power-up
 
 The package rows assume one bond of 1 nH and 0.1 ohm on each pin as drawn: three on vss and one each on vdd_drv, vdd_aux and rf_in. pa_package runs pa_steady's measurement with exactly these bonds, the RF source and load returned on the board's ground. In the CI run of 09715da it gave 9.10 dBm and 29.8% PAE at ss_hot, the worst corner, against 9.06 dBm and 29.3% with ideal pins, and 0.20 to 0.32 V peak to peak of ground bounce between the macro's vss and the board. The thin oxide's peak, taken from the macro's own vss, is 1.16 V at ff_hot.
