@@ -400,6 +400,13 @@ module seq_bench;
         advance(12 * PERIOD_PS);
     endtask
 
+    // a packet of twelve periods, then shutdown
+    task automatic packet();
+        en = 1'b1;
+        advance(12 * PERIOD_PS);
+        settle();
+    endtask
+
     task automatic reach(model_state_t state);
         int waited;
 
@@ -413,6 +420,19 @@ module seq_bench;
         end
     endtask
 
+    // Drives en until the model is in the given state and returns at the
+    // given time after a rising edge. OFF and the shutdown states are reached
+    // through a packet, so that the level is held in them too.
+    task automatic enter(model_state_t state, longint phase_ps);
+        en = 1'b1;
+        if (state == OFF || state == DRIVE_OFF || state == GATE_OFF) begin
+            reach(ON);
+            en = 1'b0;
+        end
+        reach(state);
+        advance(phase_ps - 1);  // reach() returns 1 ps after an edge
+    endtask
+
     task automatic reset_pulse(longint width_ps);
         rst_n = 1'b0;
         advance(width_ps < 2 ? 2 : width_ps);
@@ -424,8 +444,6 @@ module seq_bench;
     int     cases;
 
     initial begin
-        model_state_t target;
-
         cases = 0;
         rst_n = 1'b1;
         en    = 1'b0;
@@ -463,9 +481,7 @@ module seq_bench;
                     advance(12 * PERIOD_PS);
                     en = 1'b0;
                     advance(quarters * PERIOD_PS / 4 + random_below(97));
-                    en = 1'b1;
-                    advance(12 * PERIOD_PS);
-                    settle();
+                    packet();
                     cases = cases + 1;
                 end
             end
@@ -493,17 +509,9 @@ module seq_bench;
             end
 
             // reset in every state, at several points of the period
-            // OFF is reached through a whole packet, so that it holds this level.
             for (int state = 0; state < STATE_COUNT; state++) begin
                 foreach (phases[p]) begin
-                    target = model_state_t'(state);
-                    en = 1'b1;
-                    if (target == OFF || target == DRIVE_OFF || target == GATE_OFF) begin
-                        reach(ON);
-                        en = 1'b0;
-                    end
-                    reach(target);
-                    advance(phases[p] - 1);  // reach() returns 1 ps after an edge
+                    enter(model_state_t'(state), phases[p]);
                     reset_pulse(random_below(3 * PERIOD_PS));
                     advance(PERIOD_PS / 3);
                     settle();
@@ -516,21 +524,12 @@ module seq_bench;
         for (int start = 0; start < 2; start++) begin
             for (int state = 1; state < STATE_COUNT; state++) begin
                 foreach (phases[p]) begin
-                    target = model_state_t'(state);
                     level = start[0];
-                    en = 1'b1;
-                    if (target == DRIVE_OFF || target == GATE_OFF) begin
-                        reach(ON);
-                        en = 1'b0;
-                    end
-                    reach(target);
-                    advance(phases[p] - 1);
+                    enter(model_state_t'(state), phases[p]);
                     level = ~level;
                     advance(12 * PERIOD_PS);
                     settle();
-                    en = 1'b1;
-                    advance(12 * PERIOD_PS);
-                    settle();
+                    packet();
                     cases = cases + 1;
                 end
             end
@@ -543,9 +542,7 @@ module seq_bench;
                 level = ~level;
                 if (lead > 0)
                     advance(lead * PERIOD_PS);
-                en = 1'b1;
-                advance(12 * PERIOD_PS);
-                settle();
+                packet();
                 cases = cases + 1;
             end
         end
