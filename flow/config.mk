@@ -21,10 +21,10 @@ export SLOW_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # FLOORPLAN
-# The die is fixed rather than sized from a utilization, because the macro places it in a
-# 48 um keep-out and runs the enables to the core on tracks in the 3.26 um left beside it.
-# Outputs face the core, and clk, en, level and rst_n lie on the macro's own edges once
-# the die is mirrored there.
+# The die is fixed, not sized from a utilization, because the macro places it in a 48 um
+# keep-out and runs the enables to the core on tracks in the 3.26 um channel left beside it.
+# The pin sides are fixed too: the outputs face the core once the die is mirrored there,
+# and the inputs lie on the macro's own edges.
 export DIE_AREA = 0 0 44.74 44.74
 export CORE_AREA = 2.3 2.72 42.32 40.8
 export PLACE_DENSITY = 0.65
