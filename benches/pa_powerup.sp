@@ -32,16 +32,17 @@ vrf rf_src rf_drive 0
 rrf rf_src rf_in 50
 
 * SEQUENCER HELD IN RESET
-* The clock is stopped low, rst_n and en are held low.
+* The clock is stopped low, rst_n and en are held low, level high.
 vclk clk 0 0
 vrst rst_n 0 0
 ven en 0 0
+vlevel level 0 pwl(0 0 {ramp} {vdd})
 
 * ROUTED SEQUENCER
-xseq bias_en clk drive_en en gate_en ready rst_n 0 vdd_seq pa_seq
+xseq bias_en clk drive_en en gate_en level ready rst_n seg_en 0 vdd_seq pa_seq
 
 * AMPLIFIER AND LOAD
-xdut rf_in rf_out bias_en gate_en drive_en vdd_stage vdd_drv vdd_aux 0 pa
+xdut rf_in rf_out bias_en gate_en drive_en seg_en vdd_stage vdd_drv vdd_aux 0 pa
 rload rf_out 0 50
 
 .tran {step} {ramp+4*window+step/2} 0 {step}

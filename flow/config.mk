@@ -22,11 +22,12 @@ export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # FLOORPLAN
 # The die is fixed, not sized from a utilization, because the macro places it in a 48 um
-# keep-out and runs the enables to the core on tracks in the 3.26 um channel left beside it.
+# keep-out and runs the four enables and ready to the core on tracks in the 4.18 um channel
+# left beside it.
 # The pin sides are fixed too: the outputs face the core once the die is mirrored there,
 # and the inputs lie on the macro's own edges.
-export DIE_AREA = 0 0 44.74 44.74
-export CORE_AREA = 2.3 2.72 42.32 40.8
+export DIE_AREA = 0 0 43.82 44.74
+export CORE_AREA = 2.3 2.72 41.4 40.8
 export PLACE_DENSITY = 0.65
 export IO_CONSTRAINTS = $(FLOW_PROJECT)/flow/pins.tcl
 
