@@ -7,4 +7,4 @@ With level and seg_en added, `make seq-flow` routed pa_seq cleanly and met timin
 The floorplan was sized from CORE_UTILIZATION = 30, so the die followed the synthesised area. The four new flops and their gates raised the cell area from 623 to 790 um2, and the die side grew with it. The pins had no constraints and had kept their sides only because the placer happened to put them there.
 
 ## Fix
-flow/config.mk fixes the die at 44.74 um square and the core at its former rows (DIE_AREA, CORE_AREA), which leaves the macro's 3.26 um channel beside the sequencer as it was. PLACE_DENSITY goes from 0.55 to 0.65 for the fuller core. flow/pins.tcl keeps the outputs on the east edge, clk, en and level on the west edge and rst_n on the south edge. The flow then gives no routing violation, 22.86 ns of setup slack at the slow corner and 0.170 ns of hold slack at the fast corner, with the cells at 52% of the core rows, and jestx_macro built from it with `make layout` passes its DRC (`signoff run signoff/jestx_macro.toml --only drc`).
+flow/config.mk fixes the die and the core rows (DIE_AREA, CORE_AREA) instead of a utilization. The die is 43.82 um wide and 44.74 um high, two sites narrower than before, so the channel between the sequencer and the core widens from 3.26 um to 4.18 um and holds a fifth track for seg_en at the same 0.7 um pitch. PLACE_DENSITY goes from 0.55 to 0.65 for the fuller core. flow/pins.tcl keeps the outputs on the east edge, clk, en and level on the west edge and rst_n on the south edge. The flow then gives no routing violation, 22.85 ns of setup slack at the slow corner and 0.170 ns of hold slack at the fast corner, with the cells at 53% of the core rows (`make seq-flow-report`).
