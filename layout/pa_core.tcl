@@ -1,6 +1,7 @@
 # DEVICE SIZES
 # W is the total width, as in the schematic; each finger is W/nf wide.
-set switch_w 220;   set switch_nf 44;  set switch_l 0.15
+set switch_w 170;   set switch_nf 34;  set switch_l 0.15
+set small_w 55;     set small_nf 11    ;# small switch segment
 set cascode_w 700;  set cascode_nf 70; set cascode_l 0.5
 set trim_w 6.92;    set trim_l 6.92
 set bleed_w 0.35;   set bleed_l 22
@@ -8,16 +9,23 @@ set feed_w 1;       set feed_l 6
 set ref_hv_w 8;     set ref_hv_l 0.5
 set ref_lv_w 8;     set ref_lv_l 0.5
 set bypass_w 35.2;  set bypass_l 35.2; set bypass_nx 2;    set bypass_ny 2
-set pre_p_w 54;     set pre_p_nf 12;   set pre_p_l 0.15
-set pre_n_w 18;     set pre_n_nf 4;    set pre_n_l 0.15
-set out_p_w 132;    set out_p_nf 30;   set out_p_l 0.18
-set out_n_w 27;     set out_n_nf 6;    set out_n_l 0.15
+set pre_p_w 42;     set pre_p_nf 10;   set pre_p_l 0.15
+set pre_n_w 20;     set pre_n_nf 4;    set pre_n_l 0.15
+set seg_p_w 1;      set seg_p_l 0.15
+set seg_n_w 40;     set seg_n_nf 8;    set seg_n_l 0.15
+set out_p_w 102;    set out_p_nf 24;   set out_p_l 0.18
+set out_n_w 21;     set out_n_nf 5;    set out_n_l 0.15
+set small_pre_p_w 12; set small_pre_p_nf 3; set small_pre_p_l 0.15
+set small_pre_n_w 4;  set small_pre_n_l 0.15
+set small_out_p_w 30; set small_out_p_nf 7; set small_out_p_l 0.18
+set small_out_n_w 6;  set small_out_n_l 0.15
 set pass_n_w 2;     set pass_n_l 0.15
 set pass_p_w 4;     set pass_p_l 0.18
 set pull_n_w 1;     set pull_n_l 0.15
 set control_n_w 4;  set control_n_l 0.18
 set control_p_w 0.42; set control_p_l 0.15
 set gclamp_w 16;    set gclamp_nf 4;   set gclamp_l 0.15
+set sclamp_w 4;     set sclamp_l 0.15  ;# small segment's gate clamp
 set header_w 24;    set header_nf 6;   set header_l 0.18
 set first_p_w 7.2;  set first_p_nf 2;  set first_p_l 0.15
 set first_n_w 3;    set first_n_l 0.15
@@ -36,8 +44,10 @@ set keepout 48.0      ;# sequencer square at the lower right corner
 set pre_gap 2.0       ;# pull-down to driver_pre
 set pair_gap 1.8      ;# within each inverter of driver_pre
 set lead_gap 3.4      ;# between its inverters, for the enable leads
+set link_gap 1.2      ;# between devices whose facing gate links are one net
+set driver_right 14.7 ;# right edge of driver_out's rows, beside the keep-out
 
-set ports {rf_in drain bias_en gate_en drive_en vdd_aux vdd_drv vss gate cg mid trim drv_in}
+set ports {rf_in drain bias_en gate_en drive_en seg_en vdd_aux vdd_drv vss gate gate_small cg mid trim drv_in}
 
 # A leftover pa_core.mag would be loaded and painted over.
 file delete -force pa_core.mag
@@ -314,15 +324,27 @@ proc slots {x0 x1} {
 }
 
 # metal3 stripes over one device: the source bar's net on even slots, the
-# drain net on odd slots running from y0 to y1
+# drain net on odd slots running from y0 to y1. A device too narrow for three
+# stripes gets one drain stripe in the middle and one source piece from ring
+# side to ring side, which merges with its ties. An empty source leaves its
+# bar alone.
 proc stripes {s source drain y0 y1} {
+    set x0 [expr {[dict get $s xa] + 0.1}]
+    set x1 [expr {[dict get $s xb] - 0.1}]
+    lassign [dict get $s low] b0 b1
+    if {$x1 - $x0 < 1.8} {
+        set xc [expr {($x0 + $x1) / 2.0}]
+        lassign [dict get $s sides] s0 s1
+        if {$source ne ""} {strap $source metal3 [expr {$s0 + 0.05}] [expr {$b0 + 0.1}] [expr {$s1 - 0.05}] [expr {$b1 - 0.1}]}
+        strap $drain metal3 [expr {$xc - 0.25}] $y0 [expr {$xc + 0.25}] $y1
+        return
+    }
     set k 0
-    foreach slot [slots [expr {[dict get $s xa] + 0.1}] [expr {[dict get $s xb] - 0.1}]] {
+    foreach slot [slots $x0 $x1] {
         lassign $slot xl xr
         if {$k % 2} {
             strap $drain metal3 $xl $y0 $xr $y1
-        } else {
-            lassign [dict get $s low] b0 b1
+        } elseif {$source ne ""} {
             strap $source metal3 $xl [expr {$b0 + 0.1}] $xr [expr {$b1 - 0.1}]
         }
         incr k
@@ -408,28 +430,67 @@ proc res {w l} {
 
 # GENERATED DEVICES
 set g_switch [mos nfet_01v8 $switch_w $switch_nf $switch_l viagl 100 viagr 100]
+set g_small [mos nfet_01v8 $small_w $small_nf $switch_l viagl 100 viagr 100]
 set g_cascode [mos nfet_g5v0d10v5 $cascode_w $cascode_nf $cascode_l topc 0 viagl 100 viagr 100]
+set g_gclamp [mos nfet_01v8 $gclamp_w $gclamp_nf $gclamp_l viagl 100 viagr 100]
+set g_sclamp [mos nfet_01v8 $sclamp_w 1 $sclamp_l viagl 100 viagr 100]
 set g_out_n [mos nfet_01v8 $out_n_w $out_n_nf $out_n_l viagl 100 viagr 100]
 set g_out_p [mos pfet_01v8 $out_p_w $out_p_nf $out_p_l viagl 100 viagr 100]
+set g_small_out_n [mos nfet_01v8 $small_out_n_w 1 $small_out_n_l viagl 100 viagr 100]
+set g_small_out_p [mos pfet_01v8 $small_out_p_w $small_out_p_nf $small_out_p_l viagl 100 viagr 100]
 set g_pre_n [mos nfet_01v8 $pre_n_w $pre_n_nf $pre_n_l viagl 100 viagr 100]
 set g_pre_p [mos pfet_01v8 $pre_p_w $pre_p_nf $pre_p_l viagl 100 viagr 100]
-set g_gclamp [mos nfet_01v8 $gclamp_w $gclamp_nf $gclamp_l viagl 100 viagr 100]
+set g_seg_n [mos nfet_01v8 $seg_n_w $seg_n_nf $seg_n_l viagl 100 viagr 100]
+set g_seg_p [mos pfet_01v8 $seg_p_w 1 $seg_p_l viagl 100 viagr 100]
+set g_small_pre_n [mos nfet_01v8 $small_pre_n_w 1 $small_pre_n_l viagl 100 viagr 100]
+set g_small_pre_p [mos pfet_01v8 $small_pre_p_w $small_pre_p_nf $small_pre_p_l viagl 100 viagr 100]
+
+proc centre {d} { lassign [dict get $d well] x0 - x1 -; expr {($x0 + $x1) / 2.0} }
+proc bottom {devs} { tcl::mathfunc::min {*}[lmap d $devs {lindex [dict get $d well] 1}] }
+
+# a generated cell with its well's left edge at x, and its top, bottom or middle at y
+proc put {g name x y {align top}} {
+    lassign [dict get $g well] wx0 wy0 wx1 wy1
+    set ref [dict get [dict create top $wy1 bottom $wy0 middle [expr {($wy0 + $wy1) / 2.0}]] $align]
+    place $g $name [expr {$x - $wx0}] [expr {$y - $ref}]
+}
 
 # SWITCH AND CASCODE
-# The cascode sits one hv_gap above the switch, both centred on x = 0. Mid
-# leaves both devices on metal2 strips into the mid bus between them, and
-# the drain leaves the cascode upwards into the drain bus on top, so the two
-# nets never run side by side over the fingers. The cascode gate is
-# contacted on the mid side only, which keeps cg off the drain.
+# The switch row holds, from left to right, the small segment's clamp, the
+# small segment, the main segment's clamp and the main segment, centred on
+# y = 0, with every source on one vss plate. The main segment sits over its
+# output inverter at the right of driver_out's rows. Each clamp's drain bar
+# runs on into its segment's left gate link.
+# The cascode sits one hv_gap above the switch row, centred on x = 0. Mid
+# leaves both segments and the cascode on metal2 strips into the mid bus
+# between them, and the drain leaves the cascode upwards into the drain bus
+# on top, so the two nets never run side by side over the fingers. The
+# cascode gate is contacted on the mid side only, which keeps cg off the drain.
+set main_left [expr {$driver_right - [width $g_out_p] - $side_gap - [width $g_out_n]}]
+set x [expr {($main_left + $driver_right + [width $g_switch]) / 2.0}]
+set placed {}
+foreach g [list $g_switch $g_gclamp $g_small $g_sclamp] name {xswitch xgclamp xswitch_small xsclamp} {
+    set x [expr {$x - [width $g]}]
+    lappend placed [put $g $name $x 0 middle]
+    set x [expr {$x - $side_gap}]
+}
+lassign $placed d_switch d_gclamp d_small d_sclamp
 lassign [dict get $g_switch well] - sy0 - sy1
 lassign [dict get $g_cascode well] - cy0 - cy1
-set sw [straps [place $g_switch xswitch 0 0] vss mid gate vss {low up}]
+set sw [straps $d_switch vss mid gate vss {low up}]
+set sw_small [straps $d_small vss mid gate_small vss {low up}]
+set s_gclamp [straps $d_gclamp vss gate main_clamp vss {low high} 0.6 0.6 left low]
+set s_sclamp [straps $d_sclamp vss gate_small gate_clamp vss {low high} 0.6 0.6 {} low]
+foreach s [list $s_sclamp $s_gclamp] segment [list $sw_small $sw] net {gate_small gate} {
+    lassign [dict get $s high] y0 y1
+    bar $net metal2 [dict get $s xb] $y0 [expr {[dict get $segment left] + 0.6}] $y1
+}
 set d_cas [place $g_cascode xcascode 0 [expr {$sy1 + $hv_gap - $cy0}]]
 set cas [straps $d_cas mid drain cg vss {down up}]
 
 set mid_bus [list [expr {[dict get $sw wy1] - 0.2}] [expr {[dict get $cas wy0] + 0.2}]]
 set drain_bus [list [expr {[dict get $cas wy1] - 1.0}] [expr {[dict get $cas wy1] - 1.0 + $bus}]]
-set xa [min [dict get $sw xa] [dict get $cas xa]]
+set xa [min [dict get $sw_small xa] [dict get $cas xa]]
 set xb [max [dict get $sw xb] [dict get $cas xb]]
 lassign $mid_bus y0 y1
 strap mid metal2 $xa $y0 $xb $y1
@@ -440,9 +501,10 @@ foreach x [lmap {a b} [dict get $d_cas strips] {set b}] {
 }
 foreach layer {metal3 metal4} {strap drain $layer [dict get $cas xa] $y0 [dict get $cas xb] $y1}
 
-# switch sources on metal3 and metal4 over their bar
+# sources of the whole switch row on metal3 and metal4 over their bars
 lassign [dict get $sw low] y0 y1
-lassign [dict get $sw sides] x0 x1
+set row_sides [list [lindex [dict get $s_sclamp sides] 0] [lindex [dict get $sw sides] 1]]
+lassign $row_sides x0 x1
 foreach layer {metal3 metal4} {strap vss $layer [expr {$x0 - 0.6}] $y0 [expr {$x1 + 0.6}] $y1}
 
 # cascode guard ring down to the switch source plate on metal4
@@ -459,57 +521,153 @@ foreach x [list [expr {$x0 + 0.145}] [expr {$x1 - 0.145}]] {
 set cg_x0 [expr {[dict get $cas left] - 0.4}]
 
 # DRIVER OUTPUT HALF
-# Row one holds the gate clamp, the output nfet and the output pfet under
-# the switch; row two holds the first inverter under the output pair.
-set row1 [list $g_gclamp $g_out_n $g_out_p]
-set total [expr {2 * $side_gap}]
-foreach g $row1 {set total [expr {$total + [width $g]}]}
+# Row one holds the output inverters under the switch row: the small one's
+# pfet and nfet under the small segment and the main one's nfet and pfet
+# under the main segment. The small pair is bottom-aligned, so that one line
+# reaches both gates. Row two holds every device on drv_mid, bottom-aligned
+# on one gate bar: the small first inverter's pfet and nfet and the NAND's
+# input nfet and pfet, then the NAND's seg_en pfet. The NAND's seg_en nfet
+# sits in row three under its input nfet. A vss column rises through the
+# nfets from the bottom bar to the switch row's plate.
 set row1_top [expr {$sy0 - $gap}]
-set x [expr {-$total / 2.0}]
+set small_bottom [expr {$row1_top - [height $g_small_out_n]}]
+set x $driver_right
 set placed {}
-foreach g $row1 name {xgclamp xout_n xout_p} {
-    lassign [dict get $g well] wx0 - wx1 wy1
-    lappend placed [place $g $name [expr {$x - $wx0}] [expr {$row1_top - $wy1}]]
-    set x [expr {$x + $wx1 - $wx0 + $side_gap}]
+foreach g [list $g_out_p $g_out_n $g_small_out_n $g_small_out_p] name {xout_p xout_n xsmall_out_n xsmall_out_p} \
+    align {top top bottom bottom} space [list $side_gap $side_gap $link_gap 0] {
+    set x [expr {$x - [width $g]}]
+    lappend placed [put $g $name $x [expr {$align eq "top" ? $row1_top : $small_bottom}] $align]
+    set x [expr {$x - $space}]
 }
-lassign $placed d_gclamp d_out_n d_out_p
-set s_gclamp [straps $d_gclamp vss gate gate_clamp vss]
+lassign $placed d_out_p d_out_n d_small_out_n d_small_out_p
 set s_out_n [straps $d_out_n vss gate dmid vss]
 set s_out_p [straps $d_out_p vdd_drv gate dmid vdd_drv]
+set s_small_out_n [straps $d_small_out_n vss gate_small mid_small vss]
+set s_small_out_p [straps $d_small_out_p vdd_drv gate_small mid_small vdd_drv]
 
-set row2_top [expr {[tcl::mathfunc::min {*}[lmap d $placed {lindex [dict get $d well] 1}]] - $gap}]
-proc centre {d} { lassign [dict get $d well] x0 - x1 -; expr {($x0 + $x1) / 2.0} }
-set d_pre_n [place $g_pre_n xpre_n [centre $d_out_n] [expr {$row2_top - [lindex [dict get $g_pre_n well] 3]}]]
-set d_pre_p [place $g_pre_p xpre_p [centre $d_out_p] [expr {$row2_top - [lindex [dict get $g_pre_p well] 3]}]]
-set s_pre_n [straps $d_pre_n vss dmid drv_mid vss]
-set s_pre_p [straps $d_pre_p vdd_drv dmid drv_mid vdd_drv]
-
-# output stripes up to the switch gate bar, and a gate bar between the rows
-set gate_top [lindex [dict get $sw gbot] 1]
-foreach s [list $s_gclamp $s_out_n] {stripes $s vss gate [lindex [dict get $s high] 0] $gate_top}
-stripes $s_out_p vdd_drv gate [lindex [dict get $s_out_p high] 0] $gate_top
-strap gate metal3 [dict get $s_gclamp xa] [expr {$row1_top + 0.3}] [dict get $s_out_p xb] [expr {$row1_top + $gap - 0.3}]
-
-# first inverter into the output gates
-foreach s [list $s_pre_n $s_pre_p] up [list $s_out_n $s_out_p] source {vss vdd_drv} {
-    stripes $s $source dmid [lindex [dict get $s high] 0] [lindex [dict get $up gbot] 1]
+set row2 [list $g_small_pre_p $g_small_pre_n $g_pre_n $g_pre_p]
+set row2_top [expr {[bottom $placed] - $gap}]
+set row2_bottom [expr {$row2_top - [tcl::mathfunc::max {*}[lmap g $row2 {height $g}]]}]
+set x [expr {[centre $d_small_out_n] - [width $g_small_pre_p] / 2.0}]
+set placed {}
+foreach g $row2 name {xsmall_pre_p xsmall_pre_n xpre_n xpre_p} {
+    lappend placed [put $g $name $x $row2_bottom bottom]
+    set x [expr {$x + [width $g] + $link_gap}]
 }
+lassign $placed d_small_pre_p d_small_pre_n d_pre_n d_pre_p
+set d_seg_p [put $g_seg_p xseg_p [expr {[lindex [dict get $d_pre_p well] 2] + $side_gap}] $row2_top]
+set x [expr {[lindex [dict get $d_pre_n well] 2] - [width $g_seg_n]}]
+set d_seg_n [put $g_seg_n xseg_n $x [expr {$row2_bottom - $gap}]]
+set s_small_pre_p [straps $d_small_pre_p vdd_drv mid_small drv_mid vdd_drv]
+set s_small_pre_n [straps $d_small_pre_n vss mid_small drv_mid vss]
+set s_pre_n [straps $d_pre_n nand_tail dmid drv_mid vss]
+set s_pre_p [straps $d_pre_p vdd_drv dmid drv_mid vdd_drv {low high} 0.6 0.6 left]
+set s_seg_n [straps $d_seg_n vss nand_tail seg_en vss {low high} 0.6 0.6 right low]
+
+# output stripes up to the segments' gate bars, and a gate line of each
+# segment between the rows; the small nfet sits under the main clamp, so its
+# stripe ends on the line
+set gate_top [lindex [dict get $sw gbot] 1]
+set line [list [expr {$row1_top + 0.3}] [expr {$row1_top + $gap - 0.3}]]
+stripes $s_out_n vss gate [lindex [dict get $s_out_n high] 0] $gate_top
+stripes $s_out_p vdd_drv gate [lindex [dict get $s_out_p high] 0] $gate_top
+stripes $s_small_out_p vdd_drv gate_small [lindex [dict get $s_small_out_p high] 0] [lindex [dict get $sw_small gbot] 1]
+stripes $s_small_out_n vss gate_small [lindex [dict get $s_small_out_n high] 0] [lindex $line 1]
+strap gate metal3 [dict get $s_out_n xa] [lindex $line 0] [dict get $s_out_p xb] [lindex $line 1]
+strap gate_small metal3 [dict get $s_small_out_p xa] [lindex $line 0] [dict get $s_small_out_n xb] [lindex $line 1]
+
+# first stages into the output gates
+# The input nfet's source bar is nand_tail, so its stripes are the drain's
+# alone, and its ring is tied on the left only.
+stripes $s_pre_n "" dmid [lindex [dict get $s_pre_n high] 0] [lindex [dict get $s_out_n gbot] 1]
+stripes $s_pre_p vdd_drv dmid [lindex [dict get $s_pre_p high] 0] [lindex [dict get $s_out_p gbot] 1]
+stripes $s_small_pre_p vdd_drv mid_small [lindex [dict get $s_small_pre_p high] 0] [lindex [dict get $s_small_out_n gbot] 1]
+stripes $s_small_pre_n vss mid_small {*}[dict get $s_small_pre_n high]
+set y0 [max [lindex [dict get $s_small_pre_p high] 0] [lindex [dict get $s_small_pre_n high] 0]]
+set y1 [min [lindex [dict get $s_small_pre_p high] 1] [lindex [dict get $s_small_pre_n high] 1]]
+strap mid_small metal3 [dict get $s_small_pre_p xa] [expr {$y0 + 0.1}] [dict get $s_small_pre_n xb] [expr {$y1 - 0.1}]
 lassign [dict get $s_out_n gbot] y0 y1
 strap dmid metal3 [dict get $s_out_n left] $y0 [dict get $s_out_p right] $y1
+lassign [dict get $s_small_out_n gbot] y0 y1
+strap mid_small metal3 [dict get $s_small_out_p left] $y0 [dict get $s_small_out_n right] $y1
 lassign [dict get $s_pre_n gbot] y0 y1
-strap drv_mid metal3 [dict get $s_pre_n left] $y0 [dict get $s_pre_p right] $y1
-set drv_mid_pin [list [dict get $s_pre_n left] $y0 [dict get $s_pre_p right] $y1]
+bar drv_mid metal2 [dict get $s_small_pre_p left] $y0 [dict get $s_pre_p xb] $y1
 
-# supplies of the driver on metal4
-foreach s [list $s_gclamp $s_out_n $s_out_p $s_pre_n $s_pre_p] net {vss vss vdd_drv vss vdd_drv} {ties $s $net}
+# nand_tail: a piece over the input nfet's source bar, clear of its ring
+# tie, down onto the seg_en nfet's drain bar
+lassign [dict get $s_pre_n low] y0 y1
+lassign [dict get $s_seg_n high] y2 y3
+set xc [centre $d_pre_n]
+strap nand_tail metal3 [expr {[dict get $s_pre_n xa] + 0.4}] [expr {$y0 + 0.1}] [expr {[dict get $s_pre_n xb] - 0.4}] [expr {$y1 - 0.1}]
+strap nand_tail metal3 [expr {[dict get $s_seg_n xa] + 0.1}] [expr {$y2 + 0.1}] [expr {[dict get $s_seg_n xb] - 0.1}] [expr {$y3 - 0.1}]
+strap nand_tail metal3 [expr {$xc - 0.3}] [expr {$y3 - 0.1}] [expr {$xc + 0.3}] [expr {$y0 + 0.1}]
+lassign [dict get $s_seg_n low] y0 y1
+strap vss metal3 [expr {[dict get $s_seg_n xa] + 0.1}] [expr {$y0 + 0.1}] [expr {[dict get $s_seg_n xb] - 0.1}] [expr {$y1 - 0.1}]
+
+# seg_en pfet, too short for split bars: drain out to the left and up to
+# the dmid line, source onto its ring on metal1, gate down to seg_en
+lassign [dict get $d_seg_p strips] xd xs
+lassign [dict get $d_seg_p sd] ya yb
+lassign [dict get $d_seg_p well] wx0
+set yc [expr {($ya + $yb) / 2.0}]
+foreach x [list $xd $xs] {
+    rect metal1 [expr {$x - 0.13}] [expr {$yc - 0.16}] [expr {$x + 0.13}] [expr {$yc + 0.16}]
+}
+rect via1 [expr {$xd - 0.13}] [expr {$yc - 0.13}] [expr {$xd + 0.13}] [expr {$yc + 0.13}]
+rect metal2 [expr {$wx0 - 0.4}] [expr {$yc - 0.16}] [expr {$xd + 0.13}] [expr {$yc + 0.16}]
+bar dmid metal2 [expr {$wx0 - 1.0}] [expr {$yc - 0.3}] [expr {$wx0 - 0.4}] [expr {$yc + 0.3}]
+strap dmid metal3 [expr {$wx0 - 1.0}] [expr {$yc - 0.3}] [expr {$wx0 - 0.4}] [lindex [dict get $s_out_n gbot] 1]
+lassign [lindex [dict get $d_seg_p sides] end] rx0 - rx1
+set xr [expr {($rx0 + $rx1) / 2.0}]
+rect metal1 [expr {$xs - 0.115}] [expr {$yc - 0.15}] [expr {$xr + 0.13}] [expr {$yc + 0.15}]
+rect metal1 [expr {$xr - 0.13}] [expr {$ya + 0.1}] [expr {$xr + 0.13}] [expr {$yb - 0.1}]
+rect via1 [expr {$xr - 0.13}] [expr {$ya + 0.13}] [expr {$xr + 0.13}] [expr {$yb - 0.13}]
+bar vdd_drv metal2 [expr {$xr - 0.25}] [expr {$ya + 0.1}] [expr {$xr + 0.25}] [expr {$yb - 0.1}]
+strap vdd_drv metal3 [expr {$xr - 0.25}] [expr {$ya + 0.1}] [expr {$xr + 0.25}] [expr {$yb - 0.1}]
+lassign [lindex [dict get $d_seg_p gbot] 0] gx0 gy0 gx1 gy1
+set gx [expr {($gx0 + $gx1) / 2.0}]
+set gy [expr {($gy0 + $gy1) / 2.0}]
+rect metal1 [expr {$gx - 0.19}] [expr {$gy - 0.13}] [expr {$gx + 0.19}] [expr {$gy + 0.13}]
+rect via1 [expr {$gx - 0.13}] [expr {$gy - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.13}]
+lassign [lindex [dict get $d_seg_p gtop] 0] px0 py0 px1 py1
+rect metal1 [expr {$px0 - 0.1}] [expr {$py0 - 0.04}] [expr {$px1 + 0.1}] [expr {$py1 + 0.04}]
+
+# seg_en risers: the seg_en nfet's gate link and the pfet's gate, each down
+# to the seg_en line, as x0 x1 and top
+set seg_risers [list [list [expr {$gx - 0.3}] [expr {$gx + 0.3}] [expr {$gy + 0.13}]] \
+    [list [expr {[dict get $s_seg_n right] - 0.6}] [dict get $s_seg_n right] [expr {[dict get $s_seg_n ylo] + 0.5}]]]
+
+# SUPPLIES OF THE DRIVER ON METAL4
+# The vss column takes the small first nfet's width; the plates of the
+# nfets on either side reach into it.
+foreach s [list $s_out_n $s_out_p $s_small_out_n $s_small_out_p $s_small_pre_n $s_pre_p $s_seg_n] \
+    net {vss vdd_drv vss vdd_drv vss vdd_drv vss} {ties $s $net}
+ties $s_pre_n vss 0
+ties $s_small_pre_p vdd_drv 1
+set column_vss [list [expr {[lindex [dict get $s_small_pre_n sides] 0] - 0.6}] [expr {[lindex [dict get $s_small_pre_n sides] 1] + 0.6}]]
 lassign [dict get $s_out_n low] y0 y1
-strap vss metal4 [expr {[lindex [dict get $s_gclamp sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_out_n sides] 1] + 0.6}] $y1
+strap vss metal4 [lindex $column_vss 0] $y0 [expr {[lindex [dict get $s_out_n sides] 1] + 0.6}] $y1
+lassign [dict get $s_small_out_n low] y0 y1
+strap vss metal4 [expr {[lindex [dict get $s_small_out_n sides] 0] - 0.1}] $y0 [lindex $column_vss 1] $y1
+lassign [dict get $s_pre_n low] y0 y1
+strap vss metal4 [lindex $column_vss 0] $y0 [expr {[lindex [dict get $s_pre_n sides] 0] + 0.4}] $y1
+lassign [dict get $s_seg_n low] y0 y1
+strap vss metal4 [lindex $column_vss 0] $y0 [expr {[lindex [dict get $s_seg_n sides] 1] + 0.2}] $y1
 lassign [dict get $s_out_p low] y0 y1
 strap vdd_drv metal4 [expr {[lindex [dict get $s_out_p sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_out_p sides] 1] + 0.6}] $y1
-lassign [dict get $s_pre_n low] y0 y1
-strap vss metal4 [expr {[lindex [dict get $s_pre_n sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_pre_n sides] 1] + 0.6}] [lindex [dict get $sw low] 1]
 lassign [dict get $s_pre_p low] y0 y1
-strap vdd_drv metal4 [expr {[lindex [dict get $s_pre_p sides] 0] - 0.6}] $y0 [expr {[lindex [dict get $s_pre_p sides] 1] + 0.6}] [lindex [dict get $s_out_p low] 1]
+lassign [dict get $s_pre_p sides] x0 x1
+strap vdd_drv metal4 [expr {$x0 - 0.6}] $y0 [expr {$x1 + 0.6}] [lindex [dict get $s_out_p low] 1]
+strap vdd_drv metal4 $x1 $y0 [expr {$xr + 0.3}] $y1
+strap vdd_drv metal4 [expr {$xr - 0.3}] $y0 [expr {$xr + 0.3}] [expr {$yb - 0.1}]
+
+# small pfets: the first one's plate up beside it onto the output one's
+lassign [dict get $s_small_pre_p low] y0 y1
+lassign [dict get $s_small_pre_p sides] x0 x1
+lassign [dict get $s_small_out_p low] y2 y3
+strap vdd_drv metal4 [expr {$x0 - 0.9}] $y0 [expr {$x1 + 0.2}] $y1
+strap vdd_drv metal4 [expr {$x0 - 0.9}] $y0 $x0 $y3
+strap vdd_drv metal4 [expr {[lindex [dict get $s_small_out_p sides] 0] - 0.6}] $y2 $x0 $y3
 
 # BIAS AND CLAMP DEVICES
 set g_ref_hv [mos nfet_g5v0d10v5 $ref_hv_w 1 $ref_hv_l viagl 100 viagr 100]
@@ -524,7 +682,7 @@ set g_control_p [mos pfet_01v8 $control_p_w 1 $control_p_l viagl 100 viagr 100 t
 
 # The zone left of the column is filled from the top down, each row
 # right-aligned against the column.
-set column_left [tcl::mathfunc::min $cg_x0 {*}[lmap s [list $sw $cas $s_gclamp $s_pre_n] {dict get $s left}]]
+set column_left [tcl::mathfunc::min $cg_x0 {*}[lmap s [list $s_sclamp $cas $s_small_out_p $s_small_pre_p] {dict get $s left}]]
 set zone_right [expr {$column_left - $side_gap}]
 proc row {geos names top right} {
     global side_gap
@@ -538,8 +696,6 @@ proc row {geos names top right} {
     }
     return $out
 }
-proc bottom {devs} { tcl::mathfunc::min {*}[lmap d $devs {lindex [dict get $d well] 1}] }
-
 # diode pair, side by side
 set ref_top [dict get $cas wy1]
 lassign [row [list $g_ref_lv $g_ref_hv] {xref_lv xref_hv} $ref_top $zone_right] d_ref_lv d_ref_hv
@@ -714,9 +870,8 @@ strap cg metal4 $bx0 $line0 [expr {$cg_x0 + 0.6}] $line1
 strap cg metal4 [dict get $s_ref_hv xa] [lindex $feed_cg 1] [dict get $s_ref_hv xb] $line1
 
 # vss below the array, out to the first inverter and up the trunk
-set column_vss [list [expr {[lindex [dict get $s_pre_n sides] 0] - 0.6}] [expr {[lindex [dict get $s_pre_n sides] 1] + 0.6}]]
 strap vss metal4 $bx0 [lindex $low_bar 0] [lindex $column_vss 1] [lindex $low_bar 1]
-strap vss metal4 [lindex $column_vss 0] [lindex $low_bar 0] [lindex $column_vss 1] [lindex [dict get $s_pre_n low] 1]
+strap vss metal4 [lindex $column_vss 0] [lindex $low_bar 0] [lindex $column_vss 1] [lindex [dict get $sw low] 1]
 lassign [dict get $s_ref_lv low] y0 y1
 strap vss metal3 [lindex $trunk 0] [expr {$y0 + 0.1}] [dict get $s_ref_lv xa] [expr {$y1 - 0.1}]
 strap vss metal4 [lindex $trunk 0] [lindex $low_bar 0] [lindex $trunk 1] [expr {$y1 - 0.1}]
@@ -767,9 +922,9 @@ strap vss metal4 [lindex $strip2 0] $y0 [lindex $strip2 2] [expr {[lindex $strip
 # driver column: the first inverter, a gap for the enable leads, then the
 # second inverter, each pfet first. One metal3 track at the height of the
 # pass gate's drv_in side runs over every drain and is cut into drv_in,
-# pre_mid and drv_mid, the last landing on the gate row of driver_out's first
-# inverter. The sources leave downwards to a vss rail on metal4 and a vdd_drv
-# rail on metal3 under the row.
+# pre_mid and drv_mid, the last landing on the gate link of driver_out's
+# second row. The sources leave downwards to a vss rail on metal4 and a
+# vdd_drv rail on metal3 under the row.
 set g_first_n [mos nfet_01v8 $first_n_w 1 $first_n_l viagl 100 viagr 100 botc 0]
 set g_first_p [mos pfet_01v8 $first_p_w $first_p_nf $first_p_l viagl 100 viagr 100 botc 0]
 set g_second_p [mos pfet_01v8 $second_p_w $second_p_nf $second_p_l viagl 100 viagr 100 botc 0]
@@ -810,13 +965,14 @@ foreach p [list $s_first_p $s_second_p] n [list $s_first_n $s_second_n] net {drv
 # the track
 strap drv_in metal3 [lindex $drv_in_pin 2] $y0 [expr {[dict get $s_first_p left] + 0.4}] $y1
 strap pre_mid metal3 [expr {[dict get $s_first_p xa] + 0.1}] $y0 [expr {[dict get $s_second_p left] + 0.4}] $y1
-strap drv_mid metal3 [expr {[dict get $s_second_p xa] + 0.1}] $y0 [expr {[dict get $s_pre_n left] + 0.1}] $y1
+strap drv_mid metal3 [expr {[dict get $s_second_p xa] + 0.1}] $y0 [expr {[dict get $s_small_pre_p left] + 0.6}] $y1
 
 # sources: metal3 from ring to ring over the source half, down to the rails
-# beside the right ring side, clear of the lower gate row
+# beside the right ring side, clear of the lower gate row. The vdd_drv rail
+# passes under the seg_en nfet.
 set row_bottom [bottom $devices]
 set rail_vss [list [expr {$row_bottom - 1.3}] [expr {$row_bottom - 0.3}]]
-set rail_drv [list [expr {$row_bottom - 3.2}] [expr {$row_bottom - 1.7}]]
+set rail_drv [list [expr {[bottom [list $d_seg_n]] - 2.0}] [expr {[bottom [list $d_seg_n]] - 0.5}]]
 foreach s [list $s_first_p $s_first_n $s_second_p $s_second_n] net {vdd_drv vss vdd_drv vss} {
     lassign [dict get $s sides] x0 x1
     lassign [dict get $s low] - y1
@@ -827,6 +983,10 @@ foreach s [list $s_first_p $s_first_n $s_second_p $s_second_n] net {vdd_drv vss 
 strap vss metal4 [expr {[lindex [dict get $s_first_n sides] 0] - 0.1}] [lindex $rail_vss 0] [lindex $column_vss 1] [lindex $rail_vss 1]
 strap vdd_drv metal3 [expr {[lindex [dict get $s_first_p sides] 0] - 0.1}] [lindex $rail_drv 0] [centre $d_pre_p] [lindex $rail_drv 1]
 
+# the small first pfet's ring down to the vdd_drv rail, beside the vss column
+lassign [dict get $s_small_pre_p sides] - x1
+strap vdd_drv metal3 [expr {$x1 - 0.6}] [lindex $rail_drv 0] [expr {$x1 + 0.05}] [expr {[lindex [dict get $s_small_pre_p low] 1] - 0.1}]
+
 # ENABLE INVERTERS
 # The kit's inverters abut in one row between two tap cells, in the gap
 # between the clamp zone and the driver, with their inputs and outputs
@@ -836,7 +996,7 @@ set inv_x [expr {$zone_right + 2.9}]
 set inv_y [expr {[lindex $vdd_pin 1] - 0.5}]
 set x $inv_x
 set pins {}
-foreach name {xtap_west xinv_drive xinv_pass xinv_bias xinv_gate xtap_east} {
+foreach name {xtap_west xinv_drive xinv_pass xinv_bias xinv_gate xinv_seg xtap_east} {
     set kind [expr {[string match xtap* $name] ? "sky130_fd_sc_hd__tapvpwrvgnd_1" : "sky130_fd_sc_hd__inv_2"}]
     box values 0 0 0 0
     getcell $kind child 0 0 parent [u $x] [u $inv_y]
@@ -860,7 +1020,7 @@ proc lead {net x y} {
     global pin_y
     bar $net metal2 [expr {$x - 0.13}] $pin_y [expr {$x + 0.13}] $y
 }
-foreach name {xinv_drive xinv_pass xinv_bias xinv_gate} {
+foreach name {xinv_drive xinv_pass xinv_bias xinv_gate xinv_seg} {
     lassign [dict get $pins $name] a y
     tap_off $a
     tap_off $y
@@ -869,6 +1029,7 @@ lassign [dict get $pins xinv_drive] drive_a drive_y
 lassign [dict get $pins xinv_pass] pass_a pass_y
 lassign [dict get $pins xinv_bias] bias_a bias_y
 lassign [dict get $pins xinv_gate] gate_a gate_y
+lassign [dict get $pins xinv_seg] seg_a seg_y
 
 # in_clamp down to the pass gate's clamp line, and into the second inverter
 lassign $in_clamp_pin - y0 - y1
@@ -889,22 +1050,30 @@ lead bias_en_b $bias_y [expr {$y0 + 0.6}]
 bar bias_en_b metal2 [expr {$bias_y - 0.3}] $y0 [expr {$bias_y + 0.3}] [expr {$y0 + 0.6}]
 strap bias_en_b metal3 [expr {[dict get $s_header right] - 0.6}] $y0 [expr {$bias_y + 0.3}] [expr {$y0 + 0.6}]
 
-# gate_clamp on metal2 onto the gate clamp's gate link
-set y0 [expr {[dict get $s_header yhi] - 1.3}]
-lead gate_clamp $gate_y [expr {$y0 + 0.5}]
-bar gate_clamp metal2 [expr {$gate_y - 0.13}] $y0 [expr {[dict get $s_gclamp left] + 0.6}] [expr {$y0 + 0.5}]
+# gate_clamp straight up into the small clamp's lower gate bar
+lassign [dict get $s_sclamp gbot] y0 y1
+lead gate_clamp $gate_y $y1
+bar gate_clamp metal2 [min [expr {$gate_y - 0.13}] [dict get $s_sclamp left]] $y0 [max [expr {$gate_y + 0.13}] [dict get $s_sclamp left]] $y1
 
-# rails: VPWR west to the header's vdd_aux plate, VGND east and up to the gate clamp's vss plate
+# main_clamp up beside the rows, east just over them and up the main clamp's gate link
+set y0 [expr {$row1_top + 0.15}]
+set x0 [dict get $s_gclamp left]
+lead main_clamp $seg_y [expr {$y0 + 0.3}]
+bar main_clamp metal2 [expr {$seg_y - 0.13}] $y0 [expr {$x0 + 0.6}] [expr {$y0 + 0.3}]
+bar main_clamp metal2 $x0 $y0 [expr {$x0 + 0.6}] [expr {[dict get $s_gclamp ylo] + 0.3}]
+
+# rails: VPWR west to the header's vdd_aux plate, VGND east and up to the switch row's vss plate
 set vpwr [list [expr {$inv_y + 2.48}] [expr {$inv_y + 2.96}]]
 set vgnd [list [expr {$inv_y - 0.24}] [expr {$inv_y + 0.24}]]
 bar vdd_aux metal1 [expr {$inv_x - 1.0}] [lindex $vpwr 0] $inv_x [lindex $vpwr 1]
 foreach layer {metal2 metal3} {strap vdd_aux $layer [expr {$inv_x - 1.0}] [lindex $vpwr 0] [expr {$inv_x - 0.4}] [lindex $vpwr 1]}
 strap vdd_aux metal4 [expr {[lindex $vdd_pin 2] - 0.3}] [expr {[lindex $vpwr 0] - 0.8}] [expr {$inv_x - 0.4}] [lindex $vpwr 1]
-bar vss metal1 $inv_end [lindex $vgnd 0] [expr {$inv_end + 0.8}] [lindex $vgnd 1]
-foreach layer {metal2 metal3} {strap vss $layer [expr {$inv_end + 0.2}] [lindex $vgnd 0] [expr {$inv_end + 0.8}] [lindex $vgnd 1]}
-set x1 [expr {[lindex [dict get $s_gclamp sides] 0] + 0.4}]
-strap vss metal4 [expr {$inv_end + 0.1}] [lindex $vgnd 0] $x1 [lindex $vgnd 1]
-strap vss metal4 [expr {$x1 - 1.0}] [lindex $vgnd 0] $x1 [lindex [dict get $s_out_n low] 1]
+# The VGND stack keeps 0.65 um east of the row, clear of the seg_en lead.
+set x0 [expr {$inv_end + 0.65}]
+set x1 [expr {$inv_end + 1.25}]
+bar vss metal1 $inv_end [lindex $vgnd 0] $x1 [lindex $vgnd 1]
+foreach layer {metal2 metal3} {strap vss $layer $x0 [lindex $vgnd 0] $x1 [lindex $vgnd 1]}
+strap vss metal4 $x0 [lindex $vgnd 0] $x1 [lindex [dict get $sw low] 1]
 
 # SUPPLY DECOUPLING
 # The MOS capacitors sit under the bypass array, which holds no metal below
@@ -1011,7 +1180,7 @@ set keep_y1 [expr {$keep_y0 + $keepout}]
 set vss_join [list [expr {$keep_x0 - 4.5}] [expr {$keep_x0 - 2.5}]]
 set aux_join [list [expr {$keep_x0 - 2.1}] [expr {$keep_x0 - 0.1}]]
 set drv_column [list [expr {[lindex $vss_join 0] - 10.5}] [expr {[lindex $vss_join 0] - 0.5}]]
-set join_top [expr {[bottom [list $d_pre_p]] - 2.0}]
+set join_top [expr {$row2_bottom - 0.1}]
 
 bar vdd_drv metal2 [lindex $spine 0] $drv_rail0 [lindex $drv_column 1] $drv_rail1
 bar vdd_aux metal2 [lindex $aux_drop 0] [lindex $aux_rail 0] [lindex $aux_join 1] [lindex $aux_rail 1]
@@ -1023,7 +1192,6 @@ strap vss metal4 [expr {[lindex $column_vss 1] - 1.0}] $keep_y0 [lindex $column_
 strap vss metal4 [lindex $vss_join 0] $keep_y0 [lindex $vss_join 1] $join_top
 strap vdd_aux metal4 [lindex $aux_join 0] $keep_y0 [lindex $aux_join 1] $join_top
 strap vdd_drv metal4 [lindex $drv_column 0] $keep_y0 [lindex $drv_column 1] [lindex [dict get $s_pre_p low] 1]
-strap vss metal4 [lindex $column_vss 0] [lindex $low_bar 0] [lindex $column_vss 1] [lindex [dict get $s_pre_n low] 1]
 
 # vdd_aux plate under its pad, and a column from it up to the header, left of the pass gate
 set aux_pad [list [expr {[lindex $trunk 1] + 0.7}] [expr {[lindex $trunk 1] + 10.7}]]
@@ -1038,13 +1206,19 @@ strap vdd_aux metal4 $x0 [lindex $vdd_pin 1] [lindex $vdd_pin 2] [lindex $vdd_pi
 # enables: east over the driver_pre row, down the gap inside it, and east
 # again to the keep-out's west side
 set lead_x [expr {[dict get $s_first_n right] - 0.1}]
-set enable_y [expr {$keep_y0 + 18.8}]   ;# top of the highest enable pin
+# seg_en's inverter is the last, over the other leads, so its own lead
+# crosses to its place on metal3 above theirs. seg_en also drops onto the
+# NAND's seg_en gates.
+set enable_y [expr {$keep_y0 + 20.3}]   ;# top of the highest enable pin
 set enables {}
-foreach net {drive_en bias_en gate_en} a [list $drive_a $bias_a $gate_a] k {0 1 2} {
+foreach net {drive_en bias_en gate_en seg_en} a [list $drive_a $bias_a $gate_a $seg_a] k {0 1 2 3} {
     set x [expr {$lead_x + 0.6 * $k}]
-    set y1 [expr {$pin_y - 1.8 - 0.9 * $k}]
+    set y1 [expr {$net eq "seg_en" ? $pin_y - 0.8 : $pin_y - 1.8 - 0.9 * $k}]
     set y0 [expr {$y1 - 0.6}]
-    set low [expr {$enable_y - 1.5 * (2 - $k)}]
+    set low [expr {$enable_y - 1.5 * (3 - $k)}]
+    if {$net eq "seg_en"} {
+        foreach riser $seg_risers {bar seg_en metal2 [lindex $riser 0] [expr {$low - 0.6}] {*}[lrange $riser 1 2]}
+    }
     lead $net $a $y0
     bar $net metal2 [expr {$a - 0.45}] $y0 [expr {$a + 0.15}] $y1
     bar $net metal2 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
@@ -1083,13 +1257,14 @@ strap vdd_aux metal5 [lindex $aux_pad 0] $keep_y0 [lindex $aux_pad 1] [expr {[li
 # PORTS
 pin rf_in metal5 [lindex $rf_x 0] [expr {$core_top - 4.0}] [lindex $rf_x 1] $core_top
 pin drain metal5 -4.0 [expr {$core_top - 8.0}] 4.0 $core_top
-foreach net {bias_en gate_en drive_en} {pin $net metal3 {*}[dict get $enables $net]}
+foreach net {bias_en gate_en drive_en seg_en} {pin $net metal3 {*}[dict get $enables $net]}
 pin vdd_aux metal5 [lindex $aux_pad 0] $keep_y0 [lindex $aux_pad 1] [expr {$keep_y0 + 4.0}]
 pin vdd_aux metal4 [lindex $aux_join 0] [expr {$join_top - 4.0}] [lindex $aux_join 1] $join_top
 pin vdd_drv metal5 [lindex $drv_column 0] $keep_y0 [lindex $drv_column 1] [expr {$keep_y0 + 4.0}]
 foreach box $vss_pins {pin vss metal5 {*}$box}
 pin vss metal4 [lindex $vss_join 0] [expr {$join_top - 4.0}] [lindex $vss_join 1] $join_top
-pin gate metal3 [dict get $s_gclamp xa] [expr {$row1_top + 0.3}] [dict get $s_out_p xb] [expr {$row1_top + $gap - 0.3}]
+pin gate metal3 [dict get $s_out_n xa] [lindex $line 0] [dict get $s_out_p xb] [lindex $line 1]
+pin gate_small metal3 [dict get $s_small_out_p xa] [lindex $line 0] [dict get $s_small_out_n xb] [lindex $line 1]
 pin cg metal4 $bx0 $line0 [expr {$cg_x0 + 0.6}] $line1
 pin mid metal3 $xa [expr {[lindex $mid_bus 0] + 0.1}] $xb [expr {[lindex $mid_bus 1] - 0.1}]
 pin trim metal4 {*}$bridge
