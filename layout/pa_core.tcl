@@ -45,7 +45,7 @@ set pre_gap 2.0       ;# pull-down to driver_pre
 set pair_gap 1.8      ;# within each inverter of driver_pre
 set lead_gap 3.4      ;# between its inverters, for the enable leads
 set link_gap 1.2      ;# between devices whose facing gate links are one net
-set driver_right 14.7 ;# right edge of driver_out's rows, beside the keep-out
+set driver_right 14.705 ;# right edge of driver_out's rows; the keep-out starts 1.78 um east of it
 
 set ports {rf_in drain bias_en gate_en drive_en seg_en vdd_aux vdd_drv vss gate gate_small cg mid trim drv_in}
 
@@ -503,8 +503,8 @@ foreach layer {metal3 metal4} {strap drain $layer [dict get $cas xa] $y0 [dict g
 
 # sources of the whole switch row on metal3 and metal4 over their bars
 lassign [dict get $sw low] y0 y1
-set row_sides [list [lindex [dict get $s_sclamp sides] 0] [lindex [dict get $sw sides] 1]]
-lassign $row_sides x0 x1
+set x0 [lindex [dict get $s_sclamp sides] 0]
+set x1 [lindex [dict get $sw sides] 1]
 foreach layer {metal3 metal4} {strap vss $layer [expr {$x0 - 0.6}] $y0 [expr {$x1 + 0.6}] $y1}
 
 # cascode guard ring down to the switch source plate on metal4
@@ -632,14 +632,15 @@ rect via1 [expr {$gx - 0.13}] [expr {$gy - 0.13}] [expr {$gx + 0.13}] [expr {$gy
 lassign [lindex [dict get $d_seg_p gtop] 0] px0 py0 px1 py1
 rect metal1 [expr {$px0 - 0.1}] [expr {$py0 - 0.04}] [expr {$px1 + 0.1}] [expr {$py1 + 0.04}]
 
-# seg_en risers: the seg_en nfet's gate link and the pfet's gate, each down
-# to the seg_en line, as x0 x1 and top
+# seg_en risers down to the seg_en line from the pfet's gate and the nfet's
+# gate link, each as x0, x1 and top
 set seg_risers [list [list [expr {$gx - 0.3}] [expr {$gx + 0.3}] [expr {$gy + 0.13}]] \
     [list [expr {[dict get $s_seg_n right] - 0.6}] [dict get $s_seg_n right] [expr {[dict get $s_seg_n ylo] + 0.5}]]]
 
-# SUPPLIES OF THE DRIVER ON METAL4
-# The vss column takes the small first nfet's width; the plates of the
-# nfets on either side reach into it.
+# supplies of the driver on metal4
+# The vss column takes the small first nfet's width, and the plates of the
+# nfets beside it reach into it. The small first pfet is tied on its right
+# side only, since a left tie would touch the drv_mid track at its link.
 foreach s [list $s_out_n $s_out_p $s_small_out_n $s_small_out_p $s_small_pre_n $s_pre_p $s_seg_n] \
     net {vss vdd_drv vss vdd_drv vss vdd_drv vss} {ties $s $net}
 ties $s_pre_n vss 0
@@ -658,6 +659,7 @@ strap vdd_drv metal4 [expr {[lindex [dict get $s_out_p sides] 0] - 0.6}] $y0 [ex
 lassign [dict get $s_pre_p low] y0 y1
 lassign [dict get $s_pre_p sides] x0 x1
 strap vdd_drv metal4 [expr {$x0 - 0.6}] $y0 [expr {$x1 + 0.6}] [lindex [dict get $s_out_p low] 1]
+# on to the seg_en pfet's ring tie
 strap vdd_drv metal4 $x1 $y0 [expr {$xr + 0.3}] $y1
 strap vdd_drv metal4 [expr {$xr - 0.3}] $y0 [expr {$xr + 0.3}] [expr {$yb - 0.1}]
 
