@@ -13,15 +13,45 @@ The core is 189.0 um by 105.9 um. Its box runs from x = -124.525 um to 64.485 um
 - the four 35.2 um cascode gate bypass MIMs as one 2 by 2 array, with cg joined above the array and vss below it,
 - under the array, the ten MOS decoupling capacitors of vdd_drv and vdd_aux,
 - the bias and clamp zone: the two bias diodes side by side, the feed resistor under the thick-oxide diode and the bias header,
-- the four enable inverters, in one row between the clamp zone and the driver at the height of the bias header,
+- the five enable inverters, in one row between the clamp zone and the driver at the height of the bias header,
 - the input row under them: the pass gate, the drv_in pull-down and driver_pre, reaching from the clamp zone to the power column, with the pass gate's control pair under the pass gate,
-- the power column, centred on x = 0: driver_out's rows, the switch, the cascode with the drain bus on top,
+- the power column: driver_out's three rows, the switch row with both segments and their gate clamps, and the cascode with the drain bus on top, centred on x = 0,
 - the bleed resistor, right of the cascode, and the shunt trim MIMs above it,
 - the vss pad plane right of the stack, above the sequencer keep-out.
 
-The switch is one row of 44 fingers. The cascode is one row of 70 fingers (57.3 um wide), placed 2 um above the switch so that the thick-oxide marker stays clear of the thin-oxide switch. The mid bus fills that gap. The output inverter of driver_out (its nfet and the 30-finger pfet) sits directly under the switch, beside the gate clamp, and the first inverter sits under the output pair. Its gate row, a metal3 line across both devices, is where drv_mid arrives from the input row.
+The cascode is one row of 70 fingers (57.3 um wide), placed 2 um above the switch row so that the thick-oxide marker stays clear of the thin-oxide switch. The mid bus fills that gap. The switch row and driver_out are described under Switch segments.
 
 The single cascode row costs area. With two rows of 35 fingers the core was 12,788 um\ :sup:`2`, and the wider power column moves the bias zone and the MIM array 14 um further left and the bleed and trim 14 um further right.
+
+Switch segments
+---------------
+
+The switch is split into a main segment (170 um in 34 fingers, gate net gate) and a small one (55 um in 11 fingers, gate_small). Both are drawn as separate devices in one row under the cascode, with 5 um fingers like the rest of the switch, so that no finger falls in the widths between 1.5 and 3.5 um that abort ngspice (``doc/failures/nfet_finger_bins.md``). The row holds, from left to right, the small segment's clamp, the small segment, the main segment's clamp and the main segment. Every source in the row lies on one metal3 and metal4 vss plate, every drain strip rises into the one mid bus, and each clamp's drain bar runs on metal2 into the left gate link of its segment. The cascode, the drain bus, the trim and the bleed are as before.
+
+driver_out fills three rows under the switch row, right-aligned so that the keep-out stays where it was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices, left to right
+     - x (um)
+   * - switch row
+     - small clamp (4 um), small segment, main clamp (16 um in 4), main segment
+     - -24.67 to 13.77
+   * - one
+     - small output pfet (30 um in 7) and nfet (6 um), main output nfet (21 um in 5) and pfet (102 um in 24)
+     - -16.10 to 14.71
+   * - two
+     - small first pfet (12 um in 3) and nfet (4 um), NAND input nfet (20 um in 4) and pfet (42 um in 10), NAND seg_en pfet (1 um)
+     - -10.37 to 13.23
+   * - three
+     - NAND seg_en nfet (40 um in 8), under the input nfet
+     - -4.67 to 0.85
+
+Each output pair sits under its own segment, and its drain stripes rise through a metal3 gate line between row one and the switch row onto the segment's lower gate bar. The small output nfet lies under the main clamp, so its stripe ends on its line. The small pair is bottom-aligned, so that one metal3 line at its lower gate row joins both gates, and the small first inverter's drains rise onto it. Row two holds every device whose gate is drv_mid, bottom-aligned so that their lower gate bars form one metal2 bar, and the track from the input row lands on the small first pfet's west link. The main pair's gates share one metal3 line (dmid), which the NAND's drains reach on stripes. nand_tail runs on metal3 from the input nfet's source bar down onto the seg_en nfet's drain bar in row three. The NAND's seg_en gates reach down on metal2 to the seg_en line under the driver.
+
+A vss column on metal4 (x = -6.535 um to -3.465 um) rises from the bottom bar through the nfets of rows three to one to the switch row's plate. The main pfets sit on the vdd_drv column as before. The small pfets take vdd_drv from the rail under the input row, on a metal3 column beside the small first pfet and a metal4 plate from it up onto the small output pfet.
 
 Input path
 ----------
@@ -32,9 +62,9 @@ The input row lies at the height of the pass gate, from x = -44.7 um to -12.4 um
 
 - drv_in, from the pass gate's drains and the pull-down's drain to the link of the first pfet,
 - the inner node, from the first inverter's drains to the link of the second pfet,
-- drv_mid, from the second inverter's drains east onto the gate row of driver_out's first inverter.
+- drv_mid, from the second inverter's drains east onto the west gate link of driver_out's second row.
 
-The nfets of driver_pre are contacted on their upper gate row only. The generator alternates the pfets' gate contacts between the two rows at these lengths, so each pfet has one link on its west side, where the track lands, and its upper row runs on into the nfet's. Sources and guard rings are joined by metal3 over the source half, which goes down beside the east ring side to a vss rail on metal4 (y = -26.485 um to -25.485 um, joined to the vss column under driver_out) and a vdd_drv rail on metal3 (y = -28.385 um to -26.885 um, joined to the vdd_drv column). The ring sides are tied over the source half only, so no supply metal lies beside the gate links at the track.
+The nfets of driver_pre are contacted on their upper gate row only. The generator alternates the pfets' gate contacts between the two rows at these lengths, so each pfet has one link on its west side, where the track lands, and its upper row runs on into the nfet's. Sources and guard rings are joined by metal3 over the source half, which goes down beside the east ring side to a vss rail on metal4 (y = -26.485 um to -25.485 um, joined to the vss column under driver_out) and a vdd_drv rail on metal3 (y = -32.35 um to -30.85 um, under the NAND's seg_en nfet, joined to the vdd_drv column). The ring sides are tied over the source half only, so no supply metal lies beside the gate links at the track.
 
 rf_in leaves the north edge on its 4.15 um pin, runs down to the pass gate on a 2 um metal5 strap, and lands on the pass gate's rf_in line through a metal4 plate. Most of a long strap's capacitance is at its edges and does not scale with its width, so the narrow strap took only 3 fF off rf_in.
 
@@ -55,7 +85,7 @@ in_clamp now drives only the pull-down, so its metal3 line starts at the pull-do
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-The table gives the wiring capacitance of the input nets in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), summed over every coupling, apart from the devices. The first column is the core before driver_pre moved into it, with driver_pre's schematic wire loads added, the second is the grown core with driver_pre in the power column, the third is the input row with the previous pass gate (its pfet gated by in_clamp in an n-well on vdd_aux), and the last is the current layout.
+The table gives the wiring capacitance of the input nets in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), summed over every coupling, apart from the devices. The first column is the core before driver_pre moved into it, with driver_pre's schematic wire loads added, the second is the grown core with driver_pre in the power column, the third is the input row with the previous pass gate (its pfet gated by in_clamp in an n-well on vdd_aux), the fourth is the pass gate on rf_in, and the last is the current layout with the switch segments.
 
 .. list-table::
    :header-rows: 1
@@ -65,38 +95,70 @@ The table gives the wiring capacitance of the input nets in the extracted netlis
      - driver_pre in the column
      - Input row
      - Pass gate on rf_in
+     - Switch segments
    * - drv_in
      - 5.5 fF, and 3 fF of wire load
      - 22.0 fF
      - 8.8 fF
+     - 8.2 fF
      - 8.2 fF
    * - driver_pre's inner node
      - 1.5 fF of wire load
      - 21.3 fF
      - 9.4 fF
      - 9.3 fF
+     - 9.4 fF
    * - drv_mid
      - 19.0 fF, and 4.5 fF of wire load
      - 32.3 fF
      - 29.5 fF
      - 29.7 fF
+     - 30.6 fF
    * - rf_in
      - 4.4 fF
      - 16.3 fF
      - 13.1 fF
+     - 17.3 fF
      - 17.3 fF
    * - pass_gate
      -
      -
      -
      - 5.4 fF
+     - 5.4 fF
 
-Of drv_in, 2.5 fF now couples to rf_in, the net that drives it through the pass gate, and the part to every other net fell from 7.0 fF to 5.6 fF, because the pass pfet's ring left vdd_aux and in_clamp left the pass gate. rf_in gained the n-well (Magic counts 0.12 fF/um\ :sup:`2` of well to substrate, 2.3 fF here), the control pfet and 1.4 fF to pass_gate, and lost 1.2 fF to vdd_aux and 0.9 fF to in_clamp. Of drv_mid, about 19 fF is driver_out's own gate row. pass_gate couples 2.9 fF to vss, 1.4 fF to rf_in and 0.6 fF to in_pass.
+Of drv_in, 2.5 fF now couples to rf_in, the net that drives it through the pass gate, and the part to every other net fell from 7.0 fF to 5.6 fF, because the pass pfet's ring left vdd_aux and in_clamp left the pass gate. rf_in gained the n-well (Magic counts 0.12 fF/um\ :sup:`2` of well to substrate, 2.3 fF here), the control pfet and 1.4 fF to pass_gate, and lost 1.2 fF to vdd_aux and 0.9 fF to in_clamp. Of drv_mid, about 19 fF was driver_out's own gate row. pass_gate couples 2.9 fF to vss, 1.4 fF to rf_in and 0.6 fF to in_pass.
+
+With the switch segments, drv_mid reaches four gates in row two instead of two, on a metal2 bar instead of a metal3 line, and gained 0.9 fF. Its largest couplings are 13.4 fF to vdd_drv and 10.9 fF to vss. The nets inside driver_out read as follows in the same extraction, against the wire loads that the schematic of switch_stage carries for the two gates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring
+     - Schematic wire load
+   * - gate
+     - 64.7 fF
+     - 50 fF
+   * - gate_small
+     - 28.7 fF
+     - 15 fF
+   * - dmid, the NAND's output
+     - 48.4 fF
+     -
+   * - mid_small
+     - 22.0 fF
+     -
+   * - nand_tail
+     - 19.2 fF
+     -
+
+The two gates couple mostly to vss (28.3 fF and 14.1 fF) and vdd_drv (22.6 fF and 7.7 fF), and 5.8 fF and 3.5 fF to mid. dmid couples 24.5 fF to vdd_drv and 7.1 fF to gate, and nand_tail 12.1 fF to vss and 4.2 fF to dmid.
 
 Results of the input path
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/jestx.toml pa_steady --corner tt,ss_hot,ff_hot --samples 0`` on the extracted core, with the pass gate on rf_in. The duty cycle is the fraction of the last 32 periods that the switch gate spends above half its peak.
+From ``signoff sim signoff/jestx.toml pa_steady --corner tt,ss_hot,ff_hot --samples 0`` on the extracted core, with the pass gate on rf_in and before the switch was split. The figures with the segments are under Results. The duty cycle is the fraction of the last 32 periods that the switch gate spends above half its peak.
 
 .. list-table::
    :header-rows: 1
@@ -139,19 +201,19 @@ Sequencer keep-out
 
 pa_seq is placed in the lower right corner by the macro's script. A 48 um square from x = 16.485 um to 64.485 um and from y = -57.78 um to -9.78 um holds no geometry on any layer, wells included, and its right and bottom sides lie on the core's box. Along its west side are the parts that the sequencer reaches:
 
-- the three enables, on metal3 lines that end on the square's west side,
-- a vss bar and a vdd_aux bar on metal4, 2 um wide, from the bottom edge up to y = -21.84 um. The sequencer's VDD and VSS are joined to them by metal5 straps with via4 on the bar of their own net only, so a strap may cross the other bar. The vdd_aux bar is the nearer one.
+- the four enables, on metal3 lines that end on the square's west side,
+- a vss bar and a vdd_aux bar on metal4, 2 um wide, from the bottom edge up to y = -21.85 um. The sequencer's VDD and VSS are joined to them by metal5 straps with via4 on the bar of their own net only, so a strap may cross the other bar. The vdd_aux bar is the nearer one.
 
 Nothing of the core is drawn on metal5 within reach of these straps.
 
 Enable inverters and decoupling
 -------------------------------
 
-The enable inverters are the kit's sky130_fd_sc_hd__inv_2, abutted in one row between two sky130_fd_sc_hd__tapvpwrvgnd_1 cells, which tie the row's n-well to vdd_aux and the substrate to vss. Their inputs and outputs are taken off the local interconnect on metal2. in_clamp runs down onto the pull-down's gate line and on into the second inverter, in_pass over the header and down the pass nfet's gate link to the control pair, bias_en_b onto the header's gate link on metal3, and gate_clamp onto the gate clamp's gate link. VPWR joins the header's vdd_aux plate on metal4, and VGND runs east on metal4 and up onto the vss plate over the gate clamp's sources.
+The enable inverters are the kit's sky130_fd_sc_hd__inv_2, abutted in one row between two sky130_fd_sc_hd__tapvpwrvgnd_1 cells, which tie the row's n-well to vdd_aux and the substrate to vss. From west to east they invert drive_en, in_clamp, bias_en, gate_en and seg_en. Their inputs and outputs are taken off the local interconnect on metal2. in_clamp runs down onto the pull-down's gate line and on into the second inverter, in_pass over the header and down the pass nfet's gate link to the control pair, and bias_en_b onto the header's gate link on metal3. gate_clamp rises straight into the small clamp's lower gate bar. main_clamp rises beside row one, runs east on metal2 just above it and goes up the main clamp's gate link. VPWR joins the header's vdd_aux plate on metal4, and VGND rises on metal4 onto the switch row's vss plate.
 
-The enables run from the keep-out on metal3 under the driver, rise on metal2 through the gap between driver_pre's two inverters, and reach the inputs on metal3 lines above the input row. Within the row they cross only the inner node's track, and no lead runs beside a gate link of driver_pre.
+The enables run from the keep-out on metal3 under the driver, rise on metal2 through the gap between driver_pre's two inverters, and reach the inputs on metal3 lines above the input row. Within the row they cross only the inner node's track, and no lead runs beside a gate link of driver_pre. The seg_en inverter lies over the other leads, so its input crosses to its lead on a metal3 line just under the inverter row. The seg_en line also feeds the NAND's two seg_en gates, on metal2 risers from under the driver.
 
-The ten MOS capacitors (nfet_01v8, 100 um by 2.5 um in five fingers) sit in three rows under the bypass array: four on vdd_drv, four on vdd_aux, and one of each. The array holds only metal3, capm and metal4, so the capacitors use diffusion, poly, metal1 and metal2 beneath it and cost no area. Each row's gate bars form two metal2 rails of its supply. Sources, drains and rings are joined by three metal1 bars across the fingers of each row, which run out to the vss trunk beside the array. The vdd_drv and vdd_aux rails leave the array at its lower right and run east under the clamp zone and the driver, vdd_drv to a metal4 column under driver_out's first inverter and vdd_aux to its join bar, with a plate under the vdd_aux pad on the way.
+The ten MOS capacitors (nfet_01v8, 100 um by 2.5 um in five fingers) sit in three rows under the bypass array: four on vdd_drv, four on vdd_aux, and one of each. The array holds only metal3, capm and metal4, so the capacitors use diffusion, poly, metal1 and metal2 beneath it and cost no area. Each row's gate bars form two metal2 rails of its supply. Sources, drains and rings are joined by three metal1 bars across the fingers of each row, which run out to the vss trunk beside the array. The vdd_drv and vdd_aux rails leave the array at its lower right and run east under the clamp zone and the driver, vdd_drv to a metal4 column under the NAND's input pfet and vdd_aux to its join bar, with a plate under the vdd_aux pad on the way.
 
 Pins
 ----
@@ -191,6 +253,11 @@ Every port is labelled in the top cell, and the port numbers follow the schemati
      - keep-out, west side
      - 0.6 um
      - 15.485, -42.58, 16.485, -41.98
+   * - seg_en
+     - metal3
+     - keep-out, west side
+     - 0.6 um
+     - 15.485, -38.08, 16.485, -37.48
    * - vdd_aux
      - metal5
      - south
@@ -200,7 +267,7 @@ Every port is labelled in the top cell, and the port numbers follow the schemati
      - metal4
      - keep-out, west side (join bar)
      - 2 um
-     - 14.385, -25.84, 16.385, -21.84
+     - 14.385, -25.85, 16.385, -21.85
    * - vdd_drv
      - metal5
      - south
@@ -225,12 +292,17 @@ Every port is labelled in the top cell, and the port numbers follow the schemati
      - metal4
      - keep-out, west side (join bar)
      - 2 um
-     - 11.985, -25.84, 13.985, -21.84
+     - 11.985, -25.85, 13.985, -21.85
    * - gate
      - metal3
      - inside
      - 
-     - -14.03, -4.75, 14.03, -3.85
+     - -4.48, -4.75, 14.03, -3.85
+   * - gate_small
+     - metal3
+     - inside
+     - 
+     - -15.42, -4.75, -8.43, -3.85
    * - cg
      - metal4
      - inside
@@ -252,7 +324,7 @@ Every port is labelled in the top cell, and the port numbers follow the schemati
      - 
      - -43.1, -19.205, -34.875, -18.755
 
-The join bars run from the south edge up to y = -21.84 um. The labels give only their top 4 um. The three vss pads are one metal5 plane, which reaches the switch's source plate along a metal5 strip over it (y = -2.34 um to -0.14 um) with via4 along its length. The drain pad is a metal5 strap from the drain bus up to the north edge. rf_in rises from its metal3 line at the pass gate on a metal4 plate and a 2 um metal5 strap over the clamp zone, which widens to 4.15 um in the pin. The vdd_drv pad lies on the metal4 column that feeds driver_pre and the decoupling rail, and the vdd_aux pad on the plate where the vdd_aux rail meets the column up to the bias header.
+The join bars run from the south edge up to y = -21.85 um. The labels give only their top 4 um. The three vss pads are one metal5 plane, which reaches the switch row's source plate along a metal5 strip over the whole row (y = -2.34 um to -0.14 um) with via4 along its length. The drain pad is a metal5 strap from the drain bus up to the north edge. rf_in rises from its metal3 line at the pass gate on a metal4 plate and a 2 um metal5 strap over the clamp zone, which widens to 4.15 um in the pin. The vdd_drv pad lies on the metal4 column that feeds driver_pre and the decoupling rail, and the vdd_aux pad on the plate where the vdd_aux rail meets the column up to the bias header.
 
 Straps and matching
 -------------------
@@ -264,13 +336,13 @@ The switch and the cascode are strapped as a comb, so that drain and mid never r
 - every switch drain strip leaves upwards on a metal2 strip (0.26 um wide, the finger pitch allows no more) into the same mid bus,
 - the switch sources share a metal2 bar over the lower half of the fingers, covered by a metal3 and a metal4 plate that carry vss.
 
-The pattern is the same for every finger, so every finger sees the same strap length to its own net. Along the mid bus the outer cascode fingers are up to 18 um further from the switch than the centre ones, which adds under 0.1 ohm to their path.
+The pattern is the same for every finger, so every finger sees the same strap length to its own net. Along the mid bus the outer cascode fingers lie up to 15 um beyond the ends of the switch row, which adds under 0.1 ohm to their path.
 
 The cascode is contacted on its mid side only, so no cg metal lies between the drain strips and the drain bus. Its gate row is a metal1 bar, fed by a metal3 line with a via stack between every pair of mid strips, and a metal3 column on the left links it to the bias. Note that one-sided contacts raise the cascode's distributed poly resistance about four times over contacts at both ends. Extraction is capacitance only, so the benches do not see this.
 
-The switch gate pads alternate between the top and bottom of the fingers. The bottom pads are joined on metal1 and a metal2 bar, on which the driver's output stripes land across most of its length. The top pads are joined on a metal1 bar that the mid strips cross, and it is fed at both ends, beyond the outer source strips, from metal2 links to the bottom bar.
+The switch gate pads alternate between the top and bottom of the fingers. The bottom pads are joined on metal1 and a metal2 bar, on which the driver's output stripes land across most of its length. The top pads are joined on a metal1 bar that the mid strips cross, and it is fed at both ends, beyond the outer source strips, from metal2 links to the bottom bar. Both segments are strapped this way, and each clamp's drain bar runs on metal2 into the west link of its segment.
 
-Every guard ring is tied to its body net through metal. The cascode ring sides go down to the switch's vss plate on metal4 columns, and the thick-oxide bias diode joins the left column. The pass nfet and the pull-down have their ring sides joined under the pull-down's source on metal1, because their gate bars and the rf_in and drv_in straps cover the ring sides on metal2 and metal3. The pass pfet and the control pfet have their rings on rf_in, as described under Input path.
+Every guard ring is tied to its body net through metal. The cascode ring sides go down to the switch's vss plate on metal4 columns, and the thick-oxide bias diode joins the left column. The pass nfet and the pull-down have their ring sides joined under the pull-down's source on metal1, because their gate bars and the rf_in and drv_in straps cover the ring sides on metal2 and metal3. The pass pfet and the control pfet have their rings on rf_in, as described under Input path. The NAND's input nfet, whose source bar is nand_tail, has its ring tied on its west side only, clear of the nand_tail piece over the source bar.
 
 Strap resistance
 ----------------
@@ -290,19 +362,19 @@ Extraction is capacitance only, so the resistances below are hand estimates from
      - 36 strips with 14 via1 cuts each, about 3 um of metal2 each, a 2.6 um metal2 and metal3 bus
      - 0.07 ohm
    * - mid, switch drains
-     - 22 strips with 7 via1 cuts each, about 2.5 um of metal2 each
+     - 23 strips (17 of the main segment, 6 of the small one) with 7 via1 cuts each, about 2.5 um of metal2 each
      - 0.09 ohm
    * - vss, port to switch sources
-     - 23 strips with 7 via1 cuts each, one metal2 bar under metal3 and metal4 plates with 275 via2 and 285 via3 cuts
+     - 24 strips with 7 via1 cuts each, a metal2 bar in each segment, under metal3 and metal4 plates along the whole switch row with 335 via2 and 490 via3 cuts
      - 0.06 ohm
-   * - switch gate bus, bottom
-     - a metal2 bar of 0.86 um by 24 um, fed along its length
+   * - main gate bus, bottom
+     - a metal2 bar of 0.86 um by 19.6 um, fed along its length
      - under 1 ohm end to end
-   * - switch gate bus, top
-     - a metal1 bar of 0.26 um by 21.5 um, fed at both ends
-     - 2.6 ohm from an end to the centre
+   * - main gate bus, top
+     - a metal1 bar of 0.26 um by 16.7 um, fed at both ends
+     - 2.0 ohm from an end to the centre
 
-The stack's straps add about 0.33 ohm to its on-resistance, 3% of the 9.8 ohm at tt. The stack carries about 60 mA peak and 15 mA dc, which is 0.43 mA dc on each cascode drain strip and 0.68 mA dc on each switch drain strip. The top gate bar feeds 22 fingers whose own poly resistance is far higher, so it does not skew their switching.
+The stack's straps add about 0.33 ohm to its on-resistance, 3% of the 9.7 ohm at tt. The stack carries about 60 mA peak and 15 mA dc, which is 0.43 mA dc on each cascode drain strip and 0.65 mA dc on each switch drain strip. The main segment's top gate bar feeds 17 fingers whose own poly resistance is far higher, so it does not skew their switching.
 
 Drain capacitance
 -----------------
@@ -338,31 +410,72 @@ With the testbench on the extracted core at tt (``signoff sim signoff/pa_core.to
 Results
 -------
 
-From ``signoff sim signoff/pa_core.toml core_block --corner tt -j 1`` on the extracted netlist of the core with the pass gate on rf_in, capacitance only, with testbench ``benches/core_block.sp``, which drives the core from rf_in through the whole driver:
+From ``signoff sim signoff/pa_core.toml core_block --corner tt --at level=1,0 -j 2`` on the extracted netlist of the core with the switch segments, capacitance only, with testbench ``benches/core_block.sp``, which drives the core from rf_in through the whole driver. At the high level (level 1) seg_en is high and both segments switch, at the low level (level 0) the main segment's gate is clamped and the figures of the gate are the small segment's.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
+     - tt, high level
+     - tt, low level
    * - Stack on-resistance (limit 18 ohm)
-     - 9.77 ohm
+     - 9.69 ohm
+     - 20.8 ohm
    * - cg from the core's own bias
      - 1.745 V
+     - 1.745 V
    * - Drain capacitance at vdd, gate low
-     - 0.457 pF
+     - 0.458 pF
+     - 0.458 pF
    * - Gate rise time, 10 to 90%
-     - 63 ps
+     - 64 ps
+     - 69 ps
    * - Gate fall time, 90 to 10%
-     - 63 ps
+     - 64 ps
+     - 74 ps
    * - Driver supply power, driver_pre and driver_out
-     - 7.79 mW
+     - 8.20 mW
+     - 3.03 mW
    * - Delay from rf_in to the switch gate
      - 255 ps
+     - 269 ps
 
-With the previous pass gate the delay was 264 ps and every other figure was the same to the digits shown. With driver_pre in the power column the driver drew 7.82 mW and the delay was 302 ps. The drain capacitance is 4 fF above the 0.453 pF of the core before it grew. The metal5 drain strap is the only new metal on the drain. The stack's on-resistance did not move. ss_hot and ff_hot were not rerun on the grown core.
+The row core_ron is judged at the high level, where the stack read 9.77 ohm before the split. At the low level the small segment alone gives 20.8 ohm, against 23.5 ohm on the schematic. The driver draws 0.41 mW more at the high level than the undivided driver did, and its small branch switches at both levels. The drain capacitance did not move.
 
-``signoff run signoff/pa_core.toml --only drc,lvs,pex`` gives zero DRC errors in both the kit's KLayout deck and Magic's full rules, an LVS match of 53 devices and 13 ports in the schematic's port order, and 1558 fF of wiring capacitance in the extraction. The planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) is caught in LVS. Antenna and density rules are not run.
+From ``signoff sim signoff/jestx.toml pa_steady --corner tt --samples 0 --at level=1,0 -j 2``, on the extracted core and, for comparison, on the schematic (``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - High level, extracted
+     - High level, schematic
+     - Low level, extracted
+     - Low level, schematic
+   * - Output power
+     - 11.00 dBm
+     - 10.51 dBm
+     - 5.85 dBm
+     - 5.62 dBm
+   * - PAE (pae_typ at least 35% at the high level)
+     - 35.30%
+     - 32.46%
+     - 21.51%
+     - 21.06%
+   * - Driver supply power
+     - 8.26 mW
+     - 7.32 mW
+     - 3.04 mW
+     - 2.52 mW
+   * - Turn-on loss (limit 2%)
+     - 3.13%
+     - 6.10%
+     - 4.96%
+     - 9.36%
+
+Before the split the extracted core gave 10.89 dBm and 35.56% PAE at tt. The switch gate's duty cycle at the high level is 52.6% on the extraction, against 51.0% before the split, and the drain is at 1.26 V when the switch turns on. The turn-on loss row therefore fails at tt on the extracted core, and on the schematic, which gave 4.6% when the stage was tuned (``doc/failures/class_e_turn_on.md``). The schematic's duty cycle is 53.2% in the same run, so the rise comes with the split driver and not with the layout. Taking it back in the layout would mean loading drv_in, which costs PAE (Results of the input path).
+
+``signoff run signoff/pa_core.toml`` passes with zero DRC errors in both the kit's KLayout deck and Magic's full rules, an LVS match of 65 devices and 15 ports in the schematic's port order, 1631 fF of wiring capacitance in the extraction and core_ron at 13.4 ohm at ss_hot. The planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) is caught in LVS. Antenna and density rules are not run.
 
 Hard macro
 ----------
@@ -374,7 +487,7 @@ jestx_macro is the block that the SoC places. It holds pa_core and the routed se
 The floorplan is the core's own, with the sequencer added:
 
 - pa_seq is mirrored east-west, with its lower right corner on the core's. Its enable outputs and ready face the core across a 3.3 um channel, and clk, en and rst_n lie on the macro's edges.
-- bias_en, gate_en and drive_en leave the sequencer on metal3, each to its own metal2 track in the channel, and reach the core's pins on the keep-out's west side on metal3. ready runs down its own track to the south edge.
+- bias_en, gate_en and drive_en leave the sequencer on metal3, each to its own metal2 track in the channel, and reach the core's pins on the keep-out's west side on metal3. ready runs down its own track to the south edge. The core's seg_en pin lies above them on the same side, and the macro does not drive it yet.
 - The sequencer's metal5 straps are carried west over the core's metal4 join bars, VDD onto vdd_aux and VSS onto vss, with a via4 on each bar of the same net.
 - Every core pin is found from the core's labels when the script runs, so a redrawn core needs no edit here as long as its pins keep their sides.
 

@@ -1236,7 +1236,7 @@ select top cell
 set core_top [expr {[lindex [box values] 3] / 200.0}]
 set vss_edge [expr {$keep_y1 + 0.5}]
 lassign [dict get $sw low] y0 y1
-strap vss metal5 [expr {[lindex [dict get $sw sides] 0] - 0.6}] $y0 $keep_x1 $y1
+strap vss metal5 [expr {[lindex [dict get $s_sclamp sides] 0] - 0.6}] $y0 $keep_x1 $y1
 strap vss metal5 $keep_x0 $vss_edge $keep_x1 $y1
 set trim_x1 [lindex [dict get $d_trim2 well] 2]
 strap vss metal5 [expr {[dict get $cas right] + 0.6}] $y0 $keep_x1 [expr {[lindex [dict get $cas high] 0] - 1.0}]
