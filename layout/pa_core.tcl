@@ -1,7 +1,7 @@
 # DEVICE SIZES
 # W is the total width, as in the schematic; each finger is W/nf wide.
 set switch_w 170;   set switch_nf 34;  set switch_l 0.15
-set small_w 55;     set small_nf 11    ;# small switch segment
+set small_w 50;     set small_nf 10    ;# small switch segment
 set cascode_w 700;  set cascode_nf 70; set cascode_l 0.5
 set trim_w 6.92;    set trim_l 6.92
 set bleed_w 0.35;   set bleed_l 22
@@ -10,15 +10,15 @@ set ref_hv_w 8;     set ref_hv_l 0.5
 set ref_lv_w 8;     set ref_lv_l 0.5
 set bypass_w 35.2;  set bypass_l 35.2; set bypass_nx 2;    set bypass_ny 2
 set pre_p_w 42;     set pre_p_nf 10;   set pre_p_l 0.15
-set pre_n_w 20;     set pre_n_nf 4;    set pre_n_l 0.15
+set pre_n_w 16;     set pre_n_nf 4;    set pre_n_l 0.15
 set seg_p_w 1;      set seg_p_l 0.15
-set seg_n_w 40;     set seg_n_nf 8;    set seg_n_l 0.15
+set seg_n_w 36;     set seg_n_nf 9;    set seg_n_l 0.15
 set out_p_w 102;    set out_p_nf 24;   set out_p_l 0.18
 set out_n_w 21;     set out_n_nf 5;    set out_n_l 0.15
 set small_pre_p_w 12; set small_pre_p_nf 3; set small_pre_p_l 0.15
-set small_pre_n_w 4;  set small_pre_n_l 0.15
-set small_out_p_w 30; set small_out_p_nf 7; set small_out_p_l 0.18
-set small_out_n_w 6;  set small_out_n_l 0.15
+set small_pre_n_w 6;  set small_pre_n_l 0.15
+set small_out_p_w 24; set small_out_p_nf 6; set small_out_p_l 0.18
+set small_out_n_w 5;  set small_out_n_l 0.15
 set pass_n_w 2;     set pass_n_l 0.15
 set pass_p_w 4;     set pass_p_l 0.18
 set pull_n_w 1;     set pull_n_l 0.15

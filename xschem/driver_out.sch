@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 220 0 0 0 {name=l106 lab=seg_en}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l107 lab=mid}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 160 0 0 {name=M1
-W=20
+W=16
 L=0.15
 nf=4
 mult=1
@@ -66,9 +66,9 @@ C {devices/lab_pin.sym} 20 160 0 0 {name=l110 lab=in}
 C {devices/lab_pin.sym} 60 190 0 1 {name=l111 lab=nand_tail}
 C {devices/lab_pin.sym} 60 160 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 40 320 0 0 {name=M6
-W=40
+W=36
 L=0.15
-nf=8
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,10 +83,11 @@ C {devices/lab_pin.sym} 60 290 0 1 {name=l113 lab=nand_tail}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l114 lab=seg_en}
 C {devices/lab_pin.sym} 60 350 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 60 320 0 1 {name=l116 lab=vss}
-T {NAND2 on seg_en, the first inverter of the main branch. The branch is 34/45
-of the whole driver, as its segment is of the switch; the series nfets are 1.45x} -290 -50 0 0 0.25 0.25 {}
-T {seg_en pair twice the in nfet: static gate, so its width
-costs no drive power} -290 400 0 0 0.25 0.25 {}
+T {NAND2 on seg_en, the first inverter of the main branch. The branch is 34/44
+of the whole driver, as its segment is of the switch} -290 -50 0 0 0.25 0.25 {}
+T {series pull-down sets the gate's duty, on which the turn-on loss
+and PAE at tt are traded: in nfet 16 um, seg_en nfet 36 um,
+whose static gate costs no drive power} -290 400 0 0 0.25 0.25 {}
 T {holds mid high with seg_en low,
 so out stays low under its clamp} 260 -50 0 0 0.25 0.25 {}
 C {devices/capa.sym} 400 110 0 0 {name=CW1 lvs_ignore=open
@@ -159,7 +160,7 @@ C {devices/lab_pin.sym} 20 700 0 0 {name=l130 lab=in}
 C {devices/lab_pin.sym} 60 730 0 1 {name=l131 lab=mid_small}
 C {devices/lab_pin.sym} 60 700 0 1 {name=l132 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 40 860 0 0 {name=M7
-W=4
+W=6
 L=0.15
 nf=1
 mult=1
@@ -176,19 +177,20 @@ C {devices/lab_pin.sym} 60 830 0 1 {name=l133 lab=mid_small}
 C {devices/lab_pin.sym} 20 860 0 0 {name=l134 lab=in}
 C {devices/lab_pin.sym} 60 890 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 60 860 0 1 {name=l136 lab=vss}
-T {a third of the main branch,
-for the 55 um small segment} -290 650 0 0 0.25 0.25 {}
-T {nfets of one 4 um and one 6 um finger:
-1.5 to 3.5 um fingers abort ngspice} -290 900 0 0 0.25 0.25 {}
+T {about a fifth of the main branch,
+for the 50 um small segment} -290 650 0 0 0.25 0.25 {}
+T {first nfet 6 um: the small gate's duty near 53% holds h2
+at the low level under -27 dBc at ff_hot. Single nfet
+fingers, clear of the 1.5 to 3.5 um that abort ngspice} -290 900 0 0 0.25 0.25 {}
 C {devices/capa.sym} 400 810 0 0 {name=CW3 lvs_ignore=open
 m=1
 value=2f}
 C {devices/lab_pin.sym} 400 780 0 1 {name=l137 lab=mid_small}
 C {devices/lab_pin.sym} 400 840 0 1 {name=l138 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 660 700 0 0 {name=M10
-W=30
+W=24
 L=0.18
-nf=7
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,7 +206,7 @@ C {devices/lab_pin.sym} 640 700 0 0 {name=l140 lab=mid_small}
 C {devices/lab_pin.sym} 680 730 0 1 {name=l141 lab=out_small}
 C {devices/lab_pin.sym} 680 700 0 1 {name=l142 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 660 860 0 0 {name=M9
-W=6
+W=5
 L=0.15
 nf=1
 mult=1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {main segment, 170 um in 34 fingers: with the small one 225 um, 3.9 ohm at tt} 60 40 0 0 0.25 0.25 {}
+T {main segment, 170 um in 34 fingers: with the small one 220 um, 3.9 ohm at tt} 60 40 0 0 0.25 0.25 {}
 T {700 um, L 0.5: 7 ohm at cg 1.75 V; its drain capacitance is most of the class-E shunt} 60 -200 0 0 0.25 0.25 {}
 T {trim 0.05 pF as two 0.1 pF in series, so each takes half the RF swing of the drain} 260 -60 0 0 0.25 0.25 {}
 T {about 20 kohm: gives the mid plate a DC level at the drain, carries no DC current, 0.3% of the output at f0} 400 -250 0 0 0.25 0.25 {}
@@ -53,7 +53,7 @@ C {devices/capa.sym} 700 -150 0 0 {name=CW2 lvs_ignore=open m=1 value=110f footp
 C {devices/capa.sym} 800 -150 0 0 {name=CW3 lvs_ignore=open m=1 value=50f footprint=1206 device="wire load"}
 T {drain bus and fingers} 570 -100 0 0 0.2 0.2 {}
 T {mid, less its 74 fF to drain} 680 -100 0 0 0.2 0.2 {}
-T {gate bus, 80 fF with the driver trunk} 780 -100 0 0 0.2 0.2 {}
+T {main gate bus, 65 fF with the driver trunk} 780 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
@@ -81,9 +81,9 @@ C {devices/opin.sym} -200 -180 0 0 {name=p5 lab=mid}
 C {devices/opin.sym} -200 -150 0 0 {name=p6 lab=trim}
 T {mid and trim are ports so that benches can probe them on the extracted core} -200 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Msw_small
-W=55
+W=50
 L=0.15
-nf=11
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,11 +99,12 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l102 lab=gate_small}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l104 lab=vss}
 T {small segment, alone at the low level. Its saturation current, not its resistance,
-sets the low level: 11 fingers give 5.6 dBm at tt and 2.9 dBm at ss_hot on the
-schematic. 5 um fingers as the main segment's, clear of the 1.5 to 3.5 um that abort ngspice} 60 240 0 0 0.25 0.25 {}
+sets the low level: 10 fingers give 6.1 dBm at tt and 3.4 dBm at ss_hot on the
+extracted core, 4 dB under the high level at 1.9 V. 5 um fingers as the main
+segment's, clear of the 1.5 to 3.5 um that abort ngspice} 60 240 0 0 0.25 0.25 {}
 C {devices/capa.sym} 900 -150 0 0 {name=CW4 lvs_ignore=open
 m=1
-value=15f}
+value=25f}
 C {devices/lab_pin.sym} 900 -180 0 1 {name=l105 lab=gate_small}
 C {devices/lab_pin.sym} 900 -120 0 1 {name=l106 lab=vss}
-T {small gate} 880 -100 0 0 0.2 0.2 {}
+T {small gate, 29 fF with its trunk} 880 -100 0 0 0.2 0.2 {}
