@@ -18,13 +18,15 @@ SHOWN_PERIODS = 3
 HIGHEST_HARMONIC = 5
 ENABLES = ("ven", "bias_en", "gate_en", "drive_en")
 STEADY_WAVES = ("vout", "xdut.drain", "xdut.gate")
-RECORD_KEYS = ("pout_dbm", "pae_pct", "h2_dbc", "h3_dbc")
+RECORD_KEYS = ("pout_dbm", "pae_pct", "h2_dbc", "h3_dbc", "pout_low_dbm", "pae_low_pct")
+LEVELS = ((1, "high", ""), (0, "low", "_low"))  # level, name, suffix of the record keys
 BENCH_VECTORS = {
     "pa_steady": steady.VECTORS + STEADY_WAVES[1:],
     "pa_wakeup": wakeup.VECTORS + ENABLES[1:],
 }
 FIGURE_LINE = re.compile(r"^\w+ = \S+$", re.MULTILINE)
 RUN_LINE = re.compile(r"^\*\s*run at (\S+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C")
+LEVEL_LINE = re.compile(r"^\.param\s+level\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 # ARITHMETIC
@@ -70,6 +72,19 @@ def run_condition(folder):
     return match.group(1), float(match.group(2)), float(match.group(3))
 
 
+def run_level(folder):
+    """The power level of a run: the first level that run.sp sets, which ngspice keeps."""
+    path = os.path.join(folder, "run.sp")
+    try:
+        with open(path) as handle:
+            found = LEVEL_LINE.search(handle.read())
+    except OSError as error:
+        raise MeasureError("cannot read %s: %s" % (path, error.strerror or error))
+    if found is None:
+        raise MeasureError("%s sets no level" % path)
+    return int(round(float(found.group(1))))
+
+
 def check_run(folder, bench):
     """Fail unless a run finished cleanly and left every vector that the plots read.
 
@@ -96,6 +111,7 @@ def steady_point(folder, f0=F0_HZ, periods=PERIODS):
     corner, vdd, temp = run_condition(folder)
     figures = steady.measure(os.path.join(folder, "pa_steady.raw"), f0, periods)
     return {"folder": folder, "corner": corner, "vdd_v": vdd, "temp_c": temp,
+            "level": run_level(folder),
             "pout_dbm": figures["pout_dbm"], "pae_pct": figures["pae_pct"]}
 
 
@@ -243,11 +259,12 @@ def plot_wakeup(folder, path, f0=F0_HZ):
           _caption(folder, "pa_wakeup"), [folder])
 
 
-def sweep_points(points, table, fixed):
-    """Transistor points taken at the sweep's fixed supply or temperature, one per condition."""
+def sweep_points(points, table, fixed, level=1):
+    """Transistor points at one level, taken at the sweep's fixed supply or temperature,
+    one per condition."""
     chosen = {}
     for point in points:
-        if np.isclose(point[fixed], table[fixed]):
+        if point.get("level", 1) == level and np.isclose(point[fixed], table[fixed]):
             chosen.setdefault((point["vdd_v"], point["temp_c"]), point)
     return list(chosen.values())
 
@@ -265,29 +282,36 @@ def plot_sweeps(records_path, folders, path):
         (records["supply"], "vdd_v", "supply (V)", "temp_c", "at %g C"),
         (records["temperature"], "temp_c", "temperature (C)", "vdd_v", "at %g V"),
     )
-    rows = (("pout_dbm", "Pout (dBm)"), ("pae_pct", "PAE (%)"))
+    rows = (("pout", "dbm", "Pout (dBm)"), ("pae", "pct", "PAE (%)"))
     for column, (table, axis, label, fixed, fixed_format) in enumerate(columns):
-        chosen = sweep_points(points, table, fixed)
-        if not chosen:
-            raise MeasureError("no transistor point at %s = %g" % (fixed, table[fixed]))
-        chosen.sort(key=lambda point: point[axis])
-        for row, (key, name) in enumerate(rows):
+        for level, level_name, suffix in LEVELS:
+            chosen = sweep_points(points, table, fixed, level)
+            if not chosen:
+                raise MeasureError("no transistor point at %s = %g at the %s level"
+                                   % (fixed, table[fixed], level_name))
+            chosen.sort(key=lambda point: point[axis])
+            for row, (name, unit, axis_label) in enumerate(rows):
+                panel = axes[row][column]
+                colour = "C%d" % (2 * row + (1 - level))
+                panel.plot(table[axis], table["%s%s_%s" % (name, suffix, unit)], color=colour,
+                           label="model, %s" % level_name)
+                panel.plot([point[axis] for point in chosen],
+                           [point["%s_%s" % (name, unit)] for point in chosen], "o", color=colour,
+                           markerfacecolor="white", label="extracted, %s" % level_name)
+        for row, (name, unit, axis_label) in enumerate(rows):
             panel = axes[row][column]
-            panel.plot(table[axis], table[key], color="C%d" % row, label="model")
-            panel.plot([point[axis] for point in chosen], [point[key] for point in chosen],
-                       "o", color="C%d" % row, markerfacecolor="white", label="extracted core")
             panel.grid(alpha=0.3)
             if column == 0:
-                panel.set_ylabel(name)
+                panel.set_ylabel(axis_label)
             if row == 0:
                 panel.set_title(fixed_format % table[fixed], fontsize=9)
             else:
                 panel.set_xlabel(label)
-            panel.legend(fontsize=7, loc="best")
+            panel.legend(fontsize=6, loc="best", ncol=2)
 
     caption = ("Lines: model at %s. Points: extracted core at %s, pa_steady bench"
                % (records["corner"], records["corner"]))
-    _save(figure, path, "Output power and PAE against supply and temperature", caption,
+    _save(figure, path, "Output power and PAE against supply and temperature, both levels", caption,
           [records_path] + list(folders))
     return points
 
@@ -326,9 +350,9 @@ def main(argv=None):
         else:
             points = plot_sweeps(arguments.records, arguments.folders, arguments.png)
             for point in points:
-                print("%s %g V %g C: pout_dbm = %.4g, pae_pct = %.4g (%s)"
-                      % (point["corner"], point["vdd_v"], point["temp_c"], point["pout_dbm"],
-                         point["pae_pct"], point["folder"]))
+                print("%s %g V %g C level %d: pout_dbm = %.4g, pae_pct = %.4g (%s)"
+                      % (point["corner"], point["vdd_v"], point["temp_c"], point["level"],
+                         point["pout_dbm"], point["pae_pct"], point["folder"]))
     except MeasureError as error:
         sys.stderr.write("jestx.plots: error: %s\n" % " ".join(str(error).split()))
         return 1

@@ -6,10 +6,12 @@ DATASHEET_PNGS := doc/pa_steady_waveforms.png doc/pa_steady_spectrum.png \
     doc/pa_wakeup_envelope.png doc/pa_sweeps.png
 DATASHEET_PLOTS := $(PYTHON) -m jestx.plots
 
-# signoff folds the supply or temperature into each run folder's name
-DATASHEET_TYPICAL := $(DATASHEET_SUPPLY)/spec/pa_steady/tt_vdd_1.8
-DATASHEET_POINTS := $(patsubst %,$(DATASHEET_SUPPLY)/spec/pa_steady/tt_vdd_%,1.7 1.8 1.9) \
-    $(patsubst %,$(DATASHEET_TEMPERATURE)/spec/pa_steady/tt_temp_%,-40.0 27.0 85.0)
+# signoff folds the level and the supply or temperature into each run folder's name
+DATASHEET_LEVELS := 1.0 0.0
+DATASHEET_TYPICAL := $(DATASHEET_SUPPLY)/spec/pa_steady/tt_level_1.0_vdd_1.8
+DATASHEET_POINTS := $(foreach level,$(DATASHEET_LEVELS), \
+    $(patsubst %,$(DATASHEET_SUPPLY)/spec/pa_steady/tt_level_$(level)_vdd_%,1.7 1.8 1.9) \
+    $(patsubst %,$(DATASHEET_TEMPERATURE)/spec/pa_steady/tt_level_$(level)_temp_%,-40.0 27.0 85.0))
 DATASHEET_ENVELOPE := $(DATASHEET_WAKEUP)/spec/pa_wakeup/tt_vdd_1.8
 
 DATASHEET_DESIGN := $(CELLS_NETLISTS) build/layout/pa_core.gds $(wildcard spice/*.spice) \
@@ -44,14 +46,14 @@ doc/pa_sweeps.png: $(DATASHEET_SUPPLY)/done $(DATASHEET_TEMPERATURE)/done $(DATA
 $(DATASHEET_SUPPLY)/done: $(DATASHEET_STEADY_INPUTS) mk/datasheet.mk
 	rm -rf $(@D)
 	$(SIGNOFF) sim $(CONFIG) pa_steady --corner tt --samples 0 --at vdd=1.7,1.8,1.9 \
-	    -j 2 --out $(@D) || echo "$(@D): signoff sim ended with status $$?"
+	    --at level=1,0 -j 2 --out $(@D) || echo "$(@D): signoff sim ended with status $$?"
 	$(DATASHEET_PLOTS) check pa_steady $(filter $(@D)/%,$(DATASHEET_POINTS))
 	touch $@
 
 $(DATASHEET_TEMPERATURE)/done: $(DATASHEET_STEADY_INPUTS) mk/datasheet.mk | $(DATASHEET_SUPPLY)/done
 	rm -rf $(@D)
 	$(SIGNOFF) sim $(CONFIG) pa_steady --corner tt --samples 0 --at temp=-40,27,85 \
-	    -j 2 --out $(@D) || echo "$(@D): signoff sim ended with status $$?"
+	    --at level=1,0 -j 2 --out $(@D) || echo "$(@D): signoff sim ended with status $$?"
 	$(DATASHEET_PLOTS) check pa_steady $(filter $(@D)/%,$(DATASHEET_POINTS))
 	touch $@
 

@@ -8,11 +8,13 @@ from jestx import MeasureError, plots
 
 PERIODS = 32
 RUN_LINE = "* run at tt, 1.7 V, -40 C\n"
+LEVEL_LINE = ".param level=0.0\n"
 
 
 def records(**changes):
     sweep = {"pout_dbm": [10.2, 10.9, 11.5], "pae_pct": [34.0, 35.4, 36.3],
-             "h2_dbc": [-43.0] * 3, "h3_dbc": [-37.0] * 3}
+             "h2_dbc": [-43.0] * 3, "h3_dbc": [-37.0] * 3,
+             "pout_low_dbm": [5.6, 6.1, 6.6], "pae_low_pct": [21.0, 21.9, 22.5]}
     result = {
         "corner": "tt",
         "supply": dict(sweep, temp_c=27, vdd_v=[1.7, 1.8, 1.9]),
@@ -24,7 +26,7 @@ def records(**changes):
 
 def run_folder(folder, run_log="No. of Data Rows : 100\n", post_log="pout_dbm = 10.9\n"):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(RUN_LINE + ".include cells.spice\n")
+    (folder / "run.sp").write_text(RUN_LINE + LEVEL_LINE + ".include cells.spice\n.param level=1\n")
     (folder / "run.log").write_text(run_log)
     (folder / "post.log").write_text(post_log)
     t = uneven_time(40 * PERIOD)
@@ -129,3 +131,23 @@ def test_png_names_its_generator(tmp_path):
         assert image.size == (plots.WIDTH_PX, plots.HEIGHT_PX)
         assert image.text["Software"] == plots.GENERATOR
         assert "pa_steady bench" in image.text["Description"]
+
+
+def test_run_level_is_the_first_one_set(tmp_path):
+    assert plots.run_level(run_folder(tmp_path / "run")) == 0
+
+
+def test_run_without_a_level_is_refused(tmp_path):
+    folder = run_folder(tmp_path / "run")
+    (folder / "run.sp").write_text(RUN_LINE + ".include cells.spice\n")
+    with pytest.raises(MeasureError, match="sets no level"):
+        plots.run_level(folder)
+
+
+def test_sweep_points_keep_their_level():
+    points = [
+        {"vdd_v": 1.8, "temp_c": 27.0, "level": 1, "pout_dbm": 10.9},
+        {"vdd_v": 1.8, "temp_c": 27.0, "level": 0, "pout_dbm": 6.1},
+    ]
+    table = records()
+    assert [point["pout_dbm"] for point in plots.sweep_points(points, table["supply"], "temp_c", 0)] == [6.1]
