@@ -50,6 +50,10 @@ jestx_macro is the hard macro, 189.0 um by 105.9 um. Its abstract, ``build/layou
      - input
      - metal3, east
      - packet enable, active high
+   * - level
+     - input
+     - metal3, east
+     - power level of the next packet, 1 high and 0 low
    * - rst_n
      - input
      - metal2, south

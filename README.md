@@ -72,6 +72,7 @@ jestx_macro is drawn by layout/jestx_macro.tcl, which places pa_core (layout/pa_
 | drain | output | metal5, north | switch drain, to the off-chip feed coil and series resonator |
 | clk | input | metal3, east | sequencer clock, 32 MHz |
 | en | input | metal3, east | packet enable, active high |
+| level | input | metal3, east | power level of the next packet, 1 high and 0 low |
 | rst_n | input | metal2, south | sequencer reset, active low |
 | ready | output | metal2, south | high once the drive is released |
 | vdd_drv | supply | metal5, south | driver chain, 10 pF of MOS decoupling inside |
