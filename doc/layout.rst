@@ -8,7 +8,7 @@ pa_core is drawn by one Magic script, ``layout/pa_core.tcl``, which places the k
 Floorplan
 ---------
 
-The core is 189.0 um by 105.9 um. Its box runs from x = -124.525 um to 64.485 um and from y = -57.78 um to 48.16 um in the script's coordinates, and ``pa_core.area_um2`` is 20,024 um\ :sup:`2` in ``signoff run signoff/pa_core.toml --only drc,lvs,pex``. From left to right it holds:
+The core is 189.0 um by 105.9 um. Its box runs from x = -124.525 um to 64.485 um and from y = -57.78 um to 48.16 um in the script's coordinates, and ``pa_core.area_um2`` is 20,024 um\ :sup:`2` in ``signoff run signoff/pa_core.toml``. From left to right it holds:
 
 - the four 35.2 um cascode gate bypass MIMs as one 2 by 2 array, with cg joined above the array and vss below it,
 - under the array, the ten MOS decoupling capacitors of vdd_drv and vdd_aux,
@@ -26,9 +26,9 @@ The single cascode row costs area. With two rows of 35 fingers the core was 12,7
 Switch segments
 ---------------
 
-The switch is split into a main segment (170 um in 34 fingers, gate net gate) and a small one (55 um in 11 fingers, gate_small). Both are drawn as separate devices in one row under the cascode, with 5 um fingers like the rest of the switch, so that no finger falls in the widths between 1.5 and 3.5 um that abort ngspice (``doc/failures/nfet_finger_bins.md``). The row holds, from left to right, the small segment's clamp, the small segment, the main segment's clamp and the main segment. Every source in the row lies on one metal3 and metal4 vss plate, every drain strip rises into the one mid bus, and each clamp's drain bar runs on metal2 into the left gate link of its segment. The cascode, the drain bus, the trim and the bleed are as before.
+The switch is split into a main segment (170 um in 34 fingers, gate net gate) and a small one (50 um in 10 fingers, gate_small), 220 um together, which is the width of the switch before the split. Both are drawn as separate devices in one row under the cascode, with 5 um fingers like the rest of the switch, so that no finger falls in the widths between 1.5 and 3.5 um that abort ngspice (``doc/failures/nfet_finger_bins.md``). The row holds, from left to right, the small segment's clamp, the small segment, the main segment's clamp and the main segment. Every source in the row lies on one metal3 and metal4 vss plate, every drain strip rises into the one mid bus, and each clamp's drain bar runs on metal2 into the left gate link of its segment. The cascode, the drain bus, the trim and the bleed are as before.
 
-driver_out fills three rows under the switch row, right-aligned so that the keep-out stays where it was:
+driver_out fills three rows under the switch row, right-aligned so that the keep-out stays where it was. The x ranges are the extents of the placed device cells, guard rings included, in ``build/layout/pa_core.mag``:
 
 .. list-table::
    :header-rows: 1
@@ -37,17 +37,17 @@ driver_out fills three rows under the switch row, right-aligned so that the keep
      - Devices, left to right
      - x (um)
    * - switch row
-     - small clamp (4 um), small segment, main clamp (16 um in 4), main segment
-     - -24.67 to 13.77
+     - small clamp (4 um), small segment (50 um in 10), main clamp (16 um in 4), main segment (170 um in 34)
+     - -24.190 to 13.770
    * - one
-     - small output pfet (30 um in 7) and nfet (6 um), main output nfet (21 um in 5) and pfet (102 um in 24)
-     - -16.10 to 14.71
+     - small output pfet (24 um in 6, L 0.18 um) and nfet (5 um), main output nfet (21 um in 5) and pfet (102 um in 24, L 0.18 um)
+     - -15.615 to 14.705
    * - two
-     - small first pfet (12 um in 3) and nfet (4 um), NAND input nfet (20 um in 4) and pfet (42 um in 10), NAND seg_en pfet (1 um)
-     - -10.37 to 13.23
+     - small first pfet (12 um in 3) and nfet (6 um), NAND input nfet (16 um in 4) and pfet (42 um in 10), NAND seg_en pfet (1 um)
+     - -10.365 to 13.225
    * - three
-     - NAND seg_en nfet (40 um in 8), under the input nfet
-     - -4.67 to 0.85
+     - NAND seg_en nfet (36 um in 9), under the input nfet
+     - -5.145 to 0.845
 
 Each output pair sits under its own segment, and its drain stripes rise through a metal3 gate line between row one and the switch row onto the segment's lower gate bar. The small output nfet lies under the main clamp, so its stripe ends on its line. The small pair is bottom-aligned, so that one metal3 line at its lower gate row joins both gates, and the small first inverter's drains rise onto it. Row two holds every device whose gate is drv_mid, bottom-aligned so that their lower gate bars form one metal2 bar, and the track from the input row lands on the small first pfet's west link. The main pair's gates share one metal3 line (dmid), which the NAND's drains reach on stripes. nand_tail runs on metal3 from the input nfet's source bar down onto the seg_en nfet's drain bar in row three. The NAND's seg_en gates reach down on metal2 to the seg_en line under the driver.
 
@@ -64,7 +64,7 @@ The input row lies at the height of the pass gate, from x = -44.7 um to -12.4 um
 - the inner node, from the first inverter's drains to the link of the second pfet,
 - drv_mid, from the second inverter's drains east onto the west gate link of driver_out's second row.
 
-The nfets of driver_pre are contacted on their upper gate row only. The generator alternates the pfets' gate contacts between the two rows at these lengths, so each pfet has one link on its west side, where the track lands, and its upper row runs on into the nfet's. Sources and guard rings are joined by metal3 over the source half, which goes down beside the east ring side to a vss rail on metal4 (y = -26.485 um to -25.485 um, joined to the vss column under driver_out) and a vdd_drv rail on metal3 (y = -32.35 um to -30.85 um, under the NAND's seg_en nfet, joined to the vdd_drv column). The ring sides are tied over the source half only, so no supply metal lies beside the gate links at the track.
+The nfets of driver_pre are contacted on their upper gate row only. The generator alternates the pfets' gate contacts between the two rows at these lengths, so each pfet has one link on its west side, where the track lands, and its upper row runs on into the nfet's. Sources and guard rings are joined by metal3 over the source half, which goes down beside the east ring side to a vss rail on metal4 (y = -26.485 um to -25.485 um, joined to the vss column under driver_out) and a vdd_drv rail on metal3 (y = -31.35 um to -29.85 um, under the NAND's seg_en nfet, joined to the vdd_drv column). The ring sides are tied over the source half only, so no supply metal lies beside the gate links at the track.
 
 rf_in leaves the north edge on its 4.15 um pin, runs down to the pass gate on a 2 um metal5 strap, and lands on the pass gate's rf_in line through a metal4 plate. Most of a long strap's capacitance is at its edges and does not scale with its width, so the narrow strap took only 3 fF off rf_in.
 
@@ -85,7 +85,7 @@ in_clamp now drives only the pull-down, so its metal3 line starts at the pull-do
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-The table gives the wiring capacitance of the input nets in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), summed over every coupling, apart from the devices. The first column is the core before driver_pre moved into it, with driver_pre's schematic wire loads added, the second is the grown core with driver_pre in the power column, the third is the input row with the previous pass gate (its pfet gated by in_clamp in an n-well on vdd_aux), the fourth is the pass gate on rf_in, and the last is the current layout with the switch segments.
+The table gives the wiring capacitance of the input nets in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), summed over every coupling, apart from the devices. The first column is the core before driver_pre moved into it, with driver_pre's schematic wire loads added, the second is the grown core with driver_pre in the power column, the third is the input row with the previous pass gate (its pfet gated by in_clamp in an n-well on vdd_aux), the fourth is the pass gate on rf_in, and the last is the current layout, with the switch segments at the sizes under Switch segments. The last column was read from the netlist of the current ``build/layout/pa_core.gds``, which ``signoff run signoff/pa_core.toml`` and ``signoff extract`` write alike.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The table gives the wiring capacitance of the input nets in the extracted netlis
      - driver_pre in the column
      - Input row
      - Pass gate on rf_in
-     - Switch segments
+     - Current layout
    * - drv_in
      - 5.5 fF, and 3 fF of wire load
      - 22.0 fF
@@ -113,7 +113,7 @@ The table gives the wiring capacitance of the input nets in the extracted netlis
      - 32.3 fF
      - 29.5 fF
      - 29.7 fF
-     - 30.6 fF
+     - 30.9 fF
    * - rf_in
      - 4.4 fF
      - 16.3 fF
@@ -129,7 +129,7 @@ The table gives the wiring capacitance of the input nets in the extracted netlis
 
 Of drv_in, 2.5 fF now couples to rf_in, the net that drives it through the pass gate, and the part to every other net fell from 7.0 fF to 5.6 fF, because the pass pfet's ring left vdd_aux and in_clamp left the pass gate. rf_in gained the n-well (Magic counts 0.12 fF/um\ :sup:`2` of well to substrate, 2.3 fF here), the control pfet and 1.4 fF to pass_gate, and lost 1.2 fF to vdd_aux and 0.9 fF to in_clamp. Of drv_mid, about 19 fF was driver_out's own gate row. pass_gate couples 2.9 fF to vss, 1.4 fF to rf_in and 0.6 fF to in_pass.
 
-With the switch segments, drv_mid reaches four gates in row two instead of two, on a metal2 bar instead of a metal3 line, and gained 0.9 fF. Its largest couplings are 13.4 fF to vdd_drv and 10.9 fF to vss. The nets inside driver_out read as follows in the same extraction, against the wire loads that the schematic of switch_stage carries for the two gates:
+With the switch segments, drv_mid reaches four gates in row two instead of two, on a metal2 bar instead of a metal3 line, and gained 1.2 fF. Its largest couplings are 13.4 fF to vdd_drv and 11.4 fF to vss. The nets inside driver_out read as follows in the same extraction, against the wire loads that the schematic of switch_stage carries for the two gates:
 
 .. list-table::
    :header-rows: 1
@@ -141,19 +141,19 @@ With the switch segments, drv_mid reaches four gates in row two instead of two, 
      - 64.7 fF
      - 50 fF
    * - gate_small
-     - 28.7 fF
-     - 15 fF
+     - 23.7 fF
+     - 25 fF
    * - dmid, the NAND's output
-     - 48.4 fF
+     - 47.4 fF
      -
    * - mid_small
-     - 22.0 fF
+     - 21.6 fF
      -
    * - nand_tail
-     - 19.2 fF
+     - 17.6 fF
      -
 
-The two gates couple mostly to vss (28.3 fF and 14.1 fF) and vdd_drv (22.6 fF and 7.7 fF), and 5.8 fF and 3.5 fF to mid. dmid couples 24.5 fF to vdd_drv and 7.1 fF to gate, and nand_tail 12.1 fF to vss and 4.2 fF to dmid.
+The two gates couple mostly to vss (28.3 fF and 12.8 fF) and vdd_drv (22.6 fF and 5.8 fF), and 5.8 fF and 2.0 fF to mid. dmid couples 24.5 fF to vdd_drv and 7.1 fF to gate, and nand_tail 11.4 fF to vss and 3.4 fF to dmid.
 
 Results of the input path
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -192,7 +192,7 @@ With the previous pass gate and a 7.8 um first pfet in driver_pre, the same benc
 
 We reran the bench's tt deck with the extracted netlist edited. Each fF from drv_in to ground takes 0.13 points off the duty cycle, 0.05 points off the PAE and 0.027 points off the turn-on loss, so 1 fF less on drv_in would gain PAE but put the turn-on loss over its limit. Taking the 4.3 fF that rf_in gained off it again changed no figure.
 
-In power-down, ``signoff sim signoff/jestx.toml pa_powerdown --corner ff_hot --samples 0`` on the extracted macro gives 0.43 uA of supply current and 15.3 uW from the running RF source, with drv_in held at 0.13 V.
+In power-down, ``signoff sim signoff/jestx.toml pa_powerdown --corner ff_hot --samples 0`` on the extracted macro gave 0.43 uA of supply current and 15.3 uW from the running RF source before the split, with drv_in held at 0.13 V. No power-down figure of the current layout is given here.
 
 Before the growth the bench gave a duty cycle of 50.6% at tt and 53.8% at ss_hot, 10.86 dBm, 35.43% and -9.3 dBm of input power at tt. With driver_pre in the power column it gave 47.9%, 53.6%, 10.52 dBm, 33.75% and -6.5 dBm.
 
@@ -218,7 +218,7 @@ The ten MOS capacitors (nfet_01v8, 100 um by 2.5 um in five fingers) sit in thre
 Pins
 ----
 
-Every port is labelled in the top cell, and the port numbers follow the schematic's order. rf_in and drain leave on the north edge, which faces the off-chip coils. Boxes are in um in the script's coordinates.
+Every port is labelled in the top cell, and the port numbers follow the schematic's order. rf_in and drain leave on the north edge, which faces the off-chip coils. Boxes are in um in the script's coordinates, as the pin shapes in ``build/layout/pa_core.gds`` give them.
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +302,7 @@ Every port is labelled in the top cell, and the port numbers follow the schemati
      - metal3
      - inside
      - 
-     - -15.42, -4.75, -8.43, -3.85
+     - -14.94, -4.75, -8.43, -3.85
    * - cg
      - metal4
      - inside
@@ -362,10 +362,10 @@ Extraction is capacitance only, so the resistances below are hand estimates from
      - 36 strips with 14 via1 cuts each, about 3 um of metal2 each, a 2.6 um metal2 and metal3 bus
      - 0.07 ohm
    * - mid, switch drains
-     - 23 strips (17 of the main segment, 6 of the small one) with 7 via1 cuts each, about 2.5 um of metal2 each
+     - 22 strips (17 of the main segment, 5 of the small one) with 7 via1 cuts each, about 2.5 um of metal2 each
      - 0.09 ohm
    * - vss, port to switch sources
-     - 24 strips with 7 via1 cuts each, a metal2 bar in each segment, under metal3 and metal4 plates along the whole switch row with 335 via2 and 490 via3 cuts
+     - 24 strips (18 and 6) with 7 via1 cuts each, a metal2 bar in each segment, under metal3 and metal4 plates along the whole switch row with 325 via2 and 485 via3 cuts
      - 0.06 ohm
    * - main gate bus, bottom
      - a metal2 bar of 0.86 um by 19.6 um, fed along its length
@@ -374,12 +374,12 @@ Extraction is capacitance only, so the resistances below are hand estimates from
      - a metal1 bar of 0.26 um by 16.7 um, fed at both ends
      - 2.0 ohm from an end to the centre
 
-The stack's straps add about 0.33 ohm to its on-resistance, 3% of the 9.7 ohm at tt. The stack carries about 60 mA peak and 15 mA dc, which is 0.43 mA dc on each cascode drain strip and 0.65 mA dc on each switch drain strip. The main segment's top gate bar feeds 17 fingers whose own poly resistance is far higher, so it does not skew their switching.
+The strip and cut counts were taken from ``build/layout/pa_core.gds``. The stack's straps add about 0.33 ohm to its on-resistance, 3% of the 9.8 ohm at tt. The stack carries about 60 mA peak and 15 mA dc, which is 0.43 mA dc on each cascode drain strip and 0.68 mA dc on each switch drain strip. The main segment's top gate bar feeds 17 fingers whose own poly resistance is far higher, so it does not skew their switching.
 
 Drain capacitance
 -----------------
 
-The class-E stage must see as little drain capacitance as possible. The previous layout strapped both devices with metal3 stripes at a 1.6 um pitch that alternated between drain and mid over the cascode rows, under a metal4 drain plate that crossed the mid stripes. The comb removed that coupling. The table gives the drain's wiring capacitance in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), apart from the devices.
+The class-E stage must see as little drain capacitance as possible. The previous layout strapped both devices with metal3 stripes at a 1.6 um pitch that alternated between drain and mid over the cascode rows, under a metal4 drain plate that crossed the mid stripes. The comb removed that coupling. The table gives the drain's wiring capacitance in the extracted netlist (``signoff extract signoff/pa_core.toml pa_core``), apart from the devices, for the interleaved stripes, for the comb as first drawn and for the current layout.
 
 .. list-table::
    :header-rows: 1
@@ -387,95 +387,78 @@ The class-E stage must see as little drain capacitance as possible. The previous
    * - Drain to
      - Interleaved stripes
      - Comb
+     - Current layout
    * - mid
      - 137.1 fF
      - 74.3 fF
+     - 74.4 fF
    * - cg
      - 45.2 fF
      - 34.5 fF
+     - 34.6 fF
    * - vss
      - 8.3 fF
      - 14.5 fF
+     - 18.7 fF
    * - trim
+     - 5.1 fF
      - 5.1 fF
      - 5.1 fF
    * - total
      - 195.7 fF
      - 128.4 fF
+     - 132.8 fF
 
-The remaining coupling to mid and cg lies mostly inside the generated device, between the full-length metal1 and local interconnect strips of neighbouring fingers and the poly gates between them, which the straps cannot reach. The drain bus adds some coupling to vss through the guard ring under it.
+The remaining coupling to mid and cg lies mostly inside the generated device, between the full-length metal1 and local interconnect strips of neighbouring fingers and the poly gates between them, which the straps cannot reach. The drain bus adds some coupling to vss through the guard ring under it. The current layout couples 4.2 fF more to vss than the comb as first drawn, and where that coupling lies was not traced.
 
-With the testbench on the extracted core at tt (``signoff sim signoff/pa_core.toml core_block --corner tt``), the drain capacitance fell from 0.504 pF to 0.453 pF, against 0.337 pF on the schematic. The switch gate's wiring fell from 82.4 fF to 80.1 fF and the driver's supply power from 6.49 mW to 6.46 mW, against 5.21 mW on the schematic. Most of the rest of the gate's wiring is in the driver's own output stripes. The class-E load was then tuned on the extraction, and the wire loads of switch_stage were back-annotated from it (130 fF on the drain, 110 fF on mid and 64 fF on the gate), so the schematic figures quoted here are those of the schematic before that change.
+With the testbench on the extracted core at tt (``signoff sim signoff/pa_core.toml core_block --corner tt``), the drain capacitance fell from 0.504 pF to 0.453 pF, against 0.337 pF on the schematic. The switch gate's wiring fell from 82.4 fF to 80.1 fF and the driver's supply power from 6.49 mW to 6.46 mW, against 5.21 mW on the schematic. Most of the rest of the gate's wiring is in the driver's own output stripes. The class-E load was then tuned on the extraction, and the wire loads of switch_stage were back-annotated from it (130 fF on the drain, 110 fF on mid and 64 fF on the gate), so the schematic figures quoted here are those of the schematic before that change. Since the split the schematic carries 50 fF on gate and 25 fF on gate_small.
 
 Results
 -------
 
-From ``signoff sim signoff/pa_core.toml core_block --corner tt --at level=1,0 -j 2`` on the extracted netlist of the core with the switch segments, capacitance only, with testbench ``benches/core_block.sp``, which drives the core from rf_in through the whole driver. At the high level (level 1) seg_en is high and both segments switch, at the low level (level 0) the main segment's gate is clamped and the figures of the gate are the small segment's.
+The spec check of ``signoff run signoff/pa_core.toml`` runs testbench ``benches/core_block.sp`` on the extracted netlist of the current core, capacitance only, at the high level (level 1), where seg_en is high and both segments switch. The bench drives the core from rf_in through the whole driver. The figures below are read from that run's logs.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, high level
-     - tt, low level
+     - tt
+     - ss_hot
+     - ff_hot
    * - Stack on-resistance (limit 18 ohm)
-     - 9.69 ohm
-     - 20.8 ohm
+     - 9.77 ohm
+     - 13.51 ohm
+     - 11.00 ohm
    * - cg from the core's own bias
      - 1.745 V
-     - 1.745 V
+     - 1.662 V
+     - 1.772 V
    * - Drain capacitance at vdd, gate low
-     - 0.458 pF
-     - 0.458 pF
+     - 0.457 pF
+     - 0.471 pF
+     - 0.447 pF
    * - Gate rise time, 10 to 90%
-     - 64 ps
-     - 69 ps
+     - 66 ps
+     - 80 ps
+     - 60 ps
    * - Gate fall time, 90 to 10%
      - 64 ps
-     - 74 ps
+     - 80 ps
+     - 63 ps
    * - Driver supply power, driver_pre and driver_out
-     - 8.20 mW
-     - 3.03 mW
+     - 7.95 mW
+     - 6.77 mW
+     - 9.32 mW
    * - Delay from rf_in to the switch gate
-     - 255 ps
-     - 269 ps
+     - 265 ps
+     - 315 ps
+     - 229 ps
 
-The row core_ron is judged at the high level, where the stack read 9.77 ohm before the split. At the low level the small segment alone gives 20.8 ohm, against 23.5 ohm on the schematic. The driver draws 0.41 mW more at the high level than the undivided driver did, and its small branch switches at both levels. The drain capacitance did not move.
+The row core_ron is judged at the high level. The two segments together are 220 um, as the switch was before the split, and the stack reads 9.77 ohm at tt as it did then. With the first sizes of the split (small segment 55 um, NAND nfets 20 um and 40 um) the same bench gave 9.69 ohm, 8.20 mW of driver power and 255 ps of delay at tt. The low level (level 0, main gate clamped) is not part of that run, so no core_block figures of it are given here.
 
-From ``signoff sim signoff/jestx.toml pa_steady --corner tt --samples 0 --at level=1,0 -j 2``, on the extracted core and, for comparison, on the schematic (``--schematic``):
+The driver was sized against the turn-on loss with pa_steady at tt on the extracted core, and those runs are listed in ``doc/failures/nand_duty_turn_on.md`` (Main branch's NAND2 lengthened the switch gate's pulse, section Fix). Its last row is the current layout, with a turn-on loss of 1.89% (limit 2%) and 35.18% PAE at the high level. The first sizes of the split gave 3.13% and 35.30%, and the core before the split 35.56% PAE. No other pa_steady figures of the current layout are given here.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - High level, extracted
-     - High level, schematic
-     - Low level, extracted
-     - Low level, schematic
-   * - Output power
-     - 11.00 dBm
-     - 10.51 dBm
-     - 5.85 dBm
-     - 5.62 dBm
-   * - PAE (pae_typ at least 35% at the high level)
-     - 35.30%
-     - 32.46%
-     - 21.51%
-     - 21.06%
-   * - Driver supply power
-     - 8.26 mW
-     - 7.32 mW
-     - 3.04 mW
-     - 2.52 mW
-   * - Turn-on loss (limit 2%)
-     - 3.13%
-     - 6.10%
-     - 4.96%
-     - 9.36%
-
-Before the split the extracted core gave 10.89 dBm and 35.56% PAE at tt. The switch gate's duty cycle at the high level is 52.6% on the extraction, against 51.0% before the split, and the drain is at 1.26 V when the switch turns on. The turn-on loss row therefore fails at tt on the extracted core, and on the schematic, which gave 4.6% when the stage was tuned (``doc/failures/class_e_turn_on.md``). The schematic's duty cycle is 53.2% in the same run, so the rise comes with the split driver and not with the layout. Taking it back in the layout would mean loading drv_in, which costs PAE (Results of the input path).
-
-``signoff run signoff/pa_core.toml`` passes with zero DRC errors in both the kit's KLayout deck and Magic's full rules, an LVS match of 65 devices and 15 ports in the schematic's port order, 1631 fF of wiring capacitance in the extraction and core_ron at 13.4 ohm at ss_hot. The planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) is caught in LVS. Antenna and density rules are not run.
+``signoff run signoff/pa_core.toml`` on the current layout passes with zero DRC errors in both the kit's KLayout deck and Magic's full rules, an LVS match of 65 devices and 15 ports in the schematic's port order, 1622 fF of wiring capacitance in the extraction and core_ron at 13.5 ohm at ss_hot. The planted layout fault (``tests/faults/trim_plate_open.patch``, which leaves Ctrim1's top plate open) is caught in LVS. Antenna and density rules are not run.
 
 Hard macro
 ----------
@@ -486,14 +469,14 @@ jestx_macro is the block that the SoC places. It holds pa_core and the routed se
 
 The floorplan is the core's own, with the sequencer added:
 
-- pa_seq is mirrored east-west, with its lower right corner on the core's. Its enable outputs and ready face the core across a 3.3 um channel, and clk, en and rst_n lie on the macro's edges.
-- bias_en, gate_en and drive_en leave the sequencer on metal3, each to its own metal2 track in the channel, and reach the core's pins on the keep-out's west side on metal3. ready runs down its own track to the south edge. The core's seg_en pin lies above them on the same side, and the macro does not drive it yet.
+- pa_seq, 43.82 um wide, is mirrored east-west, with its lower right corner on the core's. Its enable outputs and ready face the core across a 4.18 um channel, and clk, en, level and rst_n lie on the macro's edges.
+- bias_en, gate_en, drive_en and seg_en leave the sequencer on metal3, each to its own metal2 track in the channel at a 0.7 um pitch, and reach the core's pins on the keep-out's west side on metal3. ready runs down the fifth track to the south edge.
 - The sequencer's metal5 straps are carried west over the core's metal4 join bars, VDD onto vdd_aux and VSS onto vss, with a via4 on each bar of the same net.
 - Every core pin is found from the core's labels when the script runs, so a redrawn core needs no edit here as long as its pins keep their sides.
 
 The sequencer keeps the flow's placement and routing, but its standard cells are the kit's own layouts and not the flow's copies. The flow's copy of clkdlybuf4s15_1, which the flow puts on every port, fails licon.8a in Magic's full rules.
 
-The macro's box is the core's, 189.01 um by 105.94 um (jestx_macro.area_um2 = 20,024), from ``signoff run signoff/jestx_macro.toml`` on the grown core.
+The macro's box is the core's, 189.01 um by 105.94 um, as the SIZE of ``jestx_macro.lef`` gives it (jestx_macro.area_um2 = 20,024).
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +484,7 @@ The macro's box is the core's, 189.01 um by 105.94 um (jestx_macro.area_um2 = 20
    * - Pin
      - Metal
      - Edge
-   * - clk, en
+   * - clk, en, level
      - metal3
      - east
    * - rst_n, ready
@@ -517,9 +500,9 @@ The macro's box is the core's, 189.01 um by 105.94 um (jestx_macro.area_um2 = 20
      - metal5
      - east
 
-The same run gives zero DRC errors in both decks and an LVS match of 735 devices and 9 ports against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``. It catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS.
+``signoff run signoff/jestx_macro.toml --only faults`` on the current macro gives an LVS match of 923 devices and 10 ports in its clean run, against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``, and catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS. The current macro's DRC is not given here, because the last run on it checked only the faults. Before level and seg_en were wired, with 735 devices and 9 ports in LVS, the macro gave zero DRC errors in both decks.
 
-The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The project row is the cascode gate when ready rises, between 1.55 V and 1.78 V. Figures of the extracted macro from the same run:
+The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The project row is the cascode gate when ready rises, between 1.55 V and 1.78 V. The bench now also holds level high and checks that seg_en rises with gate_en, and no run of it on the current macro is given here. The figures below are those of the extracted macro before level and seg_en were wired, from ``signoff run signoff/jestx_macro.toml``:
 
 .. list-table::
    :header-rows: 1
