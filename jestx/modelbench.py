@@ -139,7 +139,7 @@ def model_figures(blocks, vdd, temp):
     return figures
 
 
-def run(transistors=True, jobs=4):
+def run(transistors=True, jobs=3):
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"]) / "model"
     folder.mkdir(parents=True, exist_ok=True)
@@ -207,7 +207,7 @@ def main(argv=None):
         description="Block benches at signoff's corner, the class-E model, and pa_steady.")
     arguments.add_argument("--no-transistors", action="store_true",
                            help="leave out pa_steady and the comparison")
-    arguments.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    arguments.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     options = arguments.parse_args(argv)
     try:
         figures = run(not options.no_transistors, max(1, options.jobs))
