@@ -1,4 +1,4 @@
-jestx core_block: stack resistance, drain capacitance and gate drive of the drawn core
+jestx core_block: stack resistance, drain and mid tables and gate drive of the drawn core
 
 .param freq=2.44e9 period={1/freq} tedge=40p
 
@@ -19,7 +19,13 @@ vrf rf_src 0 dc 1.8 pulse(0 1.8 0 {tedge} {tedge} {period/2-tedge} {period})
 rrf rf_src rf_in 50
 
 * CORE UNDER TEST
+* mid and the gate are held by sources through resistors that stay open until the
+* tables of the stack below.
 vdrain drain 0 dc 0.1 ac 1
+vmid mid_src 0 dc 1 ac 0
+rmid mid_src mid 1e12
+vgate gate_src 0 0
+rgate gate_src gate 1e12
 x1 rf_in drain en en en vdd vdd_drv 0 gate cg mid trim drv_in pa_core
 
 .control
@@ -35,12 +41,6 @@ set tend_sim = $&tend
 set supply_volts = $&vsupply
 echo "ron_stack_ohm = $&ron_stack"
 echo "cg_v = $&cg_v"
-
-* STACK CURRENT AGAINST DRAIN VOLTAGE, GATE HIGH
-* Written for the model: the stack leaves its linear region at the currents of the class-E cycle.
-dc vdrain 0 $supply_volts 0.02
-let istack = -i(vdrain)
-wrdata core_stack.txt istack
 
 * DRAIN CAPACITANCE AT VDD, GATE LOW
 alter vrf dc = 0
@@ -87,15 +87,49 @@ echo "tfall_ps = $&tfall_ps"
 echo "pdrv_mw = $&pdrv_mw"
 echo "tdelay_ps = $&tdelay_ps"
 
-* DRAIN CHARGE AGAINST VOLTAGE, GATE LOW
-* The drain is ramped from 0 to 7 V at 50 V/ns, near its own slew in the class-E cycle, so mid
-* charges through the cascode only as far as it does at speed. Written for the model.
+* STACK HELD AT ITS DRAIN, MID AND GATE
+* The driver runs into the held gate through 1 mohm, a drop under 0.1 mV.
+* The tables below are written for the model, one row a point.
 alter vrf dc = 0
-alter @vdrain[pulse] = [ 0 7 20p 140p 140p 200p 1n ]
-save v(drain) i(vdrain)
-tran 0.5p 170p 0 0.5p
-let qdrain = -integ(i(vdrain))
-wrdata core_charge.txt v(drain) qdrain
+alter rmid = 1e-3
+alter rgate = 1e-3
+set wr_singlescale
+save i(vdrain) i(vmid) v(mid_src) v(gate_src)
+
+* CASCODE CURRENT AGAINST DRAIN AND MID, SWITCH OFF
+dc vdrain 0 7 0.1 vmid 0 2 0.04
+let icascode = -i(vdrain)
+wrdata core_cascode.txt icascode v(mid_src)
+
+* SWITCH CURRENT AGAINST MID AND GATE
+* The drain is held at 0 V, so the cascode's reverse current is added back.
+alter vdrain dc = 0
+dc vmid 0 2 0.04 vgate 0 2.1 0.1
+let iswitch = -i(vmid) - i(vdrain)
+wrdata core_switch.txt iswitch v(gate_src)
+
+* DRAIN CAPACITANCE, MID AT 1 V, SWITCH OFF
+alter vgate dc = 0
+alter vmid dc = 1
+echo > core_cdrain.txt
+foreach volts 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3 1.4 1.5 1.6 1.8 2 2.25 2.5 3 3.5 4 5 6 7
+  alter vdrain dc = $volts
+  ac lin 1 2.44e9 2.44e9
+  let farads = -imag(i(vdrain)) / (2 * pi * 2.44e9)
+  echo "$volts $&farads" >> core_cdrain.txt
+end
+
+* MID CAPACITANCE, DRAIN AT 3 V, SWITCH OFF
+alter vdrain ac = 0
+alter vdrain dc = 3
+alter vmid ac = 1
+echo > core_cmid.txt
+foreach volts 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3 1.4 1.6 1.8 2
+  alter vmid dc = $volts
+  ac lin 1 2.44e9 2.44e9
+  let farads = -imag(i(vmid)) / (2 * pi * 2.44e9)
+  echo "$volts $&farads" >> core_cmid.txt
+end
 .endc
 
 .end

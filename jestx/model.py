@@ -8,6 +8,13 @@ network's admittance Y(f). Written for the drain voltage v(t) at N points of one
 where the only DC path is the feed coil, so Y(0) = 1 / Rfeed. The derivative and the network
 are applied harmonic by harmonic and g(t) sample by sample, so the steady state is one real
 linear system of N equations.
+
+The drawn stack adds mid, the node between the cascode and the switch, with the measured
+charges q_d and q_m, cascode current I_c and switch current I_s:
+
+    dq_d(v)/dt + I_c(v, m) + i_net(t) = 0,    dq_m(m)/dt - I_c(v, m) + I_s(m, v_gate(t)) = 0,
+
+2N equations, solved by Newton from the linear stage's drain.
 """
 
 import dataclasses
@@ -16,11 +23,14 @@ import re
 
 import numpy as np
 import scipy.linalg
-import scipy.optimize
 
 from . import F0_HZ, MeasureError
 
 SAMPLES = 512
+NEWTON_STEPS = 60
+NEWTON_HALVINGS = 12
+NEWTON_AMPERES = 1e-9       # largest current left at a node in the steady state
+STIFF_CASCODE = 100         # conductance of the blend's cascode, over the switch's
 CLASS_E_POWER = 0.5768      # P R / Vdd^2 of the ideal class-E stage at 50% duty
 CLASS_E_SHUNT = 0.1836      # w C R of the same stage
 CLASS_E_EXCESS = 1.1525     # excess series reactance over R
@@ -83,6 +93,38 @@ def read_table(text, source, columns=(0, 1)):
     if len(table) < 3:
         raise ModelError("%s holds %d distinct rows, too few for a table" % (source, len(table)))
     return table
+
+
+def read_grid(text, source):
+    """Rows of x, value and y, as wrdata writes a DC sweep of two sources, as a Grid.
+
+    Every pair of x and y must be there exactly once.
+    """
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields[:3]]
+        except ValueError:
+            raise ModelError("%s line %d is not three numbers: %r" % (source, number, line))
+        if len(values) < 3 or not all(math.isfinite(value) for value in values):
+            raise ModelError("%s line %d is not three finite numbers: %r" % (source, number, line))
+        rows.append(values)
+    rows = np.array(rows) if rows else np.zeros((0, 3))
+    xs = np.unique(np.round(rows[:, 0], 9))
+    ys = np.unique(np.round(rows[:, 2], 9))
+    if len(xs) < 2 or len(ys) < 2:
+        raise ModelError("%s holds %d by %d points, too few for a grid" % (source, len(xs), len(ys)))
+    values = np.full((len(ys), len(xs)), np.nan)
+    column = np.searchsorted(xs, np.round(rows[:, 0], 9))
+    row = np.searchsorted(ys, np.round(rows[:, 2], 9))
+    values[row, column] = rows[:, 1]
+    if len(rows) != values.size or np.isnan(values).any():
+        raise ModelError("%s holds %d rows, not one for each of %d by %d points"
+                         % (source, len(rows), len(xs), len(ys)))
+    return Grid(xs, ys, values)
 
 
 # OUTPUT NETWORK
@@ -160,11 +202,74 @@ class Network:
 # SWITCH STACK AND ITS GATE
 
 @dataclasses.dataclass
+class Grid:
+    """A current measured at every pair of x and y, one row of values for each y."""
+    x: np.ndarray
+    y: np.ndarray
+    values: np.ndarray
+
+    def at(self, x, y):
+        """Bilinear value and its slopes in x and y, held at the edges of the grid."""
+        column = np.clip(np.searchsorted(self.x, x) - 1, 0, len(self.x) - 2)
+        row = np.clip(np.searchsorted(self.y, y) - 1, 0, len(self.y) - 2)
+        x_step = self.x[column + 1] - self.x[column]
+        y_step = self.y[row + 1] - self.y[row]
+        across = np.clip((x - self.x[column]) / x_step, 0, 1)
+        up = np.clip((y - self.y[row]) / y_step, 0, 1)
+        low_left, low_right = self.values[row, column], self.values[row, column + 1]
+        high_left, high_right = self.values[row + 1, column], self.values[row + 1, column + 1]
+        low = low_left + across * (low_right - low_left)
+        high = high_left + across * (high_right - high_left)
+        value = low + up * (high - low)
+        inside_x = (x >= self.x[0]) & (x <= self.x[-1])
+        inside_y = (y >= self.y[0]) & (y <= self.y[-1])
+        slope_x = np.where(inside_x, ((1 - up) * (low_right - low_left)
+                                      + up * (high_right - high_left)) / x_step, 0.0)
+        slope_y = np.where(inside_y, (high - low) / y_step, 0.0)
+        return value, slope_x, slope_y
+
+
+@dataclasses.dataclass
+class Capacitance:
+    """A node's small-signal capacitance against its voltage, rows of volts and farads."""
+    table: np.ndarray
+
+    def charge(self, v):
+        """Charge from the capacitance's integral, and the capacitance, carried on at the ends."""
+        volts, farads = self.table[:, 0], self.table[:, 1]
+        steps = np.diff(volts)
+        coulombs = np.concatenate(([0.0], np.cumsum(steps * (farads[1:] + farads[:-1]) / 2)))
+        segment = np.clip(np.searchsorted(volts, v) - 1, 0, len(steps) - 1)
+        offset = np.clip(v - volts[segment], 0, steps[segment])
+        slope = (farads[segment + 1] - farads[segment]) / steps[segment]
+        charge = coulombs[segment] + farads[segment] * offset + slope * offset**2 / 2
+        charge += np.where(v < volts[0], (v - volts[0]) * farads[0], 0.0)
+        charge += np.where(v > volts[-1], (v - volts[-1]) * farads[-1], 0.0)
+        capacitance = np.interp(v, volts, farads)
+        return charge, capacitance
+
+
+@dataclasses.dataclass
+class Stack:
+    """The drawn stack as two nodes, the drain and mid, between the cascode and the switch.
+
+    cascode holds the current from the drain into mid against drain (x) and mid (y) voltage
+    with the switch off, switch the current from mid to ground against mid (x) and gate (y)
+    voltage.
+    """
+    cascode: Grid
+    switch: Grid
+    drain: Capacitance
+    mid: Capacitance
+
+
+@dataclasses.dataclass
 class Stage:
     """The switch stack, its gate drive and its supply.
 
-    The stack conducts conductance(v_gate) / conductance(vdd) / ron, with the shape of the
-    conductance taken from a sweep of the gate. The gate is a trapezoid whose 10-90% edges
+    The linear stack conducts conductance(v_gate) / conductance(vdd) / ron, with the shape
+    of the conductance taken from a sweep of the gate, across c_stack. A Stack in place
+    replaces both by the measured two-node stack. The gate is a trapezoid whose 10-90% edges
     are t_rise and t_fall, crossing vdd / 2 at t = 0 and at duty / f0.
     """
     vdd: float
@@ -174,8 +279,7 @@ class Stage:
     t_fall: float
     duty: float = 0.5
     gate_table: np.ndarray = None
-    charge_table: np.ndarray = None
-    stack_table: np.ndarray = None
+    stack: Stack = None
     f0: float = F0_HZ
 
     def check(self):
@@ -190,26 +294,6 @@ class Stage:
         if not 0.2 < self.duty < 0.8:
             raise ModelError("stage duty = %r is outside 0.2 to 0.8" % self.duty)
 
-    def charge(self, v):
-        """Charge on the drain and its slope, from the table, else c_stack times v.
-
-        The ramp's last 5% is dropped, because mid still charges after the drain has
-        stopped. Above the rest, the slope is the mean over its top fifth.
-        """
-        if self.charge_table is None:
-            return self.c_stack * v, np.full_like(v, self.c_stack)
-        volts, coulombs = self.charge_table[:, 0], self.charge_table[:, 1]
-        kept = volts <= volts[0] + 0.95 * (volts[-1] - volts[0])
-        volts, coulombs = volts[kept], np.maximum.accumulate(coulombs[kept])
-        top = volts >= volts[0] + 0.8 * (volts[-1] - volts[0])
-        slopes = np.diff(coulombs) / np.diff(volts)
-        slopes = np.append(slopes, (coulombs[-1] - coulombs[top][0]) / (volts[-1] - volts[top][0]))
-        segment = np.clip(np.searchsorted(volts, v) - 1, 0, len(slopes) - 1)
-        segment = np.where(v > volts[-1], len(slopes) - 1, segment)
-        base = np.where(v > volts[-1], len(volts) - 1, segment)
-        slope = slopes[segment]
-        return coulombs[base] + slope * (v - volts[base]), slope
-
     def gate(self, t):
         """Gate voltage at times t within one period."""
         period = 1 / self.f0
@@ -217,9 +301,14 @@ class Stage:
         rise = max(self.t_rise / 0.8, 1e-18)
         fall = max(self.t_fall / 0.8, 1e-18)
         t_off = self.duty * period
-        up = np.clip(np.minimum(t + rise / 2, period - t + rise / 2) / rise, 0, 1)
-        down = np.clip((t_off + fall / 2 - t) / fall, 0, 1)
-        return self.vdd * np.minimum(up, down)
+
+        # the first half of the rising edge lies at the end of the period
+        def pulse(time):
+            up = np.clip((time + rise / 2) / rise, 0, 1)
+            down = np.clip((t_off + fall / 2 - time) / fall, 0, 1)
+            return np.minimum(up, down)
+
+        return self.vdd * np.maximum(pulse(t), pulse(t - period))
 
     def share(self, t):
         """How far the switch is on at times t, from 0 to 1, following its gate."""
@@ -235,22 +324,6 @@ class Stage:
     def conductance(self, t):
         return self.share(t) / self.ron
 
-    def stack_current(self, v):
-        """Current of the fully-on stack at drain voltage v, and its slope.
-
-        From the table where there is one, with its first slope below it and its last value
-        above it, where the stack is saturated. Otherwise v / ron.
-        """
-        if self.stack_table is None:
-            return v / self.ron, np.full_like(v, 1 / self.ron)
-        volts, amperes = self.stack_table[:, 0], self.stack_table[:, 1]
-        slopes = np.diff(amperes) / np.diff(volts)
-        segment = np.clip(np.searchsorted(volts, v) - 1, 0, len(slopes) - 1)
-        slope = np.where(v > volts[-1], 0.0, slopes[segment])
-        current = np.where(v > volts[-1], amperes[-1],
-                           amperes[segment] + slopes[segment] * (v - volts[segment]))
-        return current, slope
-
 
 # PERIODIC STEADY STATE
 
@@ -261,8 +334,9 @@ class Solution:
     out_phasors: np.ndarray     # peak output voltage of harmonics 0 to N/2
     p_stage: float
     p_out: float
-    p_switch: float
+    p_switch: float             # dissipated in the whole stack
     r_load: float
+    mid: np.ndarray = None
 
     def harmonic_dbc(self, k):
         return 20 * math.log10(abs(self.out_phasors[k]) / abs(self.out_phasors[1]))
@@ -280,61 +354,29 @@ def solve(stage, network, samples=SAMPLES):
     k = np.fft.fftfreq(samples, 1 / samples)
     f = np.abs(k) * stage.f0
 
-    # drain operator, harmonic by harmonic
-    operator = np.empty(samples, dtype=complex)
+    # network and derivative, harmonic by harmonic
+    admittance = np.empty(samples, dtype=complex)
     above = k != 0
-    admittance = network.admittance(f[above])
-    operator[above] = np.where(k[above] > 0, admittance, np.conj(admittance))
-    operator[above] += 2j * np.pi * k[above] * stage.f0 * stage.c_stack
-    operator[~above] = 1 / network.r_feed
+    admittance[above] = network.admittance(f[above])
+    admittance[above] = np.where(k[above] > 0, admittance[above], np.conj(admittance[above]))
+    admittance[~above] = 1 / network.r_feed
     if samples % 2 == 0:
-        operator[samples // 2] = operator[samples // 2].real
-
-    # one real system: operator in time, plus the switch
+        admittance[samples // 2] = admittance[samples // 2].real
     transform = np.fft.fft(np.eye(samples), axis=0)
-    matrix = np.real(np.fft.ifft(operator[:, None] * transform, axis=0))
+    network_matrix = np.real(np.fft.ifft(admittance[:, None] * transform, axis=0))
+    derivative = np.real(np.fft.ifft((2j * np.pi * k * stage.f0)[:, None] * transform, axis=0))
+
+    # linear stage: one real system
     g = stage.conductance(time)
+    matrix = network_matrix + derivative * stage.c_stack
     matrix[np.diag_indices(samples)] += g
     source = np.full(samples, stage.vdd / network.r_feed)
     drain = scipy.linalg.solve(matrix, source)
+    mid = None
+    p_switch = float(np.mean(g * drain**2))
 
-    # nonlinear charge and stack: Newton from the linear solution
-    if stage.charge_table is not None or stage.stack_table is not None:
-        derivative = np.real(np.fft.ifft((2j * np.pi * k * stage.f0)[:, None] * transform, axis=0))
-        linear = matrix - derivative * stage.c_stack
-        linear[np.diag_indices(samples)] -= g
-        share = stage.share(time)
-
-        def residual(v, blend):
-            charge, capacitance = stage.charge(v)
-            current, conductance = stage.stack_current(v)
-            charge = blend * charge + (1 - blend) * stage.c_stack * v
-            capacitance = blend * capacitance + (1 - blend) * stage.c_stack
-            current = blend * current + (1 - blend) * v / stage.ron
-            conductance = blend * conductance + (1 - blend) / stage.ron
-            value = linear @ v + derivative @ charge + share * current - source
-            jacobian = linear + derivative * capacitance
-            jacobian[np.diag_indices(samples)] += share * conductance
-            return value, jacobian
-
-        # where Newton stalls, the tables are blended in from the linear stage in steps
-        for steps in (1, 4, 16):
-            start = drain
-            for blend in np.arange(1, steps + 1) / steps:
-                result = scipy.optimize.root(residual, start, args=(blend,), jac=True,
-                                             method="hybr", options={"xtol": 1e-10})
-                if not result.success:
-                    break
-                start = result.x
-            if result.success:
-                break
-        if not result.success:
-            raise ModelError("the periodic steady state did not converge: %s" % result.message)
-        drain = result.x
-        current, _ = stage.stack_current(drain)
-        p_switch = float(np.mean(stage.share(time) * current * drain))
-    else:
-        p_switch = float(np.mean(g * drain**2))
+    if stage.stack is not None:
+        drain, mid, p_switch = solve_stack(stage, time, network_matrix, derivative, source, drain)
 
     # output and power
     spectrum = np.fft.rfft(drain) / samples
@@ -345,7 +387,80 @@ def solve(stage, network, samples=SAMPLES):
     i_supply = (stage.vdd - spectrum[0].real) / network.r_feed
     p_out = abs(out_phasors[1]) ** 2 / (2 * network.r_load)
     return Solution(time, drain, out_phasors, stage.vdd * i_supply, p_out, p_switch,
-                    network.r_load)
+                    network.r_load, mid)
+
+
+def solve_stack(stage, time, network_matrix, derivative, source, start):
+    """Drain, mid and the stack's dissipation of the two-node stack, by Newton.
+
+    The linear stage's drain is the start, with mid at the drain. Where Newton stalls, the
+    measured stack is blended in from the linear switch behind a stiff cascode in 4 or 16
+    steps.
+    """
+    stack = stage.stack
+    samples = len(time)
+    gate = stage.gate(time)
+    share = stage.share(time)
+    stiff = STIFF_CASCODE / stage.ron
+
+    def currents(drain, mid, blend):
+        cascode, cascode_drain, cascode_mid = stack.cascode.at(drain, mid)
+        switch, switch_mid, _ = stack.switch.at(mid, gate)
+        return (blend * cascode + (1 - blend) * stiff * (drain - mid),
+                blend * cascode_drain + (1 - blend) * stiff,
+                blend * cascode_mid - (1 - blend) * stiff,
+                blend * switch + (1 - blend) * share * mid / stage.ron,
+                blend * switch_mid + (1 - blend) * share / stage.ron)
+
+    def residual(x, blend):
+        drain, mid = x[:samples], x[samples:]
+        drain_charge, drain_capacitance = stack.drain.charge(drain)
+        mid_charge, mid_capacitance = stack.mid.charge(mid)
+        drain_charge = blend * drain_charge + (1 - blend) * stage.c_stack * drain
+        drain_capacitance = blend * drain_capacitance + (1 - blend) * stage.c_stack
+        cascode, cascode_drain, cascode_mid, switch, switch_mid = currents(drain, mid, blend)
+        value = np.concatenate([
+            network_matrix @ drain + derivative @ drain_charge + cascode - source,
+            blend * derivative @ mid_charge - cascode + switch])
+        jacobian = np.block([
+            [network_matrix + derivative * drain_capacitance, np.diag(cascode_mid)],
+            [-np.diag(cascode_drain),
+             blend * derivative * mid_capacitance + np.diag(switch_mid - cascode_mid)]])
+        jacobian[np.diag_indices(samples)] += cascode_drain
+        return value, jacobian
+
+    def newton(x, blend):
+        """Damped Newton: each step is halved until the largest residual falls."""
+        value, jacobian = residual(x, blend)
+        for _ in range(NEWTON_STEPS):
+            if np.abs(value).max() < NEWTON_AMPERES:
+                return x, value
+            step = scipy.linalg.solve(jacobian, value)
+            for halving in range(NEWTON_HALVINGS):
+                trial = x - step / 2**halving
+                trial_value, trial_jacobian = residual(trial, blend)
+                if np.abs(trial_value).max() < np.abs(value).max():
+                    break
+            else:
+                return x, value
+            x, value, jacobian = trial, trial_value, trial_jacobian
+        return x, value
+
+    for steps in (1, 4, 16):
+        x = np.concatenate([start, start])
+        for blend in np.arange(1, steps + 1) / steps:
+            x, value = newton(x, blend)
+            if not np.abs(value).max() < NEWTON_AMPERES:
+                break
+        if np.abs(value).max() < NEWTON_AMPERES:
+            break
+    else:
+        raise ModelError("the periodic steady state did not converge: %.3g A left at a node"
+                         % np.abs(value).max())
+    drain, mid = x[:samples], x[samples:]
+    cascode, _, _, switch, _ = currents(drain, mid, 1.0)
+    p_stack = float(np.mean(cascode * (drain - mid) + switch * mid))
+    return drain, mid, p_stack
 
 
 def figures(solution, p_driver, p_bias, p_in):

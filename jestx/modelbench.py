@@ -85,22 +85,25 @@ def simulate(folder, name, text):
 # MODEL FROM THE BLOCKS
 
 def stage_from(core, gate_table, duty_pct, vdd):
+    """The stage at one supply. Every figure and table of the stack comes from core_block."""
     return model.Stage(vdd=vdd, ron=core["ron_stack_ohm"], c_stack=core["cdrain_pf"] * 1e-12,
                        t_rise=core["trise_ps"] * 1e-12, t_fall=core["tfall_ps"] * 1e-12,
-                       duty=duty_pct / 100, gate_table=gate_table,
-                       charge_table=core["charge_table"], stack_table=core["stack_table"])
+                       duty=duty_pct / 100, gate_table=gate_table, stack=core["stack"])
 
 
 def core_tables(folder):
-    """The drain's charge and the on stack's current against drain voltage, from core_block."""
-    tables = {}
-    for key, name, columns in (("charge_table", "core_charge.txt", (1, 3)),
-                               ("stack_table", "core_stack.txt", (0, 1))):
+    """The stack as two nodes, from the tables that core_block wrote."""
+    texts = {}
+    for name in ("core_cascode.txt", "core_switch.txt", "core_cdrain.txt", "core_cmid.txt"):
         path = Path(folder) / name
         if not path.exists():
             raise MeasureError("core_block wrote no %s in %s" % (name, folder))
-        tables[key] = model.read_table(path.read_text(), str(path), columns)
-    return tables
+        texts[name] = (path.read_text(), str(path))
+    stack = model.Stack(cascode=model.read_grid(*texts["core_cascode.txt"]),
+                        switch=model.read_grid(*texts["core_switch.txt"]),
+                        drain=model.Capacitance(model.read_table(*texts["core_cdrain.txt"])),
+                        mid=model.Capacitance(model.read_table(*texts["core_cmid.txt"])))
+    return {"stack": stack}
 
 
 def model_figures(blocks, vdd, temp):

@@ -44,28 +44,87 @@ def test_power_scales_with_the_square_of_supply():
     assert high / low == pytest.approx(4.0, rel=1e-6)
 
 
-# NONLINEAR PATH
+# TWO-NODE STACK
 
-def test_linear_tables_give_the_linear_solution():
+def grid(function, xs, ys):
+    return model.Grid(np.array(xs, dtype=float), np.array(ys, dtype=float),
+                      np.array([[function(x, y) for x in xs] for y in ys]))
+
+
+def two_node(stage, cascode, mid_farads):
+    """The stage's linear switch behind a cascode, as a Stack."""
+    volts = np.linspace(-5, 25, 61)
+    switch = grid(lambda mid, gate: gate / stage.vdd * mid / stage.ron, volts, [0, stage.vdd])
+    return dataclasses.replace(stage, stack=model.Stack(
+        cascode=grid(cascode, volts, volts), switch=switch,
+        drain=model.Capacitance(np.column_stack([volts, np.full_like(volts, stage.c_stack)])),
+        mid=model.Capacitance(np.column_stack([volts, np.full_like(volts, mid_farads)]))))
+
+
+def test_stiff_cascode_gives_the_linear_solution():
     stage, network = ideal_class_e()
     stage = dataclasses.replace(stage, ron=10.0, t_rise=50e-12, t_fall=50e-12)
-    volts = np.linspace(-1, 20, 50)
-    tabled = dataclasses.replace(
-        stage, charge_table=np.column_stack([volts, stage.c_stack * volts]),
-        stack_table=np.column_stack([volts, volts / stage.ron]))
     plain = model.solve(stage, network)
-    nonlinear = model.solve(tabled, network)
-    assert nonlinear.p_out == pytest.approx(plain.p_out, rel=1e-6)
-    assert nonlinear.p_switch == pytest.approx(plain.p_switch, rel=1e-6)
+    stacked = model.solve(two_node(stage, lambda drain, mid: 1e3 * (drain - mid), 1e-18), network)
+    assert stacked.p_out == pytest.approx(plain.p_out, rel=1e-3)
+    assert stacked.p_switch == pytest.approx(plain.p_switch, rel=1e-3)
+    assert np.abs(stacked.mid - stacked.drain).max() < 1e-3
 
 
-def test_saturated_stack_delivers_less():
+def test_saturated_cascode_delivers_less():
     stage, network = ideal_class_e()
     stage = dataclasses.replace(stage, ron=10.0)
-    volts = np.linspace(0, 2, 21)
-    limited = dataclasses.replace(
-        stage, stack_table=np.column_stack([volts, np.minimum(volts / 10.0, 0.02)]))
+    limited = two_node(stage, lambda drain, mid: 0.02 * math.tanh((drain - mid) / 0.1), 1e-18)
     assert model.solve(limited, network).p_out < 0.9 * model.solve(stage, network).p_out
+
+
+def test_mid_charged_through_the_cascode_costs_power():
+    stage, network = ideal_class_e()
+    stage = dataclasses.replace(stage, ron=10.0, t_rise=50e-12, t_fall=50e-12)
+    cascode = lambda drain, mid: 0.02 * (drain - mid)
+    small = model.solve(two_node(stage, cascode, 0.05e-12), network)
+    large = model.solve(two_node(stage, cascode, 1e-12), network)
+    assert large.p_switch > small.p_switch + 0.001
+    assert large.p_stage == pytest.approx(large.p_out + large.p_switch, rel=0.005)
+
+
+def test_grid_is_bilinear_and_held_outside():
+    table = grid(lambda x, y: 2 * x + 3 * y + x * y, [0, 1, 2], [0, 1])
+    value, slope_x, slope_y = table.at(np.array([0.5, 3.0]), np.array([0.5, 0.5]))
+    assert value.tolist() == pytest.approx([2.75, 6.5])
+    assert slope_x.tolist() == pytest.approx([2.5, 0.0])
+    assert slope_y.tolist() == pytest.approx([3.5, 5.0])
+
+
+def test_charge_integrates_the_capacitance_and_carries_it_on():
+    capacitance = model.Capacitance(np.array([[0.0, 1e-12], [1.0, 1e-12], [2.0, 3e-12]]))
+    charge, farads = capacitance.charge(np.array([-1.0, 1.0, 2.0, 3.0]))
+    assert (charge * 1e12).tolist() == pytest.approx([-1.0, 1.0, 3.0, 6.0])
+    assert (farads * 1e12).tolist() == pytest.approx([1.0, 1.0, 3.0, 3.0])
+
+
+def test_grid_reads_rows_in_any_order():
+    text = "1 10 0\n0 0 0\n\n0 5 1\n1 15 1\n2 20 0\n2 25 1\n"
+    table = model.read_grid(text, "core_cascode.txt")
+    assert table.x.tolist() == [0, 1, 2]
+    assert table.y.tolist() == [0, 1]
+    assert table.values.tolist() == [[0, 10, 20], [5, 15, 25]]
+
+
+@pytest.mark.parametrize("text", ["0 0 0\n1 10 0\n0 5 1\n", "0 0 0\n1 x 0\n0 5 1\n1 6 1\n",
+                                  "0 0 0\n1 1\n0 5 1\n1 6 1\n", "0 0 0\n1 nan 0\n0 5 1\n1 6 1\n",
+                                  "0 0 0\n0 1 0\n0 5 1\n1 6 1\n", ""])
+def test_incomplete_grid_fails(text):
+    with pytest.raises(model.ModelError):
+        model.read_grid(text, "core_switch.txt")
+
+
+def test_gate_rises_through_both_halves_of_its_edge():
+    stage, _ = ideal_class_e()
+    stage = dataclasses.replace(stage, t_rise=80e-12, t_fall=80e-12)
+    ramp = stage.t_rise / 0.8
+    times = np.array([1 / stage.f0 - ramp / 4, 0.0, ramp / 4])
+    assert (stage.gate(times) / stage.vdd).tolist() == pytest.approx([0.25, 0.5, 0.75])
 
 
 def test_switch_and_output_take_the_whole_supply_power_without_coil_loss():
@@ -177,6 +236,19 @@ def test_deck_takes_pa_core_from_the_netlist(tmp_path):
     assert lines[:3] == ["title", ".include /h.spice", ".include /n.spice"]
     assert not any("pa_core.spice" in line for line in lines)
     assert ".include %s" % (modelbench.ROOT / "spice/pa.spice") in lines
+
+
+def test_core_tables_make_the_stack(tmp_path):
+    (tmp_path / "core_cascode.txt").write_text("0 0 0\n1 0.01 0\n0 -0.01 1\n1 0 1\n")
+    (tmp_path / "core_switch.txt").write_text("0 0 0\n1 0 0\n0 0 1.8\n1 0.1 1.8\n")
+    (tmp_path / "core_cdrain.txt").write_text("\n0 5e-13\n1 4e-13\n7 4e-13\n")
+    (tmp_path / "core_cmid.txt").write_text("\n0 1e-12\n1 8e-13\n2 6e-13\n")
+    stack = modelbench.core_tables(tmp_path)["stack"]
+    assert stack.switch.y.tolist() == [0, 1.8]
+    assert stack.mid.table[:, 1].tolist() == [1e-12, 8e-13, 6e-13]
+    (tmp_path / "core_cmid.txt").unlink()
+    with pytest.raises(model.MeasureError, match="core_cmid.txt"):
+        modelbench.core_tables(tmp_path)
 
 
 def test_bench_fails_outside_signoff(monkeypatch):
