@@ -4,7 +4,7 @@ MODEL_SOURCES := jestx/model.py jestx/modelbench.py jestx/records.py \
     benches/core_block.sp benches/switch_block.sp benches/network_block.sp \
     benches/driver_block.sp benches/bias_block.sp benches/driver_noise.sp benches/pa_steady.sp
 
-.PHONY: model model-records
+.PHONY: model model-records model-errors
 
 # MODEL AT TT
 model: netlists layout
@@ -25,3 +25,13 @@ $(MODEL_DIR)/records.json: $(MODEL_SOURCES) mk/model.mk | netlists layout
 	    -j $(MODEL_JOBS) --out $(MODEL_DIR)/grid
 	$(PYTHON) -m jestx.records $(MODEL_DIR)/supply $(MODEL_DIR)/temperature $(MODEL_DIR)/grid \
 	    --json $@ --table doc/model_records.rst
+
+# ERRORS AT THREE CORNERS, OUTSIDE CI
+# As for the records, the status of signoff sim is not used. jestx.modelerrors fails
+# where a corner printed no figures.
+model-errors: $(MODEL_DIR)/errors.json
+
+$(MODEL_DIR)/errors.json: $(MODEL_SOURCES) jestx/modelerrors.py mk/model.mk | netlists layout
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ff_hot -j $(MODEL_JOBS) \
+	    --out $(MODEL_DIR)/errors
+	$(PYTHON) -m jestx.modelerrors $(MODEL_DIR)/errors --json $@ --table doc/model_errors.rst
