@@ -4,12 +4,12 @@ jestx bias_block: cascode gate against supply and temperature, and its charge fr
 * top steps from 0 to vdd at 1 ns through the PMOS header of the clamps cell.
 vsupply vsup 0 {vdd}
 vtop_en bias_en_b 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-xheader_clamps 0 drv_in gate top 0 vsup vsup bias_en_b vsup 0 pd_clamps
+xheader_clamps 0 drv_in gate gate_small top 0 vsup vsup vsup bias_en_b vsup 0 pd_clamps
 xbias top cg 0 cascode_bias
 
 * SECOND COPY FOR THE SUPPLY SWEEP, HEADER HELD ON
 vsweep vsweep 0 {vdd}
-xheader_sweep 0 drv_in2 gate2 top2 0 vsweep vsweep 0 vsweep 0 pd_clamps
+xheader_sweep 0 drv_in2 gate2 gate2_small top2 0 vsweep vsweep vsweep 0 vsweep 0 pd_clamps
 xbias_sweep top2 cg2 0 cascode_bias
 
 .control

@@ -52,9 +52,18 @@ def header_at(text, vdd):
     return line.sub(".param vdd=%.6g" % vdd, text)
 
 
-def deck_text(path, header, netlist):
-    """A bench deck under the header, with pa_core taken from the netlist, not spice/."""
+def deck_text(path, header, netlist, level=None):
+    """A bench deck under the header, with pa_core taken from the netlist, not spice/.
+
+    A level given replaces the deck's own default level.
+    """
     lines = Path(path).read_text().splitlines()
+    if level is not None:
+        default = [index for index, line in enumerate(lines)
+                   if re.match(r"(?i)\s*\.param\s+level\s*=", line)]
+        if len(default) != 1:
+            raise MeasureError("%s sets its level %d times, not once" % (path, len(default)))
+        lines[default[0]] = ".param level=%d" % level
     body = []
     for line in lines[1:]:
         match = re.match(r"(?i)\s*\.include\s+(\S+)", line)
@@ -139,7 +148,21 @@ def model_figures(blocks, vdd, temp):
                            % figures["poly_noise_ratio"])
     figures["noise_dbc_hz"] = model.phase_noise_dbc_hz(
         (noise["input_noise_nv"] * 1e-9) ** 2, noise["edge_slope_v_ns"] * 1e9)
+
+    # the low level, from the blocks with the main segment off
+    low = blocks["low"]
+    stage = stage_from(low["core"], low["gate_table"], low["driver"]["duty_pct"], vdd)
+    solution = model.solve(stage, network)
+    level_figures = model.figures(solution, low["core"]["pdrv_mw"] * 1e-3, p_bias,
+                                  low["driver"]["pin_uw"] * 1e-6)
+    figures.update(at_low_level(level_figures))
+    figures["ron_low_ohm"] = low["core"]["ron_stack_ohm"]
     return figures
+
+
+def at_low_level(figures):
+    """The same figures named for the low level: pout_dbm becomes pout_low_dbm."""
+    return {"%s_low_%s" % tuple(name.rsplit("_", 1)): value for name, value in figures.items()}
 
 
 def run(transistors=True, jobs=3):
@@ -164,10 +187,15 @@ def run(transistors=True, jobs=3):
                   for name in ("switch_block", "network_block", "bias_block", "driver_noise")})
     if transistors:
         decks["pa_steady"] = ("benches/pa_steady.sp", headers[0.0])
+    levels = {name: None for name in decks}
+    low_benches = ["core_block", "driver_block", "switch_block"] + (["pa_steady"] if transistors else [])
+    for name in low_benches:
+        decks[name + "_low"] = ("benches/%s.sp" % name, headers[0.0])
+        levels[name + "_low"] = 0
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(simulate, folder, name,
-                                     deck_text(ROOT / deck, header, netlist))
+                                     deck_text(ROOT / deck, header, netlist, levels[name]))
                    for name, (deck, header) in decks.items()}
         results = {name: future.result() for name, future in futures.items()}
 
@@ -184,10 +212,13 @@ def run(transistors=True, jobs=3):
         "bias": figures_of("bias_block", BIAS_FIGURES),
         "noise": figures_of("driver_noise", NOISE_FIGURES),
     }
-    table = results["switch_block"][0] / "switch_gate.txt"
-    if not table.exists():
-        raise MeasureError("switch_block wrote no switch_gate.txt")
-    blocks["gate_table"] = model.read_table(table.read_text(), str(table))
+    blocks["gate_table"] = gate_table(results["switch_block"][0])
+    blocks["low"] = {
+        "core": dict(figures_of("core_block_low", CORE_FIGURES),
+                     **core_tables(results["core_block_low"][0])),
+        "driver": figures_of("driver_block_low", DRIVER_FIGURES),
+        "gate_table": gate_table(results["switch_block_low"][0]),
+    }
 
     figures = {"vdd_v": vdd, "temp_c": temp}
     figures.update(model_figures(blocks, vdd, temp))
@@ -201,7 +232,21 @@ def run(transistors=True, jobs=3):
         figures["transistor_pae_pct"] = measured["pae_pct"]
         figures["pout_error_db"] = figures["pout_dbm"] - measured["pout_dbm"]
         figures["pae_error_pct"] = figures["pae_pct"] - measured["pae_pct"]
+        measured = steady.measure(str(results["pa_steady_low"][0] / "pa_steady.raw"),
+                                  F0_HZ, PERIODS)
+        figures["transistor_pout_low_dbm"] = measured["pout_dbm"]
+        figures["transistor_pae_low_pct"] = measured["pae_pct"]
+        figures["pout_low_error_db"] = figures["pout_low_dbm"] - measured["pout_dbm"]
+        figures["pae_low_error_pct"] = figures["pae_low_pct"] - measured["pae_pct"]
     return figures
+
+
+def gate_table(folder):
+    """The stack's conductance against gate voltage, from switch_block."""
+    table = Path(folder) / "switch_gate.txt"
+    if not table.exists():
+        raise MeasureError("switch_block wrote no switch_gate.txt in %s" % folder)
+    return model.read_table(table.read_text(), str(table))
 
 
 def main(argv=None):
