@@ -70,11 +70,8 @@ def read_figures(text, names, source):
     return figures
 
 
-def read_table(text, source, columns=(0, 1)):
-    """Two columns of a file that ngspice's wrdata wrote, as x and y rows sorted by x.
-
-    Rows whose x repeats the one before are dropped, so a flat start of a ramp is read once.
-    """
+def read_rows(text, source, columns):
+    """The given columns of every line that is not blank, as finite numbers."""
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -87,7 +84,16 @@ def read_table(text, source, columns=(0, 1)):
         if not all(math.isfinite(value) for value in values):
             raise ModelError("%s line %d is not finite: %r" % (source, number, line))
         rows.append(values)
-    table = np.array(sorted(rows)) if rows else np.zeros((0, 2))
+    return np.array(rows) if rows else np.zeros((0, len(columns)))
+
+
+def read_table(text, source, columns=(0, 1)):
+    """Two columns of a file that ngspice's wrdata wrote, as x and y rows sorted by x.
+
+    Rows whose x repeats the one before are dropped, so a flat start of a ramp is read once.
+    """
+    table = read_rows(text, source, columns)
+    table = table[np.lexsort((table[:, 1], table[:, 0]))]
     if len(table):
         table = table[np.concatenate(([True], np.diff(table[:, 0]) > 0))]
     if len(table) < 3:
@@ -100,19 +106,7 @@ def read_grid(text, source):
 
     Every pair of x and y must be there exactly once.
     """
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields[:3]]
-        except ValueError:
-            raise ModelError("%s line %d is not three numbers: %r" % (source, number, line))
-        if len(values) < 3 or not all(math.isfinite(value) for value in values):
-            raise ModelError("%s line %d is not three finite numbers: %r" % (source, number, line))
-        rows.append(values)
-    rows = np.array(rows) if rows else np.zeros((0, 3))
+    rows = read_rows(text, source, (0, 1, 2))
     xs = np.unique(np.round(rows[:, 0], 9))
     ys = np.unique(np.round(rows[:, 2], 9))
     if len(xs) < 2 or len(ys) < 2:

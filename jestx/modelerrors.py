@@ -1,13 +1,11 @@
 """Errors of the model against the extracted core at the corners of make model-errors."""
 
-import argparse
-import json
 import subprocess
 import sys
 from pathlib import Path
 
 from . import model
-from .records import limits
+from .records import compared_cells, limits, parser, table_row, write
 
 CORNERS = ("tt", "ss_hot", "ff_hot")
 FIGURES = ("vdd_v", "temp_c", "pout_dbm", "transistor_pout_dbm", "pout_error_db", "pae_pct",
@@ -59,33 +57,16 @@ def table(points, pout_bounds, command, commit):
         ".. list-table::",
         "   :header-rows: 1",
         "",
-        "   * - Corner",
-        "     - Supply (V)",
-        "     - Temperature (C)",
-        "     - Pout model (dBm)",
-        "     - Pout extracted (dBm)",
-        "     - Pout error (dB)",
-        "     - PAE model (%)",
-        "     - PAE extracted (%)",
-        "     - PAE error (points)",
-        "     - Misses",
     ]
+    lines += table_row(["Corner", "Supply (V)", "Temperature (C)", "Pout model (dBm)",
+                        "Pout extracted (dBm)", "Pout error (dB)", "PAE model (%)",
+                        "PAE extracted (%)", "PAE error (points)", "Misses"])
     missed = []
     for corner, point in points.items():
         found = misses(point, pout_bounds)
         missed += ["%s at %s" % (name, corner) for name in found]
-        lines += [
-            "   * - %s" % corner,
-            "     - %.2f" % point["vdd_v"],
-            "     - %.0f" % point["temp_c"],
-            "     - %.2f" % point["pout_dbm"],
-            "     - %.2f" % point["transistor_pout_dbm"],
-            "     - %+.2f" % point["pout_error_db"],
-            "     - %.1f" % point["pae_pct"],
-            "     - %.1f" % point["transistor_pae_pct"],
-            "     - %+.2f" % point["pae_error_pct"],
-            "     - %s" % (", ".join(found) or "none"),
-        ]
+        lines += table_row([corner] + compared_cells(point)
+                           + ["%+.2f" % point["pae_error_pct"], ", ".join(found) or "none"])
     lines.append("")
     if missed:
         lines.append("The model misses: %s." % ", ".join(missed))
@@ -102,13 +83,9 @@ def commit_name():
 
 
 def main(argv=None):
-    arguments = argparse.ArgumentParser(prog="jestx.modelerrors",
-                                        description="Table the model's errors at three corners.")
+    arguments = parser("jestx.modelerrors", "Table the model's errors at three corners.",
+                       "make model-errors")
     arguments.add_argument("folder", help="--out folder of signoff sim")
-    arguments.add_argument("--limits", default="signoff/jestx.limits.toml")
-    arguments.add_argument("--json", required=True)
-    arguments.add_argument("--table", required=True)
-    arguments.add_argument("--command", default="make model-errors")
     options = arguments.parse_args(argv)
     try:
         points = read_corners(options.folder)
@@ -121,9 +98,7 @@ def main(argv=None):
         return 1
     summary = {corner: dict(point, misses=misses(point, pout_bounds))
                for corner, point in points.items()}
-    Path(options.json).parent.mkdir(parents=True, exist_ok=True)
-    Path(options.json).write_text(json.dumps(summary, indent=1) + "\n")
-    Path(options.table).write_text(table(points, pout_bounds, options.command, commit))
+    write(options, summary, table(points, pout_bounds, options.command, commit))
     return 0
 
 

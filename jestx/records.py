@@ -90,6 +90,18 @@ def summarise(points, bounds):
     }
 
 
+def compared_cells(point):
+    """Supply, temperature, and the model's and the extracted core's output power and PAE."""
+    return ["%.2f" % point["vdd_v"], "%.0f" % point["temp_c"], "%.2f" % point["pout_dbm"],
+            "%.2f" % point["transistor_pout_dbm"], "%+.2f" % point["pout_error_db"],
+            "%.1f" % point["pae_pct"], "%.1f" % point["transistor_pae_pct"]]
+
+
+def table_row(cells):
+    """One row of a reStructuredText list-table."""
+    return ["   * - %s" % cells[0]] + ["     - %s" % cell for cell in cells[1:]]
+
+
 def table(summary, command):
     lines = [
         "Model records",
@@ -117,19 +129,9 @@ def table(summary, command):
         "     - Misses",
     ]
     for point in summary["points"]:
-        lines += [
-            "   * - %.2f" % point["vdd_v"],
-            "     - %.0f" % point["temp_c"],
-            "     - %.2f" % point["pout_dbm"],
-            "     - %.2f" % point["transistor_pout_dbm"],
-            "     - %+.2f" % point["pout_error_db"],
-            "     - %.1f" % point["pae_pct"],
-            "     - %.1f" % point["transistor_pae_pct"],
-            "     - %.1f" % point["h2_dbc"],
-            "     - %.1f" % point["h3_dbc"],
-            "     - %.1f" % point["am_pm_deg_per_v"],
-            "     - %s" % (", ".join(point["misses"]) or "none"),
-        ]
+        lines += table_row(compared_cells(point) + [
+            "%.1f" % point["h2_dbc"], "%.1f" % point["h3_dbc"], "%.1f" % point["am_pm_deg_per_v"],
+            ", ".join(point["misses"]) or "none"])
     worst_rows = summary["worst"]
     lines += [
         "",
@@ -153,23 +155,33 @@ def table(summary, command):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    arguments = argparse.ArgumentParser(prog="jestx.records",
-                                        description="Collect the model bench's runs into records.")
-    arguments.add_argument("folders", nargs="+", help="--out folders of signoff sim")
+def parser(prog, description, command):
+    """The options of both tables: the limits, the files to write and the command to name."""
+    arguments = argparse.ArgumentParser(prog=prog, description=description)
     arguments.add_argument("--limits", default="signoff/jestx.limits.toml")
     arguments.add_argument("--json", required=True)
     arguments.add_argument("--table", required=True)
-    arguments.add_argument("--command", default="make model-records")
+    arguments.add_argument("--command", default=command)
+    return arguments
+
+
+def write(options, summary, text):
+    Path(options.json).parent.mkdir(parents=True, exist_ok=True)
+    Path(options.json).write_text(json.dumps(summary, indent=1) + "\n")
+    Path(options.table).write_text(text)
+
+
+def main(argv=None):
+    arguments = parser("jestx.records", "Collect the model bench's runs into records.",
+                       "make model-records")
+    arguments.add_argument("folders", nargs="+", help="--out folders of signoff sim")
     options = arguments.parse_args(argv)
     try:
         summary = summarise(read_points(options.folders), limits(options.limits))
     except (model.ModelError, ValueError, KeyError, OSError) as error:
         sys.stderr.write("jestx.records: error: %s\n" % error)
         return 1
-    Path(options.json).parent.mkdir(parents=True, exist_ok=True)
-    Path(options.json).write_text(json.dumps(summary, indent=1) + "\n")
-    Path(options.table).write_text(table(summary, options.command))
+    write(options, summary, table(summary, options.command))
     return 0
 
 
