@@ -6,15 +6,19 @@ The model (``jestx/model.py``) solves the switch stage and its output network fo
 Equations
 ---------
 
-The drain node holds the stack's charge q(v), the switch's current and the network. Over one period,
+The stack is two nodes, the drain (v) and mid (m), the node between the thick-oxide cascode and the thin-oxide switch. Over one period,
 
-  dq(v)/dt + s(t) I_on(v) + i_net(t) = 0,   i_net = sum over k of Y(k f0) V_k exp(j k w t), less Vdd / Rfeed at DC
+  dq_d(v)/dt + I_c(v, m) + i_net(t) = 0,   i_net = sum over k of Y(k f0) V_k exp(j k w t), less Vdd / Rfeed at DC
 
-where s(t) is how far the switch is on (0 to 1), following its gate, and I_on(v) is the current of the fully-on stack. The only DC path is the feed coil, so Y(0) = 1 / Rfeed. Y(f) is the admittance at the drain of the feed coil in parallel with the series resonator, the L-match's series coil and 50 ohm, and the trap arm, each coil with its series resistance for a Q of 12 at f0. The output is the drain's harmonics times the network's transfer to the load.
+  dq_m(m)/dt - I_c(v, m) + I_s(m, v_g(t)) = 0
 
-The equation is written for v at 512 points of one period. The derivative and the network are applied harmonic by harmonic and the switch point by point, so the linear stage (q = C v, I_on = v / Ron) is one real linear system (``scipy.linalg.solve``). The measured q(v) and I_on(v) make it nonlinear, and Newton (``scipy.optimize.root``) starts from the linear solution. Where Newton stalls, the measured curves are blended in from the linear ones in 4 or 16 steps.
+where q_d and q_m are the charges of the two nodes, I_c is the cascode's current from the drain into mid at the core's own cascode bias, and I_s is the switch's current at its gate voltage v_g(t). The only DC path is the feed coil, so Y(0) = 1 / Rfeed. Y(f) is the admittance at the drain of the feed coil in parallel with the series resonator, the L-match's series coil and 50 ohm, and the trap arm, each coil with its series resistance for a Q of 12 at f0. The output is the drain's harmonics times the network's transfer to the load.
 
-The gate is a trapezoid with the measured 10-90% edges, crossing vdd/2 at t = 0 and at the duty cycle. s(t) is the stack's conductance at that gate voltage over its conductance at vdd. Output power, PAE (with the driver's and the bias's supply power, less the input power), H2 and H3 follow from the solution. The output phase is taken from the RF source, so the delays of both driver halves are added to the stage's own phase. AM-PM is the slope of that phase against supply.
+The equations are written for v and m at 512 points of one period. The derivative and the network are applied harmonic by harmonic, and the tables point by point. The linear stage (one node, q = C v, the switch as its gate share over Ron) is one real linear system (``scipy.linalg.solve``), and damped Newton starts from its drain, with mid at the drain. Where Newton stalls, the measured tables are blended in from the linear switch behind a stiff cascode in 4 or 16 steps.
+
+The gate is a trapezoid with the measured 10-90% edges, crossing vdd/2 at t = 0 and at the duty cycle. Output power, PAE (with the driver's and the bias's supply power, less the input power), H2 and H3 follow from the solution. The output phase is taken from the RF source, so the delays of both driver halves are added to the stage's own phase. AM-PM is the slope of that phase against supply.
+
+We need mid because the cascode charges it while the drain rises. The cascode conducts until mid reaches cg less its threshold (0.84 V at tt in the model, 1.0 V in pa_steady), with the drain already well above mid, so that charge costs power in the cascode's channel. mid then holds its charge while the drain is high and gives it up through the switch at turn-on. A charge that follows the drain alone returns the same charge to the network on the drain's fall, so a one-node model loses neither part. ``doc/failures/model_pae_supply.md`` has the numbers.
 
 Parameters
 ----------
@@ -27,13 +31,13 @@ No figure of an earlier run is typed into the model. ``jestx/modelbench.py`` run
    * - Parameter
      - Bench
      - Circuit
-   * - Ron at 0.1 V, I_on(v) from 0 to vdd, q(v) from a 0 to 7 V ramp at 50 V/ns, gate edges, delay from the RF source to the gate, the whole driver's power
+   * - Ron at 0.1 V, drain capacitance at vdd, I_c(v, m) with the switch off, I_s(m, v_g), the capacitance of the drain and of mid at 2.44 GHz, gate edges, delay from the RF source to the gate, the whole driver's power
      - core_block, at vdd and 50 mV either side
      - pa_core extracted
    * - Duty cycle, input power
      - driver_block, at vdd and 50 mV either side
      - schematics with wire loads
-   * - Conductance against gate voltage (shape only)
+   * - Conductance against gate voltage (shape only, for the linear start)
      - switch_block
      - switch_stage schematic
    * - Coil inductances and resistances, MIM capacitances at the corner's skew, load
@@ -46,12 +50,12 @@ No figure of an earlier run is typed into the model. ``jestx/modelbench.py`` run
      - driver_noise
      - pa_core extracted, driver_pre inside it
 
-The ramp measures q(v) at speed because mid, under the cascode, charges only while the cascode conducts. Its small-signal capacitance at a DC bias is 1.78 pF at 0.25 V, where mid follows the drain, against 0.45 pF at vdd. The stack's current saturates near 45 mA at tt, close to the 40 mA peak of the class-E cycle, so Ron alone overstates the output by 0.6 dB.
+core_block holds mid and the gate of the extracted core through 1 mohm for its tables, and through 1 Tohm otherwise, so the same core gives every figure of the stack. I_c is swept over a drain of 0 to 7 V in 0.1 V steps and a mid of 0 to 2 V in 0.04 V steps, I_s over the same mid and a gate of 0 to 2.1 V in 0.1 V steps, and the model interpolates both bilinearly. The drain's capacitance is taken with mid at 1 V, mid's with the drain at 3 V. In trial solves on the block figures of the tt and ff_hot runs, either bias moved by 0.5 V or more changed the output power by at most 0.03 dB. At tt mid's capacitance is 1.02 pF at 0 V, where the cascode conducts and its gate-source capacitance counts, and 0.57 pF at 2 V.
 
 Comparison with the extracted core
 ----------------------------------
 
-The same command simulates pa_steady on the extracted core at the corner and prints model.pout_error_db, the model less the transistors. In ``signoff sim signoff/jestx.toml model --corner tt``:
+The same command simulates pa_steady on the extracted core at the corner and prints model.pout_error_db and model.pae_error_pct, the model less the transistors. ``make model-errors`` runs it at tt, ss_hot and ff_hot and writes ``doc/model_errors.rst``. At tt (``signoff sim signoff/jestx.toml model --corner tt``, in ``make model-errors``):
 
 .. list-table::
    :header-rows: 1
@@ -60,16 +64,16 @@ The same command simulates pa_steady on the extracted core at the corner and pri
      - Model
      - Extracted core (pa_steady)
    * - Output power
-     - 11.04 dBm
-     - 10.86 dBm
+     - 10.84 dBm
+     - 10.89 dBm
    * - PAE
-     - 38.4%
-     - 35.4%
+     - 34.7%
+     - 35.6%
    * - Supply power
-     - 32.8 mW
-     - 34.1 mW
+     - 34.7 mW
+     - 34.2 mW
 
-The charge is a function of the drain voltage alone, so mid's lag behind the falling drain is not modelled. The model also leaves out the gate's coupling to the drain through the switch and the driver's extra current when the drain swings, so its PAE is about 3 points high. The steps that brought the error from +0.75 dB to +0.18 dB are in ``doc/failures/model_linear_stack.md``. ``doc/model_records.rst`` holds the records over supply and temperature, with the transistor points at each.
+Over the three corners the output power is within 0.05 dB and PAE within 0.9 points. The model's stack dissipates 0.4 to 0.75 mW more than pa_steady's, so its PAE reads a little low. The one-node model before it read 2.8 to 5.1 points high (``doc/failures/model_pae_supply.md``). ``doc/model_records.rst`` holds the records over supply and temperature, with the transistor points at each.
 
 Noise floor
 -----------

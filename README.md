@@ -95,7 +95,7 @@ make main    # netlists, both layouts, the co-simulation library, pa_steady and 
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make main` runs the typical corner alone, with no mismatch samples and the wake-up at the corner's own supply; the mismatch and the 1.9 V wake-up stay in `make test`. `.ci/run` installs what it uses and calls `make test`. Block benches are make targets: `make blocks`, or one of bench-switch, bench-network, bench-bias, bench-driver and bench-clamps. `make crossings` runs the crossing corners outside CI. `make seq-flow` runs the kit's OpenROAD flow on pa_seq (flow/) and writes its routed transistor netlist; `make model` prints the model's figures at tt and `make model-records` writes doc/model_records.rst over supply and temperature; `make datasheet` draws the datasheet's plots and `make datasheet-figures` its table after a sign-off run; `make powerup` runs the supply-ramp bench at ss_cold and ff_hot and writes doc/powerup_figures.rst.
+`make main` runs the typical corner alone, with no mismatch samples and the wake-up at the corner's own supply; the mismatch and the 1.9 V wake-up stay in `make test`. `.ci/run` installs what it uses and calls `make test`. Block benches are make targets: `make blocks`, or one of bench-switch, bench-network, bench-bias, bench-driver and bench-clamps. `make crossings` runs the crossing corners outside CI. `make seq-flow` runs the kit's OpenROAD flow on pa_seq (flow/) and writes its routed transistor netlist; `make model` prints the model's figures at tt, `make model-errors` writes doc/model_errors.rst with its errors against the extracted core at tt, ss_hot and ff_hot, and `make model-records` writes doc/model_records.rst over supply and temperature; `make datasheet` draws the datasheet's plots and `make datasheet-figures` its table after a sign-off run; `make powerup` runs the supply-ramp bench at ss_cold and ff_hot and writes doc/powerup_figures.rst.
 
 ## Sign-off
 
