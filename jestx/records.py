@@ -12,7 +12,8 @@ from .worst import worst
 
 FIGURES = ("vdd_v", "temp_c", "pout_dbm", "pae_pct", "h2_dbc", "h3_dbc", "phase_deg",
            "am_pm_deg_per_v", "pdc_mw", "transistor_pout_dbm", "transistor_pae_pct",
-           "pout_error_db")
+           "pout_error_db", "pout_low_dbm", "pae_low_pct", "h2_low_dbc", "h3_low_dbc",
+           "pdc_low_mw", "transistor_pout_low_dbm", "transistor_pae_low_pct", "pout_low_error_db")
 COMPARED = {"pout_dbm": "pout", "pae_pct": "pae", "h2_dbc": "h2", "h3_dbc": "h3",
             "pout_error_db": "model_pout"}
 NOMINAL_VDD = 1.8
@@ -66,7 +67,9 @@ def summarise(points, bounds):
         return [points[key][name] for key in keys]
 
     names = ("pout_dbm", "pae_pct", "h2_dbc", "h3_dbc", "transistor_pout_dbm",
-             "transistor_pae_pct", "pout_error_db", "am_pm_deg_per_v")
+             "transistor_pae_pct", "pout_error_db", "am_pm_deg_per_v", "pout_low_dbm",
+             "pae_low_pct", "transistor_pout_low_dbm", "transistor_pae_low_pct",
+             "pout_low_error_db")
     worst_of = {
         "pout_dbm": worst({where: f["pout_dbm"] for where, f in every.items()}, "min"),
         "pae_pct": worst({where: f["pae_pct"] for where, f in every.items()}, "min"),
@@ -76,6 +79,10 @@ def summarise(points, bounds):
                                    "max"),
         "abs_am_pm_deg_per_v": worst({where: abs(f["am_pm_deg_per_v"])
                                       for where, f in every.items()}, "max"),
+        "pout_low_dbm": worst({where: f["pout_low_dbm"] for where, f in every.items()}, "min"),
+        "pae_low_pct": worst({where: f["pae_low_pct"] for where, f in every.items()}, "min"),
+        "abs_pout_low_error_db": worst({where: abs(f["pout_low_error_db"])
+                                        for where, f in every.items()}, "max"),
     }
     return {
         "corner": "tt",
@@ -90,11 +97,15 @@ def summarise(points, bounds):
     }
 
 
-def compared_cells(point):
-    """Supply, temperature, and the model's and the extracted core's output power and PAE."""
-    return ["%.2f" % point["vdd_v"], "%.0f" % point["temp_c"], "%.2f" % point["pout_dbm"],
-            "%.2f" % point["transistor_pout_dbm"], "%+.2f" % point["pout_error_db"],
-            "%.1f" % point["pae_pct"], "%.1f" % point["transistor_pae_pct"]]
+def compared_cells(point, level=""):
+    """Supply, temperature, and the model's and the extracted core's output power and PAE.
+
+    level "_low" takes the figures of the low level.
+    """
+    return ["%.2f" % point["vdd_v"], "%.0f" % point["temp_c"],
+            "%.2f" % point["pout%s_dbm" % level], "%.2f" % point["transistor_pout%s_dbm" % level],
+            "%+.2f" % point["pout%s_error_db" % level], "%.1f" % point["pae%s_pct" % level],
+            "%.1f" % point["transistor_pae%s_pct" % level]]
 
 
 def table_row(cells):
@@ -150,6 +161,41 @@ def table(summary, command):
         "",
         "Across the supply sweep at %.0f C the output phase moves %.1f deg/V." % (
             NOMINAL_TEMP, summary["am_pm_sweep_deg_per_v"]),
+        "",
+        "Low level",
+        "---------",
+        "",
+        "The same runs at the low level, with the main segment off. The bench simulates",
+        "core_block, driver_block, switch_block and pa_steady again at level 0.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Supply (V)",
+        "     - Temperature (C)",
+        "     - Pout model (dBm)",
+        "     - Pout extracted (dBm)",
+        "     - Model less extracted (dB)",
+        "     - PAE model (%)",
+        "     - PAE extracted (%)",
+        "     - H2 model (dBc)",
+        "     - H3 model (dBc)",
+        "     - Supply power model (mW)",
+    ]
+    for point in summary["points"]:
+        lines += table_row(compared_cells(point, "_low") + [
+            "%.1f" % point["h2_low_dbc"], "%.1f" % point["h3_low_dbc"],
+            "%.1f" % point["pdc_low_mw"]])
+    lines += [
+        "",
+        "Worst over these points at the low level:",
+        "",
+        "- lowest output power %.2f dBm at %s" % (worst_rows["pout_low_dbm"]["value"],
+                                                   worst_rows["pout_low_dbm"]["where"]),
+        "- lowest PAE %.1f%% at %s" % (worst_rows["pae_low_pct"]["value"],
+                                        worst_rows["pae_low_pct"]["where"]),
+        "- largest model error %.2f dB at %s" % (worst_rows["abs_pout_low_error_db"]["value"],
+                                                  worst_rows["abs_pout_low_error_db"]["where"]),
         "",
     ]
     return "\n".join(lines)

@@ -12,7 +12,10 @@ def point(vdd, temp, pout=11.0, pae=38.0, error=0.2, phase=-40.0):
     return {"vdd_v": vdd, "temp_c": temp, "pout_dbm": pout, "pae_pct": pae, "h2_dbc": -43.0,
             "h3_dbc": -38.0, "phase_deg": phase, "am_pm_deg_per_v": -20.0, "pdc_mw": 33.0,
             "transistor_pout_dbm": pout - error, "transistor_pae_pct": pae - 3,
-            "pout_error_db": error}
+            "pout_error_db": error, "pout_low_dbm": pout - 5, "pae_low_pct": pae - 14,
+            "h2_low_dbc": -40.0, "h3_low_dbc": -36.0, "pdc_low_mw": 18.0,
+            "transistor_pout_low_dbm": pout - 5 - error, "transistor_pae_low_pct": pae - 15,
+            "pout_low_error_db": error}
 
 
 def write_runs(folder, points):
@@ -81,3 +84,15 @@ def test_main_writes_both_files(tmp_path):
     assert status == 0
     assert json.loads((tmp_path / "r.json").read_text())["corner"] == "tt"
     assert "Model records" in (tmp_path / "r.rst").read_text()
+
+
+def test_low_level_is_summarised_and_tabled(tmp_path):
+    points = grid(10.0, 12.0)
+    points[2]["pout_low_dbm"] = 3.5
+    write_runs(tmp_path, points)
+    summary = records.summarise(records.read_points([tmp_path]), BOUNDS)
+    assert summary["worst"]["pout_low_dbm"] == {"where": "1.70 V, 27 C", "value": 3.5}
+    assert summary["supply"]["pout_low_dbm"] == [3.5, 6.0, 7.0]
+    text = records.table(summary, "make model-records")
+    assert "Low level\n---------" in text
+    assert "     - 3.50" in text
