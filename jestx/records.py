@@ -108,6 +108,15 @@ def compared_cells(point, level=""):
             "%.1f" % point["transistor_pae%s_pct" % level]]
 
 
+COMPARED_HEADINGS = ["Supply (V)", "Temperature (C)", "Pout model (dBm)", "Pout extracted (dBm)",
+                     "Model less extracted (dB)", "PAE model (%)", "PAE extracted (%)"]
+
+
+def table_head(headings):
+    """The opening lines of a reStructuredText list-table with one heading row."""
+    return [".. list-table::", "   :header-rows: 1", ""] + table_row(headings)
+
+
 def table_row(cells):
     """One row of a reStructuredText list-table."""
     return ["   * - %s" % cells[0]] + ["     - %s" % cell for cell in cells[1:]]
@@ -124,21 +133,8 @@ def table(summary, command):
         "Model figures come from the model, extracted figures from pa_steady. A miss names each",
         "figure outside the specification's limit.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Supply (V)",
-        "     - Temperature (C)",
-        "     - Pout model (dBm)",
-        "     - Pout extracted (dBm)",
-        "     - Model less extracted (dB)",
-        "     - PAE model (%)",
-        "     - PAE extracted (%)",
-        "     - H2 model (dBc)",
-        "     - H3 model (dBc)",
-        "     - AM-PM (deg/V)",
-        "     - Misses",
-    ]
+    ] + table_head(COMPARED_HEADINGS + ["H2 model (dBc)", "H3 model (dBc)", "AM-PM (deg/V)",
+                                        "Misses"])
     for point in summary["points"]:
         lines += table_row(compared_cells(point) + [
             "%.1f" % point["h2_dbc"], "%.1f" % point["h3_dbc"], "%.1f" % point["am_pm_deg_per_v"],
@@ -168,20 +164,8 @@ def table(summary, command):
         "The same runs at the low level, with the main segment off. The bench simulates",
         "core_block, driver_block, switch_block and pa_steady again at level 0.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Supply (V)",
-        "     - Temperature (C)",
-        "     - Pout model (dBm)",
-        "     - Pout extracted (dBm)",
-        "     - Model less extracted (dB)",
-        "     - PAE model (%)",
-        "     - PAE extracted (%)",
-        "     - H2 model (dBc)",
-        "     - H3 model (dBc)",
-        "     - Supply power model (mW)",
-    ]
+    ] + table_head(COMPARED_HEADINGS + ["H2 model (dBc)", "H3 model (dBc)",
+                                        "Supply power model (mW)"])
     for point in summary["points"]:
         lines += table_row(compared_cells(point, "_low") + [
             "%.1f" % point["h2_low_dbc"], "%.1f" % point["h3_low_dbc"],
