@@ -70,7 +70,7 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - D2
      - 8.52 dBm and 26.6% PAE at ss_hot on the schematic left nothing for the extracted core.
      - blocks pout and pae extracted
-     - On the extracted core at ss_hot: 9.13 dBm and 29.5% PAE. The schematic with the extracted wire loads gives 8.55 dBm and 26.4% there, under the 9.0 dBm and 28% asked of it, because its stack reads 0.8 ohm more than the extracted one (``doc/losses.rst``).
+     - On the extracted core at ss_hot: 9.13 dBm and 29.5% PAE. The schematic with the extracted wire loads gives 8.55 dBm and 26.4% there, under the 9.0 dBm and 28% asked of it, because its stack reads 0.8 ohm more than the extracted one. The difference is the nrd and nrs that the kit's xschem symbols give each device and Magic's extraction does not write (``doc/losses.rst``, ``make bench-fingers``).
      - the pout and pae rows at every corner
    * - D3
      - The cascode's width sets both its share of the stack's resistance and most of the shunt capacitance.
@@ -130,13 +130,13 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - F3
      - The low power level sized at tt falls about 3 dB at ss_hot.
      - blocks a low-level row at ss_hot
-     - Belongs to the second power level, not built yet.
-     - not built yet
+     - The small segment was found to saturate over its on-time, so its saturation current, not its resistance, sets the low level (``doc/failures/low_level_segment_saturation.md``): 10 um gave -8.0 dBm at tt on the schematic. It was swept on the schematic at tt, ss_hot and ff_hot and then trimmed on the extracted core together with the step at 1.9 V. The built segment is 50 um in ten 5 um fingers beside a 170 um main segment, 220 um together as before. In the CI run of commit 5d8588e the low level is 6.14 dBm at tt, 5.38 at ss_cold, 3.39 at ss_hot and 5.31 at ff_hot, against 2 to 7 dBm, and the two-packet deck gives a step of 4.48 dB at tt and 5.76 dB at ff_hot at 1.9 V (at least 4 dB). The schematic reads the stack 0.8 ohm high because of the symbols' nrd and nrs, which the extraction writes none of (``doc/losses.rst``), so the schematic search was conservative.
+     - pa_steady at level 0 at every corner, pout_low; pa_levels, level_step
    * - F4
      - Splitting only driver_out's last inverter saves half the driver's power and fights its new clamp.
      - blocks the low-level PAE row
-     - Belongs to the second power level, not built yet.
-     - not built yet
+     - driver_out is split as a whole in the switch's ratio (34 to 10 fingers, so about 3.4 to 1 where the plan's linear estimate had 20 to 1). The main branch's first inverter is a NAND2 on seg_en, so with seg_en low its output pfet is held off and never meets the main gate's own clamp. The NAND2 lengthened the gate's pulse and raised the turn-on loss to 3.1%, so its pull-down was traded against the turn-on loss and pae_typ on the extracted core (``doc/failures/nand_duty_turn_on.md``), and the small branch against h2 at the low level (``doc/failures/low_level_h2.md``). In the CI run of commit 5d8588e the low level takes 18.3 mW at tt (at most 20 mW), with 21.9% PAE at tt and 15.5% at ss_hot (at least 12%), and the high level keeps 35.18% PAE and 1.89% turn-on loss at tt.
+     - pa_steady at both levels; pae_low, power_low, pae_typ, turn_on_loss
    * - F5
      - The macro's additions (ramp and package benches, the grown core's devices, the flat sequencer) push CI past 30 minutes.
      - misses the 30-minute aim

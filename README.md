@@ -1,6 +1,6 @@
 # jestx
 
-jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio SoC. It delivers about 10.9 dBm into 50 ohm from a 1.8 V supply, powers down to a fraction of a microamp, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil that resonates the cascode's own drain capacitance, a series resonator, and an L-match whose shunt arm is a trap at the second harmonic. The SoC places one cell, jestx_macro, 189.0 um by 105.9 um, which holds every on-chip part; the coils are off the macro.
+jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio SoC. It delivers about 10.9 dBm into 50 ohm from a 1.8 V supply at its high level and 6.1 dBm from 18 mW at its low level, powers down to a fraction of a microamp, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil that resonates the cascode's own drain capacitance, a series resonator, and an L-match whose shunt arm is a trap at the second harmonic. The SoC places one cell, jestx_macro, 189.0 um by 105.9 um, which holds every on-chip part; the coils are off the macro.
 
 ```
        clk  rst_n  en   ready
@@ -20,45 +20,52 @@ jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycl
 
 ## Results
 
-doc/datasheet.rst is the datasheet: the pins, the package, power-up, the enable sequence, the curves, the area, and every row of the specification with its limit, value, corner, source (model, schematic, extracted core or extracted macro) and the run that made it, tabled by `make datasheet-figures` from the reports of the last `signoff run`. The figures below come from `signoff run` on signoff/jestx.toml, signoff/pa_core.toml and signoff/jestx_macro.toml in the CI run of commit 09715da, the same reports that doc/datasheet_figures.rst tables. pa_steady, pa_wakeup and pa_package simulate pa_core's Magic extraction (capacitance only), which holds the driver, the stack, the bias, the clamps, the enable inverters and the decoupling, with the output network from its netlist. pa_powerdown simulates the extraction of the whole macro, the routed sequencer included. Block benches simulate the schematics with wire loads, which were back-annotated from the extraction.
+doc/datasheet.rst is the datasheet: the pins, the package, power-up, the enable sequence, the curves, the area, and every row of the specification with its limit, value, corner, source (model, schematic, extracted core or extracted macro) and the run that made it, tabled by `make datasheet-figures` from the reports of the last `signoff run`. The figures below come from `signoff run` on signoff/jestx.toml, signoff/pa_core.toml and signoff/jestx_macro.toml in the CI run of commit 5d8588e, the same reports that doc/datasheet_figures.rst tables. pa_steady, pa_wakeup and pa_package simulate pa_core's Magic extraction (capacitance only), which holds the driver, the stack, the bias, the clamps, the enable inverters and the decoupling, with the output network from its netlist. pa_powerdown simulates the extraction of the whole macro, the routed sequencer included. Block benches simulate the schematics with wire loads, which were back-annotated from the extraction.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Output power after wake-up, typical | at least 8 dBm | 10.91 dBm | tt | extracted core, sequencer co-simulated |
-| Output power after wake-up | at least 8 dBm | 9.11 dBm | ss_hot | extracted core, sequencer co-simulated |
-| Output power, steady state | at least 8 dBm | 9.06 dBm | ss_hot | extracted core |
-| PAE with driver and bias | at least 25% | 29.34% | ss_hot | extracted core |
-| PAE at typical (stretch) | at least 35% | 35.56% | tt | extracted core |
+| Output power after wake-up, typical | at least 8 dBm | 10.89 dBm | tt | extracted core, sequencer co-simulated |
+| Output power after wake-up | at least 8 dBm | 9.02 dBm | ss_hot | extracted core, sequencer co-simulated |
+| Output power, steady state | at least 8 dBm | 8.97 dBm | ss_hot | extracted core |
+| PAE with driver and bias | at least 25% | 28.75% | ss_hot | extracted core |
+| PAE at typical (stretch) | at least 35% | 35.18% | tt | extracted core |
 | Second harmonic | at most -25 dBc | -29.4 dBc | ff_hot | extracted core |
-| Third harmonic | at most -25 dBc | -35.0 dBc | ff_hot | extracted core |
-| Largest non-harmonic component | at most -25 dBc | -65.2 dBc | ss_hot | extracted core |
-| Active supply power | at most 40 mW | 34.2 mW | tt | extracted core |
-| Peak thin-oxide drain-source voltage at 1.9 V | at most 1.98 V | 1.33 V | ff_hot | extracted core, wake-up and power-down |
-| Peak thin-oxide drain-source voltage at 1.9 V, mismatch | at most 1.98 V | 1.09 V | tt, 16 samples | extracted core, settled |
+| Third harmonic | at most -25 dBc | -35.4 dBc | ff_hot | extracted core |
+| Largest non-harmonic component | at most -25 dBc | -65.0 dBc | ss_hot | extracted core |
+| Active supply power | at most 40 mW | 34.5 mW | tt | extracted core |
+| Peak thin-oxide drain-source voltage at 1.9 V | at most 1.98 V | 1.30 V | ff_hot | extracted core, wake-up and power-down |
+| Peak thin-oxide drain-source voltage at 1.9 V, mismatch | at most 1.98 V | 1.08 V | tt, 16 samples | extracted core, settled |
 | Wake-up, enable to within 1 dB | at most 500 ns | 249 ns | every corner | extracted core, sequencer co-simulated |
-| Power-down supply current | at most 2 uA | 0.43 uA | ff_hot | extracted macro, RF source running |
+| Power-down supply current | at most 2 uA | 0.44 uA | ff_hot | extracted macro, RF source running |
 | Output power over mismatch | at least 8 dBm | 10.83 dBm | tt, 16 samples | extracted core |
-| PAE over mismatch | at least 25% | 35.34% | tt, 16 samples | extracted core |
-| Output power in the package (project row) | at least 8 dBm | 9.10 dBm | ss_hot | extracted core, three vss bonds |
-| PAE in the package (project row) | at least 25% | 29.84% | ss_hot | extracted core, three vss bonds |
-| Turn-on loss (project row) | at most 2% | 1.98% | tt | extracted core |
+| PAE over mismatch | at least 25% | 35.00% | tt, 16 samples | extracted core |
+| Output power at the low level (project row) | 2 to 7 dBm | 3.39 to 6.14 dBm | every corner | extracted core |
+| PAE at the low level (project row) | at least 12% | 15.51% | ss_hot | extracted core |
+| Supply power at the low level (project row) | at most 20 mW | 18.3 mW | tt | extracted core |
+| Second and third harmonic at the low level (project rows) | at most -25 dBc | -27.2 and -34.4 dBc | ff_hot | extracted core |
+| High level less low level, two packets at 1.9 V (project row) | at least 4 dB | 4.48 dB | tt | extracted core, sequencer co-simulated |
+| Thin-oxide peak through both packets at 1.9 V (project row) | at most 1.98 V | 1.31 V | ff_hot | extracted core, sequencer co-simulated |
+| Output power in the package (project row) | at least 8 dBm | 9.04 dBm | ss_hot | extracted core, three vss bonds |
+| PAE in the package (project row) | at least 25% | 29.29% | ss_hot | extracted core, three vss bonds |
+| Turn-on loss (project row) | at most 2% | 1.89% | tt | extracted core |
 | Largest MIM voltage (project row) | at most 5 V | 3.65 V | ff_hot | extracted core |
 | RF source power in power-down (project row) | at most 20 uW | 15.3 uW | ff_hot | extracted macro |
-| Switch-gate duty cycle over mismatch (project row) | 45 to 55% | 51.57 to 53.00% | tt, 16 samples | schematic |
-| Cascode gate over mismatch (project row) | 1.55 to 1.78 V | 1.742 to 1.747 V | tt, 16 samples | schematic |
+| Switch-gate duty cycle over mismatch (project row) | 45 to 55% | 50.25 to 51.22% | tt, 16 samples | schematic |
+| Cascode gate over mismatch (project row) | 1.55 to 1.78 V | 1.743 to 1.746 V | tt, 16 samples | schematic |
 | Stack on-resistance (pa_core row) | at most 18 ohm | 13.5 ohm | ss_hot | extracted core, `signoff run signoff/pa_core.toml` |
-| Cascode gate when ready rises (jestx_macro row) | 1.55 to 1.78 V | 1.654 to 1.772 V | three corners | extracted macro, no RF, `signoff run signoff/jestx_macro.toml` |
+| Cascode gate when ready rises (jestx_macro row) | 1.55 to 1.78 V | CI_MACRO_CG | three corners | extracted macro, no RF, `signoff run signoff/jestx_macro.toml` |
 | Sequencer bench failures | 0 | 0 | RTL | Verilator |
 | Unknown outputs after reset | 0 | 0 | RTL | Icarus |
-| Model less transistors, output power | within 0.5 dB | +0.24 dB | tt | model against pa_steady on the extracted core |
+| Model less transistors, output power | within 0.5 dB | -0.20 dB | tt | model against pa_steady on the extracted core |
+| Model less transistors, output power at the low level (project row) | within 0.5 dB | +0.23 dB | tt | model against pa_steady on the extracted core |
 | Output noise floor at 20 MHz (stretch) | at most -130 dBc/Hz | -165.8 dBc/Hz | tt | model, an estimate from .noise of the driver |
 | Sequencer route violations | 0 | 0 | flow | routed sequencer, `make seq-flow` |
-| Sequencer setup slack, slow corner | at least 0 | 22.86 ns | flow, 5% derate | routed sequencer |
-| Sequencer hold slack, fast corner | at least 0 | 0.168 ns | flow, 5% derate | routed sequencer |
+| Sequencer setup slack, slow corner | at least 0 | 22.85 ns | flow, 5% derate | routed sequencer |
+| Sequencer hold slack, fast corner | at least 0 | 0.170 ns | flow, 5% derate | routed sequencer |
 
-At tt the switch stage takes 26.3 mW, the driver 7.8 mW and the bias and control 0.05 mW, for 10.89 dBm out and a drain efficiency of 47%. The turn-on loss at tt is 1.98% against its 2% limit: the input pass gate on its own n-well lengthened the switch's on-time by 1.3 points of duty, and each femtofarad taken off drv_in would trade PAE against that row (doc/layout.rst, Input path). doc/losses.rst splits the supply power at tt and ss_hot. The fixed-seed mismatch run (16 samples at tt) moves the switch-gate duty cycle by 1.4 points, the cascode gate by 5 mV and the output power by 0.12 dB.
+At tt the switch stage takes 26.4 mW, the driver 8.0 mW and the bias and control 0.05 mW at the high level, for 10.88 dBm out and a drain efficiency of 46%. The switch is split into a 170 um main segment and a 50 um small one under the shared cascode, and driver_out in the same ratio, with the main branch's first inverter a NAND2 on seg_en. At the low level only the small segment switches: 6.14 dBm at tt and 3.39 dBm at ss_hot, 18.3 mW at tt. The NAND2 lengthened the main gate's pulse, so its pull-down was traded on the extracted core between the turn-on loss (1.89% at tt against 2%) and pae_typ (35.18% against 35%), which are both close to their limits (doc/failures/nand_duty_turn_on.md). doc/losses.rst splits the supply power at tt and ss_hot. The fixed-seed mismatch run (16 samples at tt) moves the switch-gate duty cycle by 1.0 point, the cascode gate by 4 mV and the output power by 0.11 dB.
 
-On the schematic with the back-annotated wire loads the stage reads 0.5 dB and 3 points of PAE lower at ss_hot (8.56 dBm, 26.5%) than the extracted core. The tuning was made on the extraction, which the specification judges. doc/crossings.rst holds the crossing runs outside CI.
+On the schematic the stack reads 0.8 ohm higher than on the extraction, because the kit's xschem symbols give every device nrd and nrs and Magic's extraction gives none (doc/losses.rst, `make bench-fingers`). The tuning and the segment sizes were set on the extraction, which the specification judges. doc/crossings.rst holds the crossing runs outside CI.
 
 ## Hard macro and its abstract
 
@@ -85,7 +92,7 @@ A second input of pa_seq, level, selects the power level of a packet (1 high, 0 
 
 ## Package and power-up
 
-The package rows assume one bond of 1 nH and 0.1 ohm on each pin as drawn: three on vss and one each on vdd_drv, vdd_aux and rf_in. pa_package runs pa_steady's measurement with exactly these bonds, the RF source and load returned on the board's ground. In the CI run of 09715da it gave 9.10 dBm and 29.8% PAE at ss_hot, the worst corner, against 9.06 dBm and 29.3% with ideal pins, and 0.20 to 0.32 V peak to peak of ground bounce between the macro's vss and the board. The thin oxide's peak, taken from the macro's own vss, is 1.16 V at ff_hot.
+The package rows assume one bond of 1 nH and 0.1 ohm on each pin as drawn: three on vss and one each on vdd_drv, vdd_aux and rf_in. pa_package runs pa_steady's measurement with exactly these bonds, the RF source and load returned on the board's ground. In the CI run of 5d8588e it gave 9.04 dBm and 29.3% PAE at ss_hot, the worst corner, against 8.97 dBm and 28.8% with ideal pins, and 0.19 to 0.32 V peak to peak of ground bounce between the macro's vss and the board. The thin oxide's peak, taken from the macro's own vss, is 1.15 V at ff_hot.
 
 The input pass gate's PMOS sits in an n-well of its own on rf_in, and its gate follows rf_in whenever the gate is open, so the running RF source is blocked while the supplies ramp. `make powerup` ramps every supply from 0 to vdd in 1 us with the source running and the sequencer in reset, on the extracted core at ss_cold and ff_hot (doc/powerup.rst). No pin draws more than 37 uA averaged over 25 ns or returns current to its supply, against 1.1 mA and 1.9 mA returned into vdd_aux with the previous pass gate at ff_hot on the schematic. The switch gate still reaches 1.09 V at ss_cold, a recorded miss: the sequencer's enables, held in reset at a low supply, stand part-way up, while the bias header stays off, so the stage draws no current and the thin-oxide drain stays under 0.16 V.
 
