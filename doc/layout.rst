@@ -192,7 +192,7 @@ With the previous pass gate and a 7.8 um first pfet in driver_pre, the same benc
 
 We reran the bench's tt deck with the extracted netlist edited. Each fF from drv_in to ground takes 0.13 points off the duty cycle, 0.05 points off the PAE and 0.027 points off the turn-on loss, so 1 fF less on drv_in would gain PAE but put the turn-on loss over its limit. Taking the 4.3 fF that rf_in gained off it again changed no figure.
 
-In power-down, ``signoff sim signoff/jestx.toml pa_powerdown --corner ff_hot --samples 0`` on the extracted macro gave 0.43 uA of supply current and 15.3 uW from the running RF source before the split, with drv_in held at 0.13 V. No power-down figure of the current layout is given here.
+In power-down, pa_powerdown on the extracted macro at ff_hot gives 0.44 uA of supply current and 15.3 uW from the running RF source, with drv_in held at 0.13 V and the main gate at 3 uV (CI run of commit 5d8588e).
 
 Before the growth the bench gave a duty cycle of 50.6% at tt and 53.8% at ss_hot, 10.86 dBm, 35.43% and -9.3 dBm of input power at tt. With driver_pre in the power column it gave 47.9%, 53.6%, 10.52 dBm, 33.75% and -6.5 dBm.
 
@@ -500,9 +500,9 @@ The macro's box is the core's, 189.01 um by 105.94 um, as the SIZE of ``jestx_ma
      - metal5
      - east
 
-``signoff run signoff/jestx_macro.toml --only faults`` on the current macro gives an LVS match of 923 devices and 10 ports in its clean run, against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``, and catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS. The current macro's DRC is not given here, because the last run on it checked only the faults. Before level and seg_en were wired, with 735 devices and 9 ports in LVS, the macro gave zero DRC errors in both decks.
+In the CI run of commit 5d8588e, ``signoff run signoff/jestx_macro.toml`` gives zero DRC errors and an LVS match of 923 devices and 10 ports, against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``, and catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS.
 
-The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The project row is the cascode gate when ready rises, between 1.55 V and 1.78 V. The bench now also holds level high and checks that seg_en rises with gate_en, and no run of it on the current macro is given here. The figures below are those of the extracted macro before level and seg_en were wired, from ``signoff run signoff/jestx_macro.toml``:
+The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The project row is the cascode gate when ready rises, between 1.55 V and 1.78 V. The bench holds level high and checks that seg_en rises within a nanosecond of gate_en. The figures below are from ``signoff run signoff/jestx_macro.toml`` in the CI run of commit 5d8588e, on the extracted macro with level and seg_en wired:
 
 .. list-table::
    :header-rows: 1
@@ -517,16 +517,20 @@ The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, sup
      - 110.2 ns
    * - gate_en rises
      - 235.4 ns
-     - 235.8 ns
+     - 235.9 ns
      - 235.2 ns
+   * - seg_en rises
+     - 235.7 ns
+     - 236.2 ns
+     - 235.5 ns
    * - drive_en rises
      - 266.7 ns
-     - 267.1 ns
-     - 266.4 ns
+     - 267.2 ns
+     - 266.5 ns
    * - ready rises
-     - 266.6 ns
-     - 266.9 ns
-     - 266.3 ns
+     - 266.5 ns
+     - 267.0 ns
+     - 266.4 ns
    * - cg when ready rises
      - 1.744 V
      - 1.654 V

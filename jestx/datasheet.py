@@ -23,6 +23,7 @@ CONFIGS = ["signoff/jestx.toml", "signoff/pa_core.toml", "signoff/jestx_macro.to
 SOURCES = {
     "pa_steady": "extracted core",
     "pa_wakeup": "extracted core, sequencer co-simulated",
+    "pa_levels": "extracted core, sequencer co-simulated, two packets",
     "pa_package": "extracted core, in its package",
     "pa_powerdown": "extracted macro",
     "macro_wake": "extracted macro",

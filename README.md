@@ -53,7 +53,7 @@ doc/datasheet.rst is the datasheet: the pins, the package, power-up, the enable 
 | Switch-gate duty cycle over mismatch (project row) | 45 to 55% | 50.25 to 51.22% | tt, 16 samples | schematic |
 | Cascode gate over mismatch (project row) | 1.55 to 1.78 V | 1.743 to 1.746 V | tt, 16 samples | schematic |
 | Stack on-resistance (pa_core row) | at most 18 ohm | 13.5 ohm | ss_hot | extracted core, `signoff run signoff/pa_core.toml` |
-| Cascode gate when ready rises (jestx_macro row) | 1.55 to 1.78 V | CI_MACRO_CG | three corners | extracted macro, no RF, `signoff run signoff/jestx_macro.toml` |
+| Cascode gate when ready rises (jestx_macro row) | 1.55 to 1.78 V | 1.654 to 1.772 V | three corners | extracted macro, no RF, `signoff run signoff/jestx_macro.toml` |
 | Sequencer bench failures | 0 | 0 | RTL | Verilator |
 | Unknown outputs after reset | 0 | 0 | RTL | Icarus |
 | Model less transistors, output power | within 0.5 dB | -0.20 dB | tt | model against pa_steady on the extracted core |
@@ -69,7 +69,7 @@ On the schematic the stack reads 0.8 ohm higher than on the extraction, because 
 
 ## Hard macro and its abstract
 
-jestx_macro is drawn by layout/jestx_macro.tcl, which places pa_core (layout/pa_core.tcl) and the flow's routed pa_seq in the 48 um square that the core leaves clear at its lower right, and wires the enables, clk, rst_n, en, ready and the supplies (`make layout`). Its box is 189.0 um by 105.9 um (jestx_macro.area_um2 = 20,024). Magic writes its abstract, build/layout/jestx_macro.lef, from the drawn macro: every pin on its own metal, all other metal under OBS, its size the macro's box. `signoff run signoff/jestx_macro.toml` gives zero DRC errors, an LVS match of 735 devices and 9 ports against pa_core's LVS netlist, the sequencer's CDL and spice/jestx_macro.spice, the LEF check and the macro_wake row. doc/layout.rst describes both cells, and `make layout-png` writes their pictures with layout/picture.py.
+jestx_macro is drawn by layout/jestx_macro.tcl, which places pa_core (layout/pa_core.tcl) and the flow's routed pa_seq in the 48 um square that the core leaves clear at its lower right, and wires the enables, seg_en, clk, rst_n, en, level, ready and the supplies (`make layout`). Its box is 189.0 um by 105.9 um (jestx_macro.area_um2 = 20,024). Magic writes its abstract, build/layout/jestx_macro.lef, from the drawn macro: every pin on its own metal, all other metal under OBS, its size the macro's box. In the CI run of 5d8588e, `signoff run signoff/jestx_macro.toml` gives zero DRC errors, an LVS match of 923 devices and 10 ports against pa_core's LVS netlist, the sequencer's CDL and spice/jestx_macro.spice, the LEF check and the macro_wake row. doc/layout.rst describes both cells, and `make layout-png` writes their pictures with layout/picture.py.
 
 ![jestx_macro layout](doc/jestx_macro_layout.png)
 
