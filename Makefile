@@ -27,8 +27,18 @@ test: deps netlists cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# The configurations run side by side, so the drawn cells' checks take the cores that the
+# longest transistor runs leave idle. Each writes its own log, printed once all have ended.
 signoff: netlists cosim
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@mkdir -p build/signoff
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -109,7 +109,7 @@ make test    # pytest, then signoff run on every configuration in signoff/
 
 ## Sign-off
 
-`signoff` judges every row of the specification, held in signoff/jestx.limits.toml, which is a copy of the locked limits. signoff/pa_core.toml signs off the drawn core: DRC, LVS, extraction, the core_block bench and a planted layout fault. signoff/jestx_macro.toml signs off the hard macro, the core with the routed sequencer, in the same way with its LEF and the macro_wake bench. Only a last line of SIGNOFF PASS is signed off. While rows are open the run ends in SIGNOFF OPEN at best, and each open item stands in signoff/pending with its reason. CI prints that list.
+`signoff` judges every row of the specification, held in signoff/jestx.limits.toml, which is a copy of the locked limits. signoff/pa_core.toml signs off the drawn core: DRC, LVS, extraction, the core_block bench and a planted layout fault. signoff/jestx_macro.toml signs off the hard macro, the core with the routed sequencer, in the same way with its LEF and the macro_wake bench. `make test` runs the three configurations side by side and prints each one's log when all have ended. Only a last line of SIGNOFF PASS is signed off. While rows are open the run ends in SIGNOFF OPEN at best, and each open item stands in signoff/pending with its reason. CI prints that list.
 
 ## Files
 
