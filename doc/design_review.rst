@@ -110,7 +110,7 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - E4
      - driver_block loaded the driver with a typed copy of the switch; the model would read schematic benches.
      - the driver's power misstated
-     - driver_block and clamps_block load the driver with switch_stage itself, running into its output network. core_block (``signoff/pa_core.toml``) measures the stack's on-resistance, the cascode's and the switch's currents against the voltages of the drain, mid and the gate, the capacitance of the drain and of mid, and the driver's power, edges and delay on the extracted core. The model's command bench simulates core_block on the extraction at its own corner and compares itself with pa_steady on the same extraction: -0.05 dB and -0.87 PAE points at tt (doc/model_errors.rst).
+     - driver_block and clamps_block load the driver with switch_stage itself, running into its output network. core_block (``signoff/pa_core.toml``) measures the stack's on-resistance, the cascode's and the switch's currents against the voltages of the drain, mid and the gate, the capacitance of the drain and of mid, and the driver's power, edges and delay on the extracted core. The model's command bench simulates core_block on the extraction at its own corner and compares itself with pa_steady on the same extraction: -0.20 dB and -1.2 PAE points at tt at the high level, and +0.23 dB at the low level (doc/model_errors.rst, doc/model.rst).
      - core_block, the model bench, model_pout
    * - E5
      - Yosys's write_spice gets the kit cells' port order wrong.
