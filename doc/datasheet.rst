@@ -179,7 +179,7 @@ The three vss bonds cost no output power at ss_hot (8.97 dBm with ideal pins), s
 Power-up
 --------
 
-While the supplies ramp, the enable inverters cannot yet hold the clamps. The input pass gate's PMOS therefore sits in an n-well of its own on rf_in, with its gate driven from rf_in whenever the pass gate is open, so the running RF source is blocked at every supply level and no junction of rf_in reaches a supply. The supply-ramp bench (``make powerup``, outside CI, doc/powerup.rst) ramps every supply from 0 to vdd in 1 us with the RF source running and the sequencer in reset. On the extracted core at ss_cold and ff_hot no pin draws more than 37 uA averaged over 25 ns, about twice the ramp's own charging of the decoupling, and no pin returns current to its supply. The switch gate still rises to 1.09 V at ss_cold and 0.62 V at ff_hot while the sequencer's enables, held in reset at a low supply, stand part-way up; the bias header is off, so the stage draws no current and the thin-oxide drain stays under 0.16 V.
+While the supplies ramp, the enable inverters cannot yet hold the clamps. The input pass gate's PMOS therefore sits in an n-well of its own on rf_in, with its gate driven from rf_in whenever the pass gate is open, so the running RF source is blocked at every supply level and no junction of rf_in reaches a supply. The supply-ramp bench (``make powerup``, outside CI, doc/powerup.rst) ramps every supply from 0 to vdd in 1 us with the RF source running and the sequencer in reset. On the extracted core at ss_cold and ff_hot no pin draws more than 30 uA averaged over 25 ns, under twice the ramp's own charging of the decoupling, and no pin returns current to its supply (``make powerup`` at commit d88c443). The main segment's gate stays under 0.21 V (0.11 V at ff_hot), held by its NAND2 and its own clamp while seg_en is low in reset. The bias header is off, so the stage draws no current and the thin-oxide drain stays under 0.16 V.
 
 Enable sequence
 ---------------

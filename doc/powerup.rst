@@ -68,7 +68,8 @@ Results
 
 No pin draws more than the ramp's own charging current plus a few tens of microamps, and none returns current to its supply, so the RF source no longer feeds vdd_aux. After the ramp the pins draw their power-down leakage.
 
-Two figures are misses against what the circuit should do:
+With the switch split into segments, the main segment's gate, which the bench probes as the switch gate, stays under 0.21 V through the ramp (0.21 V at ss_cold and 0.11 V at ff_hot). The small segment's gate is not probed. Before the split it rose to 1.09 V at ss_cold and 0.62 V at ff_hot, because the sequencer, held in reset at a low supply, lifts drive_en and gate_en part-way (0.56 V at 595 ns at ss_cold, vdd 1.0 V, seen in a probe run of the same deck), which left gate_clamp at 0.66 V. The main segment is now held by the NAND2 and its own clamp, whose enable seg_en stays low in reset, so a gate_clamp left part-way no longer lets it rise. The cascode gate is at 0 V throughout, because the bias header is off, so the stage draws no current and the thin-oxide drain (mid) stays under 0.16 V.
 
-- The switch gate still rises during the ramp, to 0.62 V at ff_hot and 1.09 V at ss_cold on the extraction (1.07 V on the schematic, at vdd 1.04 V). A wider pull-down on drv_in (2 and 4 um) left both peaks unchanged, so they do not come through the input path. At ss_cold the sequencer, held in reset, lifts drive_en and gate_en to 0.56 V at 595 ns (vdd 1.0 V, seen in a probe run of the same deck), which leaves gate_clamp at 0.66 V, and the old pass gate shows the same peak (1.03 V). The cascode gate is at 0 V, because the bias header is off, so the stage draws no current and the thin-oxide drain (mid) stays under 0.16 V.
+One figure is a miss against what the circuit should do:
+
 - drv_in reaches 1.09 V at ff_hot in the first RF period, with every supply still at 0 V. The n-well of M2 couples the rf_in edges into drv_in, which nothing holds before vdd_aux rises.

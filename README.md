@@ -94,7 +94,7 @@ A second input of pa_seq, level, selects the power level of a packet (1 high, 0 
 
 The package rows assume one bond of 1 nH and 0.1 ohm on each pin as drawn: three on vss and one each on vdd_drv, vdd_aux and rf_in. pa_package runs pa_steady's measurement with exactly these bonds, the RF source and load returned on the board's ground. In the CI run of 5d8588e it gave 9.04 dBm and 29.3% PAE at ss_hot, the worst corner, against 8.97 dBm and 28.8% with ideal pins, and 0.19 to 0.32 V peak to peak of ground bounce between the macro's vss and the board. The thin oxide's peak, taken from the macro's own vss, is 1.15 V at ff_hot.
 
-The input pass gate's PMOS sits in an n-well of its own on rf_in, and its gate follows rf_in whenever the gate is open, so the running RF source is blocked while the supplies ramp. `make powerup` ramps every supply from 0 to vdd in 1 us with the source running and the sequencer in reset, on the extracted core at ss_cold and ff_hot (doc/powerup.rst). No pin draws more than 37 uA averaged over 25 ns or returns current to its supply, against 1.1 mA and 1.9 mA returned into vdd_aux with the previous pass gate at ff_hot on the schematic. The switch gate still reaches 1.09 V at ss_cold, a recorded miss: the sequencer's enables, held in reset at a low supply, stand part-way up, while the bias header stays off, so the stage draws no current and the thin-oxide drain stays under 0.16 V.
+The input pass gate's PMOS sits in an n-well of its own on rf_in, and its gate follows rf_in whenever the gate is open, so the running RF source is blocked while the supplies ramp. `make powerup` ramps every supply from 0 to vdd in 1 us with the source running and the sequencer in reset, on the extracted core at ss_cold and ff_hot (doc/powerup.rst). No pin draws more than 30 uA averaged over 25 ns or returns current to its supply (`make powerup` at commit d88c443), against 1.1 mA and 1.9 mA returned into vdd_aux with the previous pass gate at ff_hot on the schematic. The main segment's gate stays under 0.21 V, held by its NAND2 and its own clamp while seg_en is low in reset (it reached 1.09 V at ss_cold before the split). The bias header stays off, so the stage draws no current and the thin-oxide drain stays under 0.16 V. drv_in still reaches 1.09 V at ff_hot in the first RF period, with every supply at 0 V, a recorded miss.
 
 ## Use
 
