@@ -80,14 +80,14 @@ The switch stage's supply, vdd, is not a macro pin: it reaches the drain through
 Supplies
 --------
 
-Every supply is 1.7 to 1.9 V, over -40 to 85 C. vdd_drv and vdd_aux each carry 10 pF of MOS decoupling inside the macro (five nfet_01v8 of 100 um by 2.5 um), drawn under the cascode gate's bypass MIM. The feed coil's supply needs 10 pF on the board side of the coil. At tt on the extracted core (pa_steady, CI run of commit 5d8588e) the switch stage takes 26.4 mW at the high level, the driver 8.0 mW, and the bias, clamps and enable inverters 0.05 mW. At the low level the stage takes 15.4 mW and the driver 2.9 mW, 18.3 mW in all.
+Every supply is 1.7 to 1.9 V, over -40 to 85 C. vdd_drv and vdd_aux each carry 10 pF of MOS decoupling inside the macro (five nfet_01v8 of 100 um by 2.5 um), drawn under the cascode gate's bypass MIM. The feed coil's supply needs 10 pF on the board side of the coil. At tt on the extracted core (pa_steady, CI run of commit 86453c5) the switch stage takes 26.4 mW at the high level, the driver 8.0 mW, and the bias, clamps and enable inverters 0.05 mW. At the low level the stage takes 15.4 mW and the driver 2.9 mW, 18.3 mW in all.
 
 Power levels
 ------------
 
 The switch is split into a 170 um main segment and a 50 um small segment under the one 700 um cascode, so the drain's capacitance and the class-E tuning are the same at both levels. driver_out is split in the same ratio. At the high level (level 1) both segments switch. At the low level (level 0) the main segment's gate is held at vss by its own clamp and its branch of the driver is stopped by a NAND2 on seg_en, so only the small segment and its branch switch. The small segment saturates over most of its on-time, so the low level follows its saturation current. The level is taken by the sequencer when a packet starts (Enable sequence, below).
 
-The figures below are pa_steady on the extracted core in the CI run of commit 5d8588e, at each corner's own supply and temperature.
+The figures below are pa_steady on the extracted core in the CI run of commit 86453c5, at each corner's own supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ The two-packet bench (pa_levels, 1.9 V, sequencer co-simulated, a packet at the 
 Package
 -------
 
-pa_steady and pa_wakeup drive the macro's pins from ideal supplies and ground. The package rows (package_pout and package_pae) assume one bond of 1 nH and 0.1 ohm on each of vdd_drv, vdd_aux and rf_in, and one on each of the three vss pins, with no mutual inductance between bonds. The drain's bond is taken as part of the feed coil and resonator, which both land on the drain pad. The package bench (pa_package, extracted core) runs pa_steady's measurement with exactly these bonds, the supply decoupled and the RF source and load returned on the board's ground. At the high level, in the CI run of commit 5d8588e, it gave:
+pa_steady and pa_wakeup drive the macro's pins from ideal supplies and ground. The package rows (package_pout and package_pae) assume one bond of 1 nH and 0.1 ohm on each of vdd_drv, vdd_aux and rf_in, and one on each of the three vss pins, with no mutual inductance between bonds. The drain's bond is taken as part of the feed coil and resonator, which both land on the drain pad. The package bench (pa_package, extracted core) runs pa_steady's measurement with exactly these bonds, the supply decoupled and the RF source and load returned on the board's ground. At the high level, in the CI run of commit 86453c5, it gave:
 
 .. list-table::
    :header-rows: 1

@@ -130,15 +130,15 @@ The architecture was reviewed before any circuit was designed, and again later b
    * - F3
      - The low power level sized at tt falls about 3 dB at ss_hot.
      - blocks a low-level row at ss_hot
-     - The small segment was found to saturate over its on-time, so its saturation current, not its resistance, sets the low level (``doc/failures/low_level_segment_saturation.md``): 10 um gave -8.0 dBm at tt on the schematic. It was swept on the schematic at tt, ss_hot and ff_hot and then trimmed on the extracted core together with the step at 1.9 V. The built segment is 50 um in ten 5 um fingers beside a 170 um main segment, 220 um together as before. In the CI run of commit 5d8588e the low level is 6.14 dBm at tt, 5.38 at ss_cold, 3.39 at ss_hot and 5.31 at ff_hot, against 2 to 7 dBm, and the two-packet deck gives a step of 4.48 dB at tt and 5.76 dB at ff_hot at 1.9 V (at least 4 dB). The schematic reads the stack 0.8 ohm high because of the symbols' nrd and nrs, which the extraction writes none of (``doc/losses.rst``), so the schematic search was conservative.
+     - The small segment was found to saturate over its on-time, so its saturation current, not its resistance, sets the low level (``doc/failures/low_level_segment_saturation.md``): 10 um gave -8.0 dBm at tt on the schematic. It was swept on the schematic at tt, ss_hot and ff_hot and then trimmed on the extracted core together with the step at 1.9 V. The built segment is 50 um in ten 5 um fingers beside a 170 um main segment, 220 um together as before. In the CI run of commit 86453c5 the low level is 6.14 dBm at tt, 5.38 at ss_cold, 3.39 at ss_hot and 5.31 at ff_hot, against 2 to 7 dBm, and the two-packet deck gives a step of 4.48 dB at tt and 5.76 dB at ff_hot at 1.9 V (at least 4 dB). The schematic reads the stack 0.8 ohm high because of the symbols' nrd and nrs, which the extraction writes none of (``doc/losses.rst``), so the schematic search was conservative.
      - pa_steady at level 0 at every corner, pout_low; pa_levels, level_step
    * - F4
      - Splitting only driver_out's last inverter saves half the driver's power and fights its new clamp.
      - blocks the low-level PAE row
-     - driver_out is split as a whole in the switch's ratio (34 to 10 fingers, so about 3.4 to 1 where the plan's linear estimate had 20 to 1). The main branch's first inverter is a NAND2 on seg_en, so with seg_en low its output pfet is held off and never meets the main gate's own clamp. The NAND2 lengthened the gate's pulse and raised the turn-on loss to 3.1%, so its pull-down was traded against the turn-on loss and pae_typ on the extracted core (``doc/failures/nand_duty_turn_on.md``), and the small branch against h2 at the low level (``doc/failures/low_level_h2.md``). In the CI run of commit 5d8588e the low level takes 18.3 mW at tt (at most 20 mW), with 21.9% PAE at tt and 15.5% at ss_hot (at least 12%), and the high level keeps 35.18% PAE and 1.89% turn-on loss at tt.
+     - driver_out is split as a whole in the switch's ratio (34 to 10 fingers, so about 3.4 to 1 where the plan's linear estimate had 20 to 1). The main branch's first inverter is a NAND2 on seg_en, so with seg_en low its output pfet is held off and never meets the main gate's own clamp. The NAND2 lengthened the gate's pulse and raised the turn-on loss to 3.1%, so its pull-down was traded against the turn-on loss and pae_typ on the extracted core (``doc/failures/nand_duty_turn_on.md``), and the small branch against h2 at the low level (``doc/failures/low_level_h2.md``). In the CI run of commit 86453c5 the low level takes 18.3 mW at tt (at most 20 mW), with 21.9% PAE at tt and 15.5% at ss_hot (at least 12%), and the high level keeps 35.18% PAE and 1.89% turn-on loss at tt.
      - pa_steady at both levels; pae_low, power_low, pae_typ, turn_on_loss
    * - F5
      - The macro's additions (ramp and package benches, the grown core's devices, the flat sequencer) push CI past 30 minutes.
      - misses the 30-minute aim
-     - The ramp bench is ``make powerup``, outside CI, with its results in doc/powerup.rst. The macro's own row comes from macro_wake, which runs no RF. The decoupling is ten devices of 100 um, so the grown core extracts to 53 devices. The low level's benches belong to the second power level and are not built yet. The CI run of commit 09715da took 1257 s on 8 cores (doc/cpu_budget.rst).
+     - The ramp bench is ``make powerup``, outside CI, with its results in doc/powerup.rst. The macro's own row comes from macro_wake, which runs no RF. The decoupling is ten devices of 100 um, so the grown core extracts to 53 devices. The low level adds four pa_steady runs and one two-packet deck (pa_levels) at 1.9 V at tt and ff_hot, which carries both wake-ups and the level change, rather than a wake-up at each level at four corners. The three configurations run side by side. The CI run of commit 86453c5 took 1658 s on 8 cores, with pa_powerdown on the extracted macro the longest run at 931 s (doc/cpu_budget.rst).
      - the CI wall time in doc/cpu_budget.rst

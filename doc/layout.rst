@@ -192,7 +192,7 @@ With the previous pass gate and a 7.8 um first pfet in driver_pre, the same benc
 
 We reran the bench's tt deck with the extracted netlist edited. Each fF from drv_in to ground takes 0.13 points off the duty cycle, 0.05 points off the PAE and 0.027 points off the turn-on loss, so 1 fF less on drv_in would gain PAE but put the turn-on loss over its limit. Taking the 4.3 fF that rf_in gained off it again changed no figure.
 
-In power-down, pa_powerdown on the extracted macro at ff_hot gives 0.44 uA of supply current and 15.3 uW from the running RF source, with drv_in held at 0.13 V and the main gate at 3 uV (CI run of commit 5d8588e).
+In power-down, pa_powerdown on the extracted macro at ff_hot gives 0.44 uA of supply current and 15.3 uW from the running RF source, with drv_in held at 0.13 V and the main gate at 3 uV (CI run of commit 86453c5).
 
 Before the growth the bench gave a duty cycle of 50.6% at tt and 53.8% at ss_hot, 10.86 dBm, 35.43% and -9.3 dBm of input power at tt. With driver_pre in the power column it gave 47.9%, 53.6%, 10.52 dBm, 33.75% and -6.5 dBm.
 
@@ -500,9 +500,9 @@ The macro's box is the core's, 189.01 um by 105.94 um, as the SIZE of ``jestx_ma
      - metal5
      - east
 
-In the CI run of commit 5d8588e, ``signoff run signoff/jestx_macro.toml`` gives zero DRC errors and an LVS match of 923 devices and 10 ports, against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``, and catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS.
+In the CI run of commit 86453c5, ``signoff run signoff/jestx_macro.toml`` gives zero DRC errors and an LVS match of 923 devices and 10 ports, against the core's LVS netlist, the sequencer's CDL and ``spice/jestx_macro.spice``, and catches the planted fault (``tests/faults/macro_enable_open.patch``, which leaves gate_en unwired) in LVS.
 
-The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The project row is the cascode gate when ready rises, between 1.55 V and 1.78 V. The bench holds level high and checks that seg_en rises within a nanosecond of gate_en. The figures below are from ``signoff run signoff/jestx_macro.toml`` in the CI run of commit 5d8588e, on the extracted macro with level and seg_en wired:
+The testbench ``benches/macro_wake.sp`` runs the extracted macro with no RF, supplies at vdd, rst_n released at 20 ns, en raised at 40 ns and ten 32 MHz clock pulses, on a fixed 0.25 ns step. The project row is the cascode gate when ready rises, between 1.55 V and 1.78 V. The bench holds level high and checks that seg_en rises within a nanosecond of gate_en. The figures below are from ``signoff run signoff/jestx_macro.toml`` in the CI run of commit 86453c5, on the extracted macro with level and seg_en wired:
 
 .. list-table::
    :header-rows: 1

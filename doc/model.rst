@@ -95,4 +95,4 @@ Voltage noise S_v at a crossing of slope dv/dt moves the edge by S_v / (dv/dt)^2
 Planted fault
 -------------
 
-``tests/faults/driver_out_first_nfet.patch`` enters the input NFET of driver_out's NAND2 as 5 um where the design has 16 um, in the schematic only. In the faults check of the CI run of commit 5d8588e, driver_block's duty cycle falls to 26.4%, the model's output power to 3.89 dBm against 10.88 dBm from pa_steady, and model_pout is missed by 7.0 dB, because pa_steady runs the drawn core. It is a [[fault]] entry of ``signoff/jestx.toml``. The same slip would also fail pa_core's LVS.
+``tests/faults/driver_out_first_nfet.patch`` enters the input NFET of driver_out's NAND2 as 5 um where the design has 16 um, in the schematic only. In the faults check of the CI run of commit 86453c5, driver_block's duty cycle falls to 26.4%, the model's output power to 3.89 dBm against 10.88 dBm from pa_steady, and model_pout is missed by 7.0 dB, because pa_steady runs the drawn core. It is a [[fault]] entry of ``signoff/jestx.toml``. The same slip would also fail pa_core's LVS.

@@ -20,7 +20,7 @@ jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycl
 
 ## Results
 
-doc/datasheet.rst is the datasheet: the pins, the package, power-up, the enable sequence, the curves, the area, and every row of the specification with its limit, value, corner, source (model, schematic, extracted core or extracted macro) and the run that made it, tabled by `make datasheet-figures` from the reports of the last `signoff run`. The figures below come from `signoff run` on signoff/jestx.toml, signoff/pa_core.toml and signoff/jestx_macro.toml in the CI run of commit 5d8588e, the same reports that doc/datasheet_figures.rst tables. pa_steady, pa_wakeup and pa_package simulate pa_core's Magic extraction (capacitance only), which holds the driver, the stack, the bias, the clamps, the enable inverters and the decoupling, with the output network from its netlist. pa_powerdown simulates the extraction of the whole macro, the routed sequencer included. Block benches simulate the schematics with wire loads, which were back-annotated from the extraction.
+doc/datasheet.rst is the datasheet: the pins, the package, power-up, the enable sequence, the curves, the area, and every row of the specification with its limit, value, corner, source (model, schematic, extracted core or extracted macro) and the run that made it, tabled by `make datasheet-figures` from the reports of the last `signoff run`. The figures below come from `signoff run` on signoff/jestx.toml, signoff/pa_core.toml and signoff/jestx_macro.toml in the CI run of commit 86453c5, the same reports that doc/datasheet_figures.rst tables. pa_steady, pa_wakeup and pa_package simulate pa_core's Magic extraction (capacitance only), which holds the driver, the stack, the bias, the clamps, the enable inverters and the decoupling, with the output network from its netlist. pa_powerdown simulates the extraction of the whole macro, the routed sequencer included. Block benches simulate the schematics with wire loads, which were back-annotated from the extraction.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ On the schematic the stack reads 0.8 ohm higher than on the extraction, because 
 
 ## Hard macro and its abstract
 
-jestx_macro is drawn by layout/jestx_macro.tcl, which places pa_core (layout/pa_core.tcl) and the flow's routed pa_seq in the 48 um square that the core leaves clear at its lower right, and wires the enables, seg_en, clk, rst_n, en, level, ready and the supplies (`make layout`). Its box is 189.0 um by 105.9 um (jestx_macro.area_um2 = 20,024). Magic writes its abstract, build/layout/jestx_macro.lef, from the drawn macro: every pin on its own metal, all other metal under OBS, its size the macro's box. In the CI run of 5d8588e, `signoff run signoff/jestx_macro.toml` gives zero DRC errors, an LVS match of 923 devices and 10 ports against pa_core's LVS netlist, the sequencer's CDL and spice/jestx_macro.spice, the LEF check and the macro_wake row. doc/layout.rst describes both cells, and `make layout-png` writes their pictures with layout/picture.py.
+jestx_macro is drawn by layout/jestx_macro.tcl, which places pa_core (layout/pa_core.tcl) and the flow's routed pa_seq in the 48 um square that the core leaves clear at its lower right, and wires the enables, seg_en, clk, rst_n, en, level, ready and the supplies (`make layout`). Its box is 189.0 um by 105.9 um (jestx_macro.area_um2 = 20,024). Magic writes its abstract, build/layout/jestx_macro.lef, from the drawn macro: every pin on its own metal, all other metal under OBS, its size the macro's box. In the CI run of 86453c5, `signoff run signoff/jestx_macro.toml` gives zero DRC errors, an LVS match of 923 devices and 10 ports against pa_core's LVS netlist, the sequencer's CDL and spice/jestx_macro.spice, the LEF check and the macro_wake row. doc/layout.rst describes both cells, and `make layout-png` writes their pictures with layout/picture.py.
 
 ![jestx_macro layout](doc/jestx_macro_layout.png)
 
@@ -92,7 +92,7 @@ A second input of pa_seq, level, selects the power level of a packet (1 high, 0 
 
 ## Package and power-up
 
-The package rows assume one bond of 1 nH and 0.1 ohm on each pin as drawn: three on vss and one each on vdd_drv, vdd_aux and rf_in. pa_package runs pa_steady's measurement with exactly these bonds, the RF source and load returned on the board's ground. In the CI run of 5d8588e it gave 9.04 dBm and 29.3% PAE at ss_hot, the worst corner, against 8.97 dBm and 28.8% with ideal pins, and 0.19 to 0.32 V peak to peak of ground bounce between the macro's vss and the board. The thin oxide's peak, taken from the macro's own vss, is 1.15 V at ff_hot.
+The package rows assume one bond of 1 nH and 0.1 ohm on each pin as drawn: three on vss and one each on vdd_drv, vdd_aux and rf_in. pa_package runs pa_steady's measurement with exactly these bonds, the RF source and load returned on the board's ground. In the CI run of 86453c5 it gave 9.04 dBm and 29.3% PAE at ss_hot, the worst corner, against 8.97 dBm and 28.8% with ideal pins, and 0.19 to 0.32 V peak to peak of ground bounce between the macro's vss and the board. The thin oxide's peak, taken from the macro's own vss, is 1.15 V at ff_hot.
 
 The input pass gate's PMOS sits in an n-well of its own on rf_in, and its gate follows rf_in whenever the gate is open, so the running RF source is blocked while the supplies ramp. `make powerup` ramps every supply from 0 to vdd in 1 us with the source running and the sequencer in reset, on the extracted core at ss_cold and ff_hot (doc/powerup.rst). No pin draws more than 30 uA averaged over 25 ns or returns current to its supply (`make powerup` at commit d88c443), against 1.1 mA and 1.9 mA returned into vdd_aux with the previous pass gate at ff_hot on the schematic. The main segment's gate stays under 0.21 V, held by its NAND2 and its own clamp while seg_en is low in reset (it reached 1.09 V at ss_cold before the split). The bias header stays off, so the stage draws no current and the thin-oxide drain stays under 0.16 V. drv_in still reaches 1.09 V at ff_hot in the first RF period, with every supply at 0 V, a recorded miss.
 
