@@ -8,16 +8,16 @@ Block diagram
 
 ::
 
-                        clk  rst_n  en    ready
-                         |     |     |      |
+                        clk  rst_n  en  level  ready
+                         |     |     |    |     |
                +---------+-----+-----+------+----------------------------------------------+
-               |  pa_seq (32 MHz)  --> bias_en, gate_en, drive_en                          |
+               |  pa_seq (32 MHz)  --> bias_en, gate_en, drive_en, seg_en                  |
                |                          |     enable inverters, sky130_fd_sc_hd__inv_2   |
    rf_in ------+--[pass gate]--[driver_pre]--[driver_out]--gate--[switch_stage]--+---------+-- drain --[output_network]-- rf_out
       50 ohm   |     |                            |          |  cg               |         |   feed coil to vdd,
                |  [pd_clamps]---------------------+          +--[cascode_bias]   |         |   series resonator,
                |  pass gate on an n-well of rf_in,              res_high_po,       |         |   L-match with trap
-               |  drv_in pull-down, gate clamp, bias header     diode reference   |         |   (off the macro)
+               |  drv_in pull-down, two gate clamps, bias header diode reference |         |   (off the macro)
                |  10 pF MOS on vdd_drv, 10 pF MOS on vdd_aux                      |         |
                |<------------------------------ pa_core ------------------------->|         |
                +--------------------------------- jestx_macro ------------------------------+

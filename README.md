@@ -3,15 +3,15 @@
 jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio SoC. It delivers about 10.9 dBm into 50 ohm from a 1.8 V supply at its high level and 6.1 dBm from 18 mW at its low level, powers down to a fraction of a microamp, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil that resonates the cascode's own drain capacitance, a series resonator, and an L-match whose shunt arm is a trap at the second harmonic. The SoC places one cell, jestx_macro, 189.0 um by 105.9 um, which holds every on-chip part; the coils are off the macro.
 
 ```
-       clk  rst_n  en   ready
- +------|----|-----|------|----------------------------------------------------------------+
- |  [pa_seq, 32 MHz] --> bias_en, gate_en, drive_en --> [enable inverters]                   |
+       clk  rst_n  en  level  ready
+ +------|----|-----|----|------|-------------------------------------------------------------+
+ |  [pa_seq, 32 MHz] --> bias_en, gate_en, drive_en, seg_en --> [enable inverters]           |
  |                                                                                           |
- |  rf_in --[pass gate]--[driver_pre]--[driver_out]--gate--[switch_stage]--drain             |
+ |  rf_in --[pass gate]--[driver_pre]--[driver_out]--gate, gate_small--[switch_stage]--drain |
  |             |                          |                 |  cg                             |
  |          [pd_clamps]-------------------+                 +--[cascode_bias]                 |
  |          pass gate on an n-well of rf_in,                   res_high_po, diode reference,  |
- |          drv_in pull-down, gate clamp, bias header          10 pF MIM                      |
+ |          drv_in pull-down, two gate clamps, bias header     10 pF MIM                      |
  |          10 pF MOS decoupling on vdd_drv and on vdd_aux                                     |
  |  |<---------------------------- pa_core ------------------------------->|                 |
  +------------------------------------------------- jestx_macro -----------------------------+
