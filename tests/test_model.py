@@ -254,3 +254,23 @@ def test_core_tables_make_the_stack(tmp_path):
 def test_bench_fails_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert modelbench.main(["--no-transistors"]) == 1
+
+
+def test_deck_level_replaces_the_default(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.param level=1\nv1 a 0 {level}\n.end\n")
+    text = modelbench.deck_text(deck, "header.spice", "cells.spice", level=0)
+    assert ".param level=0\n" in text and ".param level=1" not in text
+    assert modelbench.deck_text(deck, "header.spice", "cells.spice").count(".param level=1") == 1
+
+
+def test_deck_without_a_level_is_refused(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\nv1 a 0 1\n.end\n")
+    with pytest.raises(modelbench.MeasureError, match="sets its level 0 times"):
+        modelbench.deck_text(deck, "header.spice", "cells.spice", level=0)
+
+
+def test_low_level_names():
+    assert modelbench.at_low_level({"pout_dbm": 1.0, "drain_eff_pct": 2.0}) == {
+        "pout_low_dbm": 1.0, "drain_eff_low_pct": 2.0}
