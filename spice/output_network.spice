@@ -21,9 +21,11 @@ Lser match ser_r 4.61n
 Rser ser_r rf_out 5.89
 
 * SECOND-HARMONIC TRAP
-* shunt arm of the L-match: -j106 ohm at 2.44 GHz, series resonant at 4.88 GHz
-Ltrap match trap_r 2.305n
-Rtrap trap_r trap_c 2.95
-Xctrap trap_c vss sky130_fd_pr__cap_mim_m3_1 w=15.04 l=15.04
+* shunt arm of the L-match: -j106 ohm at 2.44 GHz, series resonant at 1.98 f0
+* The MIM corners move the resonance by -5% and +6%. Set 1% under 2f0, the trap rejects
+* 2f0 by about 26 dB with low capacitors and 28 dB with high ones.
+Ltrap match trap_r 2.368n
+Rtrap trap_r trap_c 3.03
+Xctrap trap_c vss sky130_fd_pr__cap_mim_m3_1 w=14.99 l=14.99
 
 .ends output_network
