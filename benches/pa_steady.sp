@@ -36,7 +36,9 @@ save v(xdut.gate) v(xdut.gate_small) v(level_flag) v(rf_out) v(rf_in) i(vrf) v(v
 + @r.xdut.xnet.rfeed[p] @r.xdut.xnet.rres[p] @r.xdut.xnet.rser[p] @r.xdut.xnet.rtrap[p]
 * 120 periods of 2.44 GHz. The cascode gate settles with a time constant near 25 ns
 * after the RF starts, so the last 32 periods begin at 88 periods (36.065574 ns).
-tran 1p 49.180328n 0 2p
+* The run stops 5 ps short of the source's 120th edge: a last step of a few attoseconds
+* between that breakpoint and the stop time can abort it.
+tran 1p 49.175n 0 2p
 let window_start = 36.065574e-9
 let last_period = 48.770492e-9
 let f0 = 2.44e9
