@@ -1,7 +1,7 @@
 jestx datasheet
 ===============
 
-jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio. From a 1.8 V supply it delivers 10.9 dBm into 50 ohm at 35% PAE (driver and bias included) at its high level, or 6.1 dBm from 18.3 mW at its low level, powers down to a fraction of a microamp, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil, a series resonator, and an L-match to 50 ohm whose shunt arm is a trap at the second harmonic. The coils have a Q of 12 and lie outside the drawn core.
+jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio. From a 1.8 V supply it delivers 10.9 dBm into 50 ohm at 35% PAE (driver and bias included) at its high level, or 6.2 dBm from 18.3 mW at its low level, powers down to a fraction of a microamp, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil, a series resonator, and an L-match to 50 ohm whose shunt arm is a trap at the second harmonic. The coils have a Q of 12 and lie outside the drawn core.
 
 Block diagram
 -------------
@@ -80,14 +80,14 @@ The switch stage's supply, vdd, is not a macro pin: it reaches the drain through
 Supplies
 --------
 
-Every supply is 1.7 to 1.9 V, over -40 to 85 C. vdd_drv and vdd_aux each carry 10 pF of MOS decoupling inside the macro (five nfet_01v8 of 100 um by 2.5 um), drawn under the cascode gate's bypass MIM. The feed coil's supply needs 10 pF on the board side of the coil. At tt on the extracted core (pa_steady, CI run of commit 86453c5) the switch stage takes 26.4 mW at the high level, the driver 8.0 mW, and the bias, clamps and enable inverters 0.05 mW. At the low level the stage takes 15.4 mW and the driver 2.9 mW, 18.3 mW in all.
+Every supply is 1.7 to 1.9 V, over -40 to 85 C. vdd_drv and vdd_aux each carry 10 pF of MOS decoupling inside the macro (five nfet_01v8 of 100 um by 2.5 um), drawn under the cascode gate's bypass MIM. The feed coil's supply needs 10 pF on the board side of the coil. At tt on the extracted core (pa_steady, ``signoff run signoff/jestx.toml`` at commit 8aa957f) the switch stage takes 26.4 mW at the high level, the driver 8.0 mW, and the bias, clamps and enable inverters 0.05 mW. At the low level the stage takes 15.4 mW and the driver 2.9 mW, 18.3 mW in all.
 
 Power levels
 ------------
 
 The switch is split into a 170 um main segment and a 50 um small segment under the one 700 um cascode, so the drain's capacitance and the class-E tuning are the same at both levels. driver_out is split in the same ratio. At the high level (level 1) both segments switch. At the low level (level 0) the main segment's gate is held at vss by its own clamp and its branch of the driver is stopped by a NAND2 on seg_en, so only the small segment and its branch switch. The small segment saturates over most of its on-time, so the low level follows its saturation current. The level is taken by the sequencer when a packet starts (Enable sequence, below).
 
-The figures below are pa_steady on the extracted core in the CI run of commit 86453c5, at each corner's own supply and temperature.
+The figures below are pa_steady on the extracted core in ``signoff run signoff/jestx.toml`` at commit 8aa957f, at each corner's own supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -102,48 +102,48 @@ The figures below are pa_steady on the extracted core in the CI run of commit 86
      - H2 low (dBc)
      - H3 low (dBc)
    * - tt
-     - 10.88
-     - 35.18
-     - 34.5
-     - 6.14
-     - 21.88
+     - 10.87
+     - 35.19
+     - 34.4
+     - 6.16
+     - 21.97
      - 18.3
-     - -41.7
-     - -36.4
+     - -40.9
+     - -36.3
    * - ss_cold
-     - 10.38
-     - 36.42
+     - 10.37
+     - 36.35
      - 29.7
      - 5.38
-     - 22.13
+     - 22.12
      - 15.1
-     - -36.5
-     - -38.3
+     - -35.5
+     - -38.2
    * - ss_hot
-     - 8.97
-     - 28.75
+     - 8.96
+     - 28.69
      - 27.0
-     - 3.39
-     - 15.51
+     - 3.38
+     - 15.49
      - 13.3
+     - -38.3
      - -39.3
-     - -39.5
    * - ff_hot
-     - 11.09
-     - 31.78
+     - 11.10
+     - 31.89
      - 40.1
-     - 5.31
-     - 16.56
-     - 19.8
-     - -27.2
-     - -34.4
+     - 5.35
+     - 16.69
+     - 19.9
+     - -28.7
+     - -34.3
 
-The two-packet bench (pa_levels, 1.9 V, sequencer co-simulated, a packet at the high level and then one at the low level) gives a step of 4.48 dB at tt and 5.76 dB at ff_hot, and the thin oxide's peak through both wake-ups and the level change is 1.19 V at tt and 1.31 V at ff_hot. Each wake-up takes 248 to 250 ns at either level.
+The two-packet bench (pa_levels, 1.9 V, sequencer co-simulated, a packet at the high level and then one at the low level) gives a step of 4.45 dB at tt and 5.73 dB at ff_hot, and the thin oxide's peak through both wake-ups and the level change is 1.19 V at tt and 1.31 V at ff_hot. At the crossing of the fast process, 1.9 V and -40 C with low passives, the step is 3.89 dB and the low level 8.37 dBm, both outside their rows and listed as open (doc/crossings.rst). Each wake-up takes 248 to 250 ns at either level.
 
 Package
 -------
 
-pa_steady and pa_wakeup drive the macro's pins from ideal supplies and ground. The package rows (package_pout and package_pae) assume one bond of 1 nH and 0.1 ohm on each of vdd_drv, vdd_aux and rf_in, and one on each of the three vss pins, with no mutual inductance between bonds. The drain's bond is taken as part of the feed coil and resonator, which both land on the drain pad. The package bench (pa_package, extracted core) runs pa_steady's measurement with exactly these bonds, the supply decoupled and the RF source and load returned on the board's ground. At the high level, in the CI run of commit 86453c5, it gave:
+pa_steady and pa_wakeup drive the macro's pins from ideal supplies and ground. The package rows (package_pout and package_pae) assume one bond of 1 nH and 0.1 ohm on each of vdd_drv, vdd_aux and rf_in, and one on each of the three vss pins, with no mutual inductance between bonds. The drain's bond is taken as part of the feed coil and resonator, which both land on the drain pad. The package bench (pa_package, extracted core) runs pa_steady's measurement with exactly these bonds, the supply decoupled and the RF source and load returned on the board's ground. At the high level, in ``signoff run signoff/jestx.toml`` at commit 8aa957f, it gave:
 
 .. list-table::
    :header-rows: 1
@@ -157,24 +157,24 @@ pa_steady and pa_wakeup drive the macro's pins from ideal supplies and ground. T
      - 10.62 dBm
      - 35.2%
      - 0.25 V
-     - 0.99 V
+     - 0.98 V
    * - ss_cold
      - 10.31 dBm
      - 36.6%
      - 0.23 V
      - 0.79 V
    * - ss_hot
-     - 9.04 dBm
-     - 29.3%
+     - 9.03 dBm
+     - 29.2%
      - 0.19 V
      - 0.82 V
    * - ff_hot
-     - 11.04 dBm
+     - 11.05 dBm
      - 32.9%
-     - 0.32 V
+     - 0.31 V
      - 1.15 V
 
-The three vss bonds cost no output power at ss_hot (8.97 dBm with ideal pins), so the switch needs no ground of its own. The package bench runs at the high level only.
+The three vss bonds cost no output power at ss_hot (8.96 dBm with ideal pins), so the switch needs no ground of its own. The package bench runs at the high level only.
 
 Power-up
 --------

@@ -142,3 +142,8 @@ The architecture was reviewed before any circuit was designed, and again later b
      - misses the 30-minute aim
      - The ramp bench is ``make powerup``, outside CI, with its results in doc/powerup.rst. The macro's own row comes from macro_wake, which runs no RF. The decoupling is ten devices of 100 um, so the grown core extracts to 53 devices. The low level adds four pa_steady runs and one two-packet deck (pa_levels) at 1.9 V at tt and ff_hot, which carries both wake-ups and the level change, rather than a wake-up at each level at four corners. The three configurations run side by side. The CI run of commit 86453c5 took 1658 s on 8 cores, with pa_powerdown on the extracted macro the longest run at 931 s (doc/cpu_budget.rst).
      - the CI wall time in doc/cpu_budget.rst
+   * - F6
+     - At the crossings the low level gave h2 of -24.4 dBc (x_ss_cold_rclow), 8.29 dBm and a 3.96 dB step (x_ff_cold_highv).
+     - blocks h2_low, pout_low, level_step
+     - Trap at 1.98 f0; the window stays unmet (doc/failures/low_level_crossings.md).
+     - signoff/crossing_cases.toml

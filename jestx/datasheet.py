@@ -1,7 +1,7 @@
 """Write the datasheet's tables of figures and area from the reports of the last sign-off run.
 
 python3 -m jestx.datasheet OUT.rst reads build/signoff/NAME/report.json for jestx,
-pa_core and jestx_macro (written by `signoff run` on each configuration), the rows of
+pa_core, jestx_macro and crossing_cases (written by `signoff run` on each configuration), the rows of
 those configurations and the sequencer's area from the flow, and writes
 one reStructuredText file that doc/datasheet.rst includes. A row that the reports do
 not hold, or whose text can't be read, stops the script.
@@ -17,7 +17,11 @@ import sys
 import tomllib
 
 
-CONFIGS = ["signoff/jestx.toml", "signoff/pa_core.toml", "signoff/jestx_macro.toml"]
+CONFIGS = ["signoff/jestx.toml", "signoff/pa_core.toml", "signoff/jestx_macro.toml",
+           "signoff/crossing_cases.toml"]
+
+# configurations of a drawn cell, whose reports give its area
+DRAWN = ("pa_core", "jestx_macro")
 
 # Where each bench's figure comes from: the circuit it simulates.
 SOURCES = {
@@ -70,8 +74,11 @@ def read_config(config):
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
     rows, cornerless = [], set()
-    if "include" in data:
-        rows, cornerless = read_config(data["include"])
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        more_rows, more_cornerless = read_config(path)
+        rows += more_rows
+        cornerless |= more_cornerless
     rows += data.get("spec", [])
     cornerless |= {bench["name"] for bench in data.get("bench", []) if "no_corners" in bench}
     return rows, cornerless
@@ -171,7 +178,7 @@ def main(argv=None):
                         % (config, stamp.strftime("%Y-%m-%d %H:%M"), verdict))
             table += rows
             cell = os.path.splitext(os.path.basename(config))[0]
-            if cell != "jestx":
+            if cell in DRAWN:
                 _, data = report(config)
                 areas[cell] = data["figures"].get("%s.area_um2" % cell)
                 if areas[cell] is None:

@@ -90,3 +90,23 @@ def test_missing_report_fails(tmp_path, monkeypatch):
     (tmp_path / "signoff" / "x.toml").write_text("")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.figure_rows("signoff/x.toml")
+
+
+def test_rows_of_every_included_file(tmp_path, monkeypatch):
+    os.makedirs(tmp_path / "signoff")
+    (tmp_path / "corners.toml").write_text('[[corner]]\nname = "x_cold"\n')
+    (tmp_path / "limits.toml").write_text(
+        '[[spec]]\nname = "h2"\nfigure = "pa_steady.h2_dbc"\nmax = -25\nunit = "dBc"\n')
+    (tmp_path / "signoff" / "x.toml").write_text(
+        'include = ["corners.toml", "limits.toml"]\n\n'
+        '[[spec]]\nname = "step"\nfigure = "pa_levels.level_step_db"\nmin = 4\nunit = "dB"\n')
+    os.makedirs(tmp_path / "build" / "signoff" / "x")
+    report = {"verdict": "OPEN", "figures": {}, "checks": {"spec": {"items": [
+        {"name": "h2", "status": "pass", "text": "-25.8 dBc (at most -25) at x_cold level=0"},
+        {"name": "step", "status": "fail", "text": "3.89 dB (at least 4) at x_cold"}]}}}
+    (tmp_path / "build" / "signoff" / "x" / "report.json").write_text(json.dumps(report))
+    monkeypatch.chdir(tmp_path)
+    rows = datasheet.figure_rows("signoff/x.toml")[2]
+    assert [row[0] for row in rows] == ["h2", "step"]
+    assert rows[0][2:4] == ("-25.8 dBc", "x_cold level=0")
+    assert rows[1][2] == "not met" and rows[1][5].startswith("3.89 dB")
