@@ -55,7 +55,7 @@ core_block holds mid and the gate of the extracted core through 1 mohm for its t
 Comparison with the extracted core
 ----------------------------------
 
-The same command simulates pa_steady on the extracted core at the corner and prints model.pout_error_db and model.pae_error_pct, the model less the transistors. ``make model-errors`` runs it at tt, ss_hot and ff_hot and writes ``doc/model_errors.rst``. At tt (``make model-errors`` at commit c0fd043):
+The same command simulates pa_steady on the extracted core at the corner and prints model.pout_error_db and model.pae_error_pct, the model less the transistors. ``make model-errors`` runs it at tt, ss_hot and ff_hot and writes ``doc/model_errors.rst``. At tt (``make model-errors`` at commit 6043971):
 
 .. list-table::
    :header-rows: 1
@@ -67,23 +67,23 @@ The same command simulates pa_steady on the extracted core at the corner and pri
      - Extracted core, low level
    * - Output power
      - 10.67 dBm
-     - 10.88 dBm
-     - 6.37 dBm
-     - 6.14 dBm
+     - 10.87 dBm
+     - 6.38 dBm
+     - 6.16 dBm
    * - PAE
      - 34.0%
      - 35.2%
      - 22.7%
-     - 21.9%
+     - 22.0%
    * - Supply power
      - 34.1 mW
-     - 34.5 mW
+     - 34.4 mW
      - 18.7 mW
      - 18.3 mW
 
-Over the three corners the output power at the high level is within 0.21 dB and PAE within 1.3 points. The model's stack dissipates a little more than pa_steady's, so its PAE reads low. The one-node model before it read 2.8 to 5.1 points high (``doc/failures/model_pae_supply.md``).
+Over the three corners the output power at the high level is within 0.20 dB and PAE within 1.3 points. The model's stack dissipates a little more than pa_steady's, so its PAE reads low. The one-node model before it read 2.8 to 5.1 points high (``doc/failures/model_pae_supply.md``).
 
-At the low level the bench simulates core_block, driver_block, switch_block and pa_steady again with the main segment off (level 0), so the stack's tables, the gate's edges and duty and the driver's power are those of the small segment and its branch. The model is held there by the project row model_pout_low (0.5 dB at tt). In the same runs its output power reads 0.23 dB high at tt, 0.13 dB at ss_hot and 0.55 dB at ff_hot, and its PAE 0.8, 0.5 and 1.7 points high. ``doc/model_records.rst`` holds the records over supply and temperature at both levels, with the transistor points at each.
+At the low level the bench simulates core_block, driver_block, switch_block and pa_steady again with the main segment off (level 0), so the stack's tables, the gate's edges and duty and the driver's power are those of the small segment and its branch. The model is held there by the project row model_pout_low (0.5 dB at tt). In the same runs its output power reads 0.22 dB high at tt, 0.13 dB at ss_hot and 0.53 dB at ff_hot, and its PAE 0.7, 0.5 and 1.7 points high. ``doc/model_records.rst`` holds the records over supply and temperature at both levels, with the transistor points at each.
 
 Noise floor
 -----------

@@ -24,13 +24,13 @@ figure outside the specification's limit.
    * - 1.70
      - -40
      - 10.48
-     - 10.81
-     - -0.33
-     - 36.3
+     - 10.80
+     - -0.32
+     - 36.4
      - 38.0
-     - -43.7
-     - -36.1
-     - 191.4
+     - -42.8
+     - -36.0
+     - 191.1
      - none
    * - 1.70
      - 27
@@ -39,20 +39,20 @@ figure outside the specification's limit.
      - -0.25
      - 32.9
      - 34.0
-     - -44.1
-     - -36.6
-     - 169.8
+     - -43.2
+     - -36.5
+     - 169.7
      - none
    * - 1.70
      - 85
-     - 9.36
+     - 9.37
      - 9.53
      - -0.17
-     - 29.9
+     - 30.0
      - 30.5
-     - -44.6
-     - -36.9
-     - 154.0
+     - -43.7
+     - -36.7
+     - 153.8
      - none
    * - 1.75
      - 27
@@ -60,21 +60,21 @@ figure outside the specification's limit.
      - 10.53
      - -0.22
      - 33.5
-     - 34.6
-     - -44.0
-     - -36.7
-     - 161.1
+     - 34.7
+     - -43.0
+     - -36.5
+     - 160.9
      - none
    * - 1.80
      - -40
      - 11.25
-     - 11.49
+     - 11.48
      - -0.24
      - 37.4
      - 39.0
-     - -43.4
-     - -36.4
-     - 170.4
+     - -42.5
+     - -36.3
+     - 170.3
      - none
    * - 1.80
      - 0
@@ -82,32 +82,32 @@ figure outside the specification's limit.
      - 11.13
      - -0.22
      - 35.4
-     - 36.7
-     - -43.7
-     - -36.6
-     - 159.1
+     - 36.8
+     - -42.7
+     - -36.5
+     - 159.0
      - none
    * - 1.80
      - 27
      - 10.67
-     - 10.88
+     - 10.87
      - -0.20
      - 34.0
      - 35.2
-     - -43.8
-     - -36.7
-     - 152.1
+     - -42.9
+     - -36.6
+     - 152.0
      - none
    * - 1.80
      - 55
      - 10.42
      - 10.59
-     - -0.18
-     - 32.5
+     - -0.17
+     - 32.6
      - 33.5
-     - -44.1
-     - -36.8
-     - 144.9
+     - -43.1
+     - -36.7
+     - 144.8
      - none
    * - 1.80
      - 85
@@ -115,10 +115,10 @@ figure outside the specification's limit.
      - 10.27
      - -0.14
      - 31.0
-     - 31.7
-     - -44.3
-     - -36.9
-     - 137.7
+     - 31.8
+     - -43.4
+     - -36.7
+     - 137.5
      - none
    * - 1.85
      - 27
@@ -126,10 +126,10 @@ figure outside the specification's limit.
      - 11.20
      - -0.19
      - 34.4
-     - 35.6
-     - -43.7
-     - -36.7
-     - 142.3
+     - 35.7
+     - -42.8
+     - -36.6
+     - 142.2
      - none
    * - 1.90
      - -40
@@ -138,42 +138,42 @@ figure outside the specification's limit.
      - -0.20
      - 38.1
      - 39.7
-     - -43.2
-     - -36.6
-     - 144.3
+     - -42.3
+     - -36.5
+     - 144.2
      - none
    * - 1.90
      - 27
      - 11.32
      - 11.51
-     - -0.19
+     - -0.18
      - 34.7
      - 36.1
-     - -43.6
-     - -36.7
-     - 132.1
+     - -42.7
+     - -36.6
+     - 132.0
      - none
    * - 1.90
      - 85
      - 10.80
      - 10.93
      - -0.13
-     - 31.8
+     - 31.9
      - 32.7
-     - -44.1
-     - -36.8
+     - -43.2
+     - -36.7
      - 120.6
      - none
 
 Worst over these points:
 
-- lowest output power 9.36 dBm at 1.70 V, 85 C
-- lowest PAE 29.9% at 1.70 V, 85 C
-- highest H2 -43.2 dBc and H3 -36.1 dBc, at 1.90 V, -40 C and 1.70 V, -40 C
-- largest model error 0.33 dB at 1.70 V, -40 C
-- largest AM-PM 191.4 deg/V at 1.70 V, -40 C, from the core at 50 mV either side of the point
+- lowest output power 9.37 dBm at 1.70 V, 85 C
+- lowest PAE 30.0% at 1.70 V, 85 C
+- highest H2 -42.3 dBc and H3 -36.0 dBc, at 1.90 V, -40 C and 1.70 V, -40 C
+- largest model error 0.32 dB at 1.70 V, -40 C
+- largest AM-PM 191.1 deg/V at 1.70 V, -40 C, from the core at 50 mV either side of the point
 
-Across the supply sweep at 27 C the output phase moves 151.8 deg/V.
+Across the supply sweep at 27 C the output phase moves 151.7 deg/V.
 
 Low level
 ---------
@@ -196,137 +196,137 @@ core_block, driver_block, switch_block and pa_steady again at level 0.
      - Supply power model (mW)
    * - 1.70
      - -40
-     - 6.51
-     - 6.39
-     - +0.12
+     - 6.52
+     - 6.41
+     - +0.11
      - 25.5
-     - 24.8
-     - -42.3
-     - -35.6
+     - 24.9
+     - -41.4
+     - -35.5
      - 17.2
    * - 1.70
      - 27
-     - 5.31
-     - 5.10
-     - +0.20
+     - 5.32
+     - 5.12
+     - +0.19
      - 20.9
-     - 20.0
-     - -43.4
-     - -36.6
+     - 20.1
+     - -42.6
+     - -36.5
      - 15.8
    * - 1.70
      - 85
-     - 4.39
-     - 4.13
-     - +0.26
-     - 17.8
-     - 16.9
-     - -44.4
-     - -37.4
+     - 4.40
+     - 4.14
+     - +0.25
+     - 17.9
+     - 17.0
+     - -43.6
+     - -37.3
      - 14.8
    * - 1.75
      - 27
-     - 5.86
-     - 5.64
-     - +0.21
-     - 21.8
-     - 21.0
-     - -43.4
-     - -36.4
+     - 5.87
+     - 5.66
+     - +0.20
+     - 21.9
+     - 21.1
+     - -42.5
+     - -36.3
      - 17.2
    * - 1.80
      - -40
-     - 7.62
-     - 7.49
-     - +0.13
+     - 7.63
+     - 7.51
+     - +0.12
      - 27.6
-     - 27.1
-     - -42.6
-     - -35.5
+     - 27.2
+     - -41.7
+     - -35.4
      - 20.6
    * - 1.80
      - 0
-     - 6.85
-     - 6.65
-     - +0.20
-     - 24.5
-     - 23.8
-     - -43.0
-     - -36.0
+     - 6.86
+     - 6.68
+     - +0.19
+     - 24.6
+     - 23.9
+     - -42.2
+     - -35.8
      - 19.4
    * - 1.80
      - 27
-     - 6.37
-     - 6.14
-     - +0.23
+     - 6.38
+     - 6.16
+     - +0.22
      - 22.7
-     - 21.9
-     - -43.3
-     - -36.3
+     - 22.0
+     - -42.5
+     - -36.2
      - 18.7
    * - 1.80
      - 55
-     - 5.89
-     - 5.63
-     - +0.26
+     - 5.90
+     - 5.65
+     - +0.25
      - 21.0
-     - 20.1
-     - -43.7
-     - -36.6
+     - 20.2
+     - -42.8
+     - -36.5
      - 18.0
    * - 1.80
      - 85
-     - 5.42
-     - 5.12
-     - +0.30
+     - 5.43
+     - 5.14
+     - +0.29
      - 19.4
-     - 18.5
-     - -44.1
-     - -37.0
+     - 18.6
+     - -43.2
+     - -36.9
      - 17.4
    * - 1.85
      - 27
-     - 6.82
-     - 6.59
-     - +0.23
+     - 6.83
+     - 6.61
+     - +0.22
      - 23.4
-     - 22.6
-     - -43.3
-     - -36.2
-     - 20.1
+     - 22.7
+     - -42.4
+     - -36.0
+     - 20.2
    * - 1.90
      - -40
-     - 8.51
-     - 8.40
-     - +0.12
-     - 29.1
-     - 28.8
-     - -42.7
-     - -35.4
+     - 8.53
+     - 8.42
+     - +0.10
+     - 29.2
+     - 29.0
+     - -41.9
+     - -35.3
      - 24.1
    * - 1.90
      - 27
-     - 7.25
-     - 7.01
-     - +0.24
+     - 7.26
+     - 7.03
+     - +0.23
      - 24.1
-     - 23.3
-     - -43.3
-     - -36.0
+     - 23.4
+     - -42.4
+     - -35.9
      - 21.7
    * - 1.90
      - 85
-     - 6.30
-     - 5.98
-     - +0.32
-     - 20.6
+     - 6.31
+     - 6.00
+     - +0.31
+     - 20.7
      - 19.8
-     - -43.8
-     - -36.6
+     - -42.9
+     - -36.5
      - 20.2
 
 Worst over these points at the low level:
 
-- lowest output power 4.39 dBm at 1.70 V, 85 C
-- lowest PAE 17.8% at 1.70 V, 85 C
-- largest model error 0.32 dB at 1.90 V, 85 C
+- lowest output power 4.40 dBm at 1.70 V, 85 C
+- lowest PAE 17.9% at 1.70 V, 85 C
+- largest model error 0.31 dB at 1.90 V, 85 C
