@@ -39,6 +39,6 @@ We took the cost of one step from the run folders of ``signoff run signoff/jestx
      - 931 s
      - 22.1 ms
 
-A whole ``signoff run signoff/jestx.toml`` runs 40 pa_steady runs (four corners at each level and 32 mismatch samples), four pa_package runs, eight pa_wakeup runs, two pa_levels runs, one pa_powerdown run, the block benches that project rows use (32 mismatch runs of driver_block and bias_block), the two logic benches, the model's bench (its block benches at three supplies, the low level's blocks and two pa_steady runs), the sequencer's flow report, and the four planted faults. ``signoff run signoff/pa_core.toml`` adds DRC, LVS, extraction and three short core_block runs, and ``signoff run signoff/jestx_macro.toml`` the macro's DRC, LVS, extraction, LEF check, three macro_wake runs and its planted layout fault. ``make test`` runs the three configurations side by side, so the last two finish while the first is still simulating. The supply-ramp bench is ``make powerup``, outside CI, about 15 minutes on two cores.
+A whole ``signoff run signoff/jestx.toml`` runs 40 pa_steady runs (four corners at each level and 32 mismatch samples), four pa_package runs, eight pa_wakeup runs, two pa_levels runs, one pa_powerdown run, the block benches that project rows use (32 mismatch runs of driver_block and bias_block), the two logic benches, the model's bench (its block benches at three supplies, the low level's blocks and two pa_steady runs), the sequencer's flow report, and the four planted faults. ``signoff run signoff/pa_core.toml`` adds DRC, LVS, extraction and three short core_block runs, and ``signoff run signoff/jestx_macro.toml`` the macro's DRC, LVS, extraction, LEF check, three macro_wake runs and its planted layout fault. ``signoff run signoff/crossing_cases.toml`` runs pa_steady at the low level at two crossings and pa_levels at one. ``make test`` runs the four configurations side by side, so the last three finish while the first is still simulating. The supply-ramp bench is ``make powerup``, outside CI, about 15 minutes on two cores.
 
-The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line. On the 8-core machine, the CI run of commit 86453c5 took 1658 s, under the 30-minute aim, of which the rows of ``signoff/jestx.toml`` took 1391 s and its faults 145 s. The configurations of the macro and the core had ended four minutes into that run. pa_powerdown, at 931 s alone, is the longest single run. Its cost of a step has grown from 13.2 ms to 22.1 ms with the level's devices in the macro, and a coarser step misreads the source power in power-down (doc/failures/powerdown_step_source_power.md), so it sets the wall time. An earlier CI run of the same design (commit 5d8588e), with the configurations one after another and other simulations sharing the machine, took 2236 s.
+The wall time of the whole CI run (``.ci/run`` in a fresh clone) is printed as its ``ci wall time`` line. On the 8-core machine, the CI run of commit 86453c5 took 1658 s, under the 30-minute aim, of which the rows of ``signoff/jestx.toml`` took 1391 s and its faults 145 s. The configurations of the macro and the core had ended four minutes into that run. pa_powerdown, at 931 s alone, is the longest single run. Its cost of a step has grown from 13.2 ms to 22.1 ms with the level's devices in the macro, and a coarser step misreads the source power in power-down (doc/failures/powerdown_step_source_power.md), so it sets the wall time. The CI run of commit 69ab464, with the trap at 1.98 f0 and signoff/crossing_cases.toml added, took 1241 s: 1064 s for the rows of ``signoff/jestx.toml`` and 116 s for its faults, while the crossing cases took 362 s beside them. An earlier CI run of the design before the trap's change (commit 5d8588e), with the configurations one after another and other simulations sharing the machine, took 2236 s.
