@@ -1,7 +1,7 @@
 jestx datasheet
 ===============
 
-jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio. From a 1.8 V supply it delivers 10.9 dBm into 50 ohm at 35% PAE (driver and bias included) at its high level, or 6.2 dBm from 18.3 mW at its low level, powers down to a fraction of a microamp, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil, a series resonator, and an L-match to 50 ohm whose shunt arm is a trap at the second harmonic. The coils have a Q of 12 and lie outside the drawn core.
+jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio. From a 1.8 V supply it delivers 10.9 dBm into 50 ohm at 35% PAE (driver and bias included) at its high level, or 6.2 dBm from 18.3 mW at its low level, draws 0.44 uA in power-down at the fast corner and 85 C, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil, a series resonator, and an L-match to 50 ohm whose shunt arm is a trap at the second harmonic. The coils have a Q of 12 and lie outside the drawn core.
 
 Block diagram
 -------------
@@ -57,7 +57,7 @@ jestx_macro is the hard macro, 189.0 um by 105.9 um. Its abstract, ``build/layou
    * - rst_n
      - input
      - metal2, south
-     - sequencer reset, active low, asynchronous
+     - sequencer reset, active low, asynchronous, held low until every supply is up (Power-up)
    * - ready
      - output
      - metal2, south
@@ -82,12 +82,14 @@ Supplies
 
 Every supply is 1.7 to 1.9 V, over -40 to 85 C. vdd_drv and vdd_aux each carry 10 pF of MOS decoupling inside the macro (five nfet_01v8 of 100 um by 2.5 um), drawn under the cascode gate's bypass MIM. The feed coil's supply needs 10 pF on the board side of the coil. At tt on the extracted core (pa_steady, ``signoff run signoff/jestx.toml`` at commit 8aa957f) the switch stage takes 26.4 mW at the high level, the driver 8.0 mW, and the bias, clamps and enable inverters 0.05 mW. At the low level the stage takes 15.4 mW and the driver 2.9 mW, 18.3 mW in all.
 
+In power-down the macro draws 0.44 uA at ff_hot, the corner at which the specification states the current (pa_powerdown, extracted macro, clock stopped, RF source running). The figure is taken 250 ns after en falls, while the cascode gate's bypass is still discharging. At the slow corner and 85 C the macro leaks more, through the pfet_01v8_hvt devices of 0.42 um by 0.5 um in the routed sequencer's three dlygate4sd3_1 cells, and no bench runs power-down at that corner.
+
 Power levels
 ------------
 
 The switch is split into a 170 um main segment and a 50 um small segment under the one 700 um cascode, so the drain's capacitance and the class-E tuning are the same at both levels. driver_out is split in the same ratio. At the high level (level 1) both segments switch. At the low level (level 0) the main segment's gate is held at vss by its own clamp and its branch of the driver is stopped by a NAND2 on seg_en, so only the small segment and its branch switch. The small segment saturates over most of its on-time, so the low level follows its saturation current. The level is taken by the sequencer when a packet starts (Enable sequence, below).
 
-The figures below are pa_steady on the extracted core in ``signoff run signoff/jestx.toml`` at commit 8aa957f, at each corner's own supply and temperature.
+PAE is the output power less the power that the 50 ohm source delivers into rf_in (-9.5 dBm at tt), over the supply power of vdd, vdd_drv and vdd_aux. The source's available power is not used. The figures below are pa_steady on the extracted core in ``signoff run signoff/jestx.toml`` at commit 8aa957f, at each corner's own supply and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +182,8 @@ Power-up
 --------
 
 While the supplies ramp, the enable inverters cannot yet hold the clamps. The input pass gate's PMOS therefore sits in an n-well of its own on rf_in, with its gate driven from rf_in whenever the pass gate is open, so the running RF source is blocked at every supply level and no junction of rf_in reaches a supply. The supply-ramp bench (``make powerup``, outside CI, doc/powerup.rst) ramps every supply from 0 to vdd in 1 us with the RF source running and the sequencer in reset. On the extracted core at ss_cold and ff_hot no pin draws more than 30 uA averaged over 25 ns, under twice the ramp's own charging of the decoupling, and no pin returns current to its supply (``make powerup`` at commit d88c443). The main segment's gate stays under 0.21 V (0.11 V at ff_hot), held by its NAND2 and its own clamp while seg_en is low in reset. The bias header is off, so the stage draws no current and the thin-oxide drain stays under 0.16 V.
+
+rst_n must be held low until every supply is up. rtl/pa_seq.sv sends every unused state code to OFF, but the routed sequencer encodes its six states one-hot (six state flops in the flow's netlist), and from the code with no state flop set it never leaves, so en is ignored and the amplifier never wakes until rst_n is asserted. With rst_n held low while the supplies ramp, that code can't be reached.
 
 Enable sequence
 ---------------

@@ -1,6 +1,6 @@
 # jestx
 
-jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio SoC. It delivers about 10.9 dBm into 50 ohm from a 1.8 V supply at its high level and 6.2 dBm from 18 mW at its low level, powers down to a fraction of a microamp, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil that resonates the cascode's own drain capacitance, a series resonator, and an L-match whose shunt arm is a trap at the second harmonic. The SoC places one cell, jestx_macro, 189.0 um by 105.9 um, which holds every on-chip part; the coils are off the macro.
+jestx is a 2.44 GHz class-E power amplifier hard macro on SKY130 for a duty-cycled constant-envelope radio SoC. It delivers about 10.9 dBm into 50 ohm from a 1.8 V supply at its high level and 6.2 dBm from 18 mW at its low level, draws 0.44 uA in power-down at the fast corner and 85 C, and wakes per packet in 250 ns under its own sequencer. A tapered inverter chain switches a thin-oxide nfet_01v8 under a g5v0d10v5 cascode. The drain feeds a parallel-circuit class-E load: a finite feed coil that resonates the cascode's own drain capacitance, a series resonator, and an L-match whose shunt arm is a trap at the second harmonic. The SoC places one cell, jestx_macro, 189.0 um by 105.9 um, which holds every on-chip part; the coils are off the macro.
 
 ```
        clk  rst_n  en  level  ready
@@ -66,7 +66,11 @@ doc/datasheet.rst is the datasheet: the pins, the package, power-up, the enable 
 | Sequencer setup slack, slow corner | at least 0 | 22.85 ns | flow, 5% derate | routed sequencer |
 | Sequencer hold slack, fast corner | at least 0 | 0.170 ns | flow, 5% derate | routed sequencer |
 
+PAE is the output power less the power that the 50 ohm source delivers into rf_in (-9.5 dBm at tt), over the supply power of vdd, vdd_drv and vdd_aux. The source's available power is not used.
+
 At tt the switch stage takes 26.4 mW, the driver 8.0 mW and the bias and control 0.05 mW at the high level, for 10.87 dBm out and a drain efficiency of 46%. The switch is split into a 170 um main segment and a 50 um small one under the shared cascode, and driver_out in the same ratio, with the main branch's first inverter a NAND2 on seg_en. At the low level only the small segment switches: 6.16 dBm at tt and 3.38 dBm at ss_hot, 18.3 mW at tt. The NAND2 lengthened the main gate's pulse, so its pull-down was traded on the extracted core between the turn-on loss (1.95% at tt against 2%) and pae_typ (35.19% against 35%), which are both close to their limits (doc/failures/nand_duty_turn_on.md). doc/losses.rst splits the supply power at tt and ss_hot. The fixed-seed mismatch run (16 samples at tt) moves the switch-gate duty cycle by 1.0 point, the cascode gate by 4 mV and the output power by 0.10 dB.
+
+The power-down current of 0.44 uA is pa_powerdown's figure at ff_hot, the corner at which the specification states it, taken 250 ns after en falls while the cascode gate's bypass is still discharging. At the slow corner and 85 C the macro leaks more, through the pfet_01v8_hvt devices of 0.42 um by 0.5 um in the routed sequencer's three dlygate4sd3_1 cells, and no bench runs power-down at that corner.
 
 On the schematic the stack reads 0.8 ohm higher than on the extraction, because the kit's xschem symbols give every device nrd and nrs and Magic's extraction gives none (doc/losses.rst, `make bench-fingers`). The tuning and the segment sizes were set on the extraction, which the specification judges. doc/crossings.rst holds the crossing runs outside CI. The cases that missed a row at a crossing are held in CI by signoff/crossing_cases.toml, and two of them stay open (see Sign-off).
 
@@ -83,7 +87,7 @@ jestx_macro is drawn by layout/jestx_macro.tcl, which places pa_core (layout/pa_
 | clk | input | metal3, east | sequencer clock, 32 MHz |
 | en | input | metal3, east | packet enable, active high |
 | level | input | metal3, east | power level of the next packet, 1 high and 0 low |
-| rst_n | input | metal2, south | sequencer reset, active low |
+| rst_n | input | metal2, south | sequencer reset, active low, asynchronous. Hold it low until every supply is up: the routed sequencer does not leave a state that no reset has set |
 | ready | output | metal2, south | high once the drive is released |
 | vdd_drv | supply | metal5, south | driver chain, 10 pF of MOS decoupling inside |
 | vdd_aux | supply | metal5, south | sequencer, bias, clamps and enable inverters, 10 pF inside |
