@@ -15,7 +15,7 @@ DATASHEET_POINTS := $(foreach level,$(DATASHEET_LEVELS), \
 DATASHEET_ENVELOPE := $(DATASHEET_WAKEUP)/spec/pa_wakeup/tt_vdd_1.8
 
 DATASHEET_DESIGN := $(CELLS_NETLISTS) build/layout/pa_core.gds $(wildcard spice/*.spice) \
-    signoff/jestx.toml signoff/jestx.limits.toml jestx/raw.py jestx/spectrum.py
+    signoff/jestx.toml signoff/jestx.limits.toml signoff/parts/pa_core.toml jestx/raw.py jestx/spectrum.py
 DATASHEET_STEADY_INPUTS := $(DATASHEET_DESIGN) benches/pa_steady.sp jestx/steady.py
 DATASHEET_WAKEUP_INPUTS := $(DATASHEET_DESIGN) benches/pa_wakeup.sp benches/seq_cosim.inc \
     build/cosim/pa_seq_cosim.so jestx/wakeup.py jestx/envelope.py

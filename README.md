@@ -132,7 +132,7 @@ Two rows are open. At fast, 1.9 V and -40 C the low level is 8.37 dBm, over the 
 | jestx/ | measurement (transforms over whole periods, wake-up envelope, worst-case picker), the class-E model and its bench, model records, plots, the flow's report reader, the datasheet's table |
 | flow/ | the OpenROAD flow's configuration, constraints and report script for pa_seq |
 | mk/ | make rules by topic |
-| signoff/ | configurations of the amplifier, the drawn core, the hard macro and the crossing cases, locked limits, pending list |
+| signoff/ | configurations of the amplifier, the drawn core, the hard macro and the crossing cases, locked limits, pending list; parts/ holds the core and its whole-amplifier benches that two configurations include |
 | crossings/ | the crossing corners and their configuration, run outside CI |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | doc/ | datasheet, design review, model and its records, loss budget, layout, power-up, crossings, CPU budget, notes on design failures |
